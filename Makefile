@@ -1,0 +1,42 @@
+PDK_ROOT ?= /opt/pdk
+override PDK := ihp-sg13g2
+export PDK_ROOT PDK
+
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+BUILD := build
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+CELL_NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.DEFAULT_GOAL := all
+-include logic/logic.mk
+
+.DELETE_ON_ERROR:
+.PHONY: all netlist cosim calibrate test pytest signoff clean
+
+all: netlist cosim
+
+netlist: $(CELL_NETLISTS)
+
+# xschem exits 1 without a netlist when HOME has no .xschem
+$(BUILD)/cells/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(BUILD)/xschem-home/.xschem
+	HOME=$(abspath $(BUILD)/xschem-home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $<
+	@test -s $@
+	@if grep -q 'IS MISSING' $@; then echo "$@: symbol without a netlist"; rm -f $@; exit 1; fi
+
+calibrate: all
+	signoff sim signoff/kinline.toml cal --corner tt | tee $(BUILD)/calibrate.log
+	@grep -E '^ *(code|gain_db|gain_pretrim_db|cycles) ' $(BUILD)/calibrate.log || \
+	  { echo "calibration printed no code or gain"; exit 1; }
+
+pytest:
+	python3 -m pytest -q tests
+
+test: all pytest
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+clean:
+	rm -rf $(BUILD)

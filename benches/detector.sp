@@ -1,0 +1,127 @@
+detector: balance ramp of the sense path
+
+.include netlist/sense_path.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param amp_in = 0.05
+.param balance = 3.162
+
+* supplies
+vcc vcc 0 {vdd}
+vdl vddl 0 {vddl}
+
+* bias reference, 20 uA PTAT into a cascoded unit sink
+bref vcc nbias i = 20u*(temper+273.15)/300.15
+xr1 ref_mid nbias 0 0 sg13_hv_nmos w=4u l=2u ng=1
+xr2 nbias ncas ref_mid 0 sg13_hv_nmos w=4u l=0.5u ng=1
+bcas vcc ncas i = 10u*(temper+273.15)/300.15
+xr3 ncas ncas 0 0 sg13_hv_nmos w=0.5u l=2u ng=1
+
+* 50 mV tone into the in pin through 25 ohm, on the vbb level
+bin src_in 0 v = 0.85 - 0.0014*(temper-27) + amp_in*sin(2*pi*1e9*time)
+vain src_in ac_in dc 0 ac 1
+rin ac_in in 25
+
+* out pin tone, ramped from -8% to +8% and back
+vmod mod 0 pwl(0 -0.08 60n -0.08 380n 0.08 700n -0.08)
+bout src_out 0 v = 2.2 + balance*amp_in*(1 + v(mod))*sin(2*pi*1e9*time)
+vaout src_out ac_out dc 0 ac 1
+rout ac_out out 25
+
+* 100 MHz clock through a series resistor and a kit buffer
+vck ck_src 0 pulse(0 {vddl} 5n 50p 50p 4.95n 10n)
+rck ck_src ck_in 100
+xbuf clk ck_in vddl 0 sg13g2_buf_2
+
+xsp in out clk cmp vcc vddl 0 nbias ncas sense_path
+
+.control
+set num_threads=1
+* abstol=1e-10 stops a timestep failure on the vddl branch at slow_hot.
+* reltol=1e-3 gave the same error_pct as 1e-4 there, in 10% less CPU time.
+option method=gear reltol=1e-3 abstol=1e-10
+
+* pin loading at 1 GHz
+* The flips are read on the source ramp, and this ratio turns them into |Vout/Vin| at the pins.
+ac lin 1 1e9 1e9
+let g_in = mag(v(in))
+let g_out = mag(v(out))
+let ratio_pin = g_out/g_in
+set ratio_pin = "$&ratio_pin"
+
+* balance ramp
+save cmp vddl xsp.lp xsp.ln xsp.dip xsp.din xsp.dop xsp.don vcc
++ xsp.aip xsp.ain xsp.aop xsp.aon xsp.xai.b1 xsp.xai.b2 xsp.xai.e1 xsp.xai.e2 xsp.xao.b1 xsp.xao.b2 xsp.xao.e1 xsp.xao.e2
++ xsp.xdip.b xsp.xdin.b xsp.xdop.b xsp.xdon.b xsp.xdip.hold xsp.xdin.hold xsp.xdop.hold xsp.xdon.hold
++ xsp.xpre.xp xsp.xpre.xn xsp.xpre.ta xsp.xpre.tb xsp.xpre.fp xsp.xpre.fn xsp.xpre.cp xsp.xpre.cn
+tran 20p 700n
+meas tran vdl_v find v(vddl) at=50n
+let vth = 0.5*vdl_v
+meas tran q_start find v(cmp) at=58n
+meas tran q_top find v(cmp) at=378n
+meas tran t_up when v(cmp)=vth rise=1 from=60n to=380n
+meas tran t_down when v(cmp)=vth fall=1 from=380n to=700n
+if (q_start > vth) or (q_top < vth)
+  echo "error: latch not low before the ramp or not high at its top"
+  quit 1
+end
+let pct_up = -8 + (t_up - 60n)/20n
+let pct_down = 8 - (t_down - 380n)/20n
+let pct_source = (pct_up + pct_down)/2
+let error = ((1 + pct_source/100)*$ratio_pin - 1)*100
+echo "error_pct = $&error"
+echo "flip_up_pct = $&pct_up"
+echo "flip_down_pct = $&pct_down"
+let pin_err = ($ratio_pin - 1)*100
+echo "pin_ratio_error_pct = $&pin_err"
+
+meas tran lat_lo_p min v(xsp.lp) from=60n to=700n
+meas tran lat_lo_n min v(xsp.ln) from=60n to=700n
+meas tran lat_hi_p max v(xsp.lp) from=60n to=700n
+meas tran lat_hi_n max v(xsp.ln) from=60n to=700n
+let lat_min = min(lat_lo_p, lat_lo_n)
+let lat_max = max(lat_hi_p, lat_hi_n)
+echo "lat_min_v = $&lat_min"
+echo "lat_max_v = $&lat_max"
+
+* largest V_CE and V_BC of every npn13G2 group
+let vce = vecmax(v(xsp.ain) - v(xsp.xai.e1))
+let vce = max(vce, vecmax(v(xsp.aip) - v(xsp.xai.e2)))
+let vce = max(vce, vecmax(v(xsp.aon) - v(xsp.xao.e1)))
+let vce = max(vce, vecmax(v(xsp.aop) - v(xsp.xao.e2)))
+let vce = max(vce, vecmax(v(vcc) - v(xsp.xdip.hold)))
+let vce = max(vce, vecmax(v(vcc) - v(xsp.xdin.hold)))
+let vce = max(vce, vecmax(v(vcc) - v(xsp.xdop.hold)))
+let vce = max(vce, vecmax(v(vcc) - v(xsp.xdon.hold)))
+let vce = max(vce, vecmax(v(xsp.xpre.xn) - v(xsp.xpre.ta)))
+let vce = max(vce, vecmax(v(xsp.xpre.xp) - v(xsp.xpre.ta)))
+let vce = max(vce, vecmax(v(xsp.xpre.xn) - v(xsp.xpre.tb)))
+let vce = max(vce, vecmax(v(xsp.xpre.xp) - v(xsp.xpre.tb)))
+let vce = max(vce, vecmax(v(xsp.xpre.cp) - v(xsp.xpre.fp)))
+let vce = max(vce, vecmax(v(xsp.xpre.cn) - v(xsp.xpre.fn)))
+let vbc = vecmax(v(xsp.xai.b1) - v(xsp.ain))
+let vbc = max(vbc, vecmax(v(xsp.xai.b2) - v(xsp.aip)))
+let vbc = max(vbc, vecmax(v(xsp.xao.b1) - v(xsp.aon)))
+let vbc = max(vbc, vecmax(v(xsp.xao.b2) - v(xsp.aop)))
+let vbc = max(vbc, vecmax(v(xsp.xdip.b) - v(vcc)))
+let vbc = max(vbc, vecmax(v(xsp.xdin.b) - v(vcc)))
+let vbc = max(vbc, vecmax(v(xsp.xdop.b) - v(vcc)))
+let vbc = max(vbc, vecmax(v(xsp.xdon.b) - v(vcc)))
+let vbc = max(vbc, vecmax(v(xsp.dop) - v(xsp.xpre.xn)))
+let vbc = max(vbc, vecmax(v(xsp.dip) - v(xsp.xpre.xp)))
+let vbc = max(vbc, vecmax(v(xsp.don) - v(xsp.xpre.xn)))
+let vbc = max(vbc, vecmax(v(xsp.din) - v(xsp.xpre.xp)))
+let vbc = max(vbc, vecmax(v(xsp.xpre.xp) - v(xsp.xpre.cp)))
+let vbc = max(vbc, vecmax(v(xsp.xpre.xn) - v(xsp.xpre.cn)))
+echo "vce_max_v = $&vce"
+echo "vbc_max_v = $&vbc"
+
+* detector slope on the linear part of the ramp
+let vd = v(xsp.dop) - v(xsp.dip) + v(xsp.don) - v(xsp.din)
+meas tran vd_a find vd at=150n
+meas tran vd_b find vd at=290n
+let per_pct = (vd_b - vd_a)/7
+let per_pct_mv = per_pct*1000
+echo "detector_mv_per_pct = $&per_pct_mv"
+.endc
+.end

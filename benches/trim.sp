@@ -1,0 +1,89 @@
+kinline-amp trim sweep, high range, codes 0 to 15 at 1 GHz
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include netlist/coil.spice
+.include netlist/gain_array.spice
+.include netlist/bias.spice
+.include netlist/sense_path.spice
+.include netlist/kinline_amp.spice
+
+* supplies and ptat reference
+Vcc vcc 0 {vdd}
+Vddl vddl 0 {vddl}
+Bptat vcc iptat I=20u*(temper+273.15)/300.15
+
+* 50 ohm source and load through the bench coupling capacitors
+Vsrc src 0 dc 0 ac 1
+Rsrc src pin_src 50
+Cin pin_src in 100p
+Cout out pout 100p
+Rload pout 0 50
+
+* controller outputs held by bench sources through 1 kohm
+Vc0 c0s 0 0
+Vc1 c1s 0 0
+Vc2 c2s 0 0
+Vc3 c3s 0 0
+Vrg rgs 0 0
+Rc0 c0s ctl0 1k
+Rc1 c1s ctl1 1k
+Rc2 c2s ctl2 1k
+Rc3 c3s ctl3 1k
+Rrg rgs ctlr 1k
+Vclk clks 0 0
+Rclk clks clk 1k
+
+XDUT in out vcc vddl 0 iptat clk cmp ctl0 ctl1 ctl2 ctl3 ctlr kinline_amp
+
+* model emitter resistance of an Nx=8 npn13G2 at this corner and temperature
+Bre re_probe 0 V=7.13*(4/8)*vbic_re*pow((temper+273.15)/300.15, -0.42)
+
+.control
+set num_threads=1
+let vlogic = @vddl[dc]
+let vanalog = @vcc[dc]
+let gains = vector(16)
+let mid = vector(4)
+let code = 0
+while code < 16
+  let bit0 = code - 2*floor(code/2)
+  let bit1 = floor(code/2) - 2*floor(code/4)
+  let bit2 = floor(code/4) - 2*floor(code/8)
+  let bit3 = floor(code/8)
+  let v0 = bit0*vlogic
+  let v1 = bit1*vlogic
+  let v2 = bit2*vlogic
+  let v3 = bit3*vlogic
+  alter vc0 dc = $&v0
+  alter vc1 dc = $&v1
+  alter vc2 dc = $&v2
+  alter vc3 dc = $&v3
+  op
+  if code = 8
+    let mid[0] = @q.xdut.xarr.x1.xq1.qnpn13g2[ic]
+    let mid[1] = @q.xdut.xarr.x1.xq1.qnpn13g2[gm]
+    let mid[2] = v(xdut.xarr.x1.e1)/(mid[0] + @q.xdut.xarr.x1.xq1.qnpn13g2[ib])
+    let mid[3] = v(re_probe)
+  end
+  ac lin 1 1e9 1e9
+  let gains[code] = db(mag(v(out)/v(in)))
+  let code = code + 1
+  destroy all
+end
+let span_up = gains[15] - gains[8]
+let span_down = gains[8] - gains[0]
+let steps = abs(gains[1,15] - gains[0,14])
+let step_max = vecmax(steps)
+let gm_re = mid[1]*(mid[2] + mid[3])
+let gain_mid = gains[8]
+let re_ext = mid[2]
+print gains
+echo "gain_mid_db = $&gain_mid"
+echo "re_ohm = $&re_ext"
+let ic_mid_ma = mid[0]*1000
+echo "ic_mid_ma = $&ic_mid_ma"
+echo "span_up_db = $&span_up"
+echo "span_down_db = $&span_down"
+echo "step_max_db = $&step_max"
+echo "gm_re_mid = $&gm_re"
+.endc
+.end

@@ -1,0 +1,115 @@
+vbb code-step response of the bias loop with the gain array as its load
+.include netlist/coil.spice
+.include netlist/gain_array.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* supplies and ptat reference
+Vcc vcc 0 pwl(0 0 100n {vdd})
+Vl vddl 0 pwl(0 0 100n {vddl})
+Bpt vcc iptat I=20u*(temper+273.15)/300.15
+
+* code 0111, then 1000 at 1 us and 0100 at 1.5 us, through kit buffers
+Vb0 b0 0 pwl(0 0 100n {vddl} 1u {vddl} 1.0001u 0)
+Vb1 b1 0 pwl(0 0 100n {vddl} 1u {vddl} 1.0001u 0)
+Vb2 b2 0 pwl(0 0 100n {vddl} 1u {vddl} 1.0001u 0 1.5u 0 1.5001u {vddl})
+Vb3 b3 0 pwl(0 0 1u 0 1.0001u {vddl} 1.5u {vddl} 1.5001u 0)
+Vr rs 0 0
+Rb0 b0 a0 50
+Rb1 b1 a1 50
+Rb2 b2 a2 50
+Rb3 b3 a3 50
+Rr rs ar 50
+XU0 code0 a0 vddl 0 sg13g2_buf_2
+XU1 code1 a1 vddl 0 sg13g2_buf_2
+XU2 code2 a2 vddl 0 sg13g2_buf_2
+XU3 code3 a3 vddl 0 sg13g2_buf_2
+XUR range_sel ar vddl 0 sg13g2_buf_2
+
+* bias and its load
+XDAC iptat code0 code1 code2 code3 idac iref vbb nbias ncas vcc vddl 0 trim_dac
+XMIR iref idac vbb nbias ncas vcc 0 bias_mirror
+XCAS vcas voff vcc 0 casc_bias
+XRSW range_sel vsw vcas voff vcc vddl 0 range_switch
+XARR in out vbb vcas vsw vcc 0 gain_array
+
+* 50 ohm source and load, ac-coupled
+Cin in src 100p
+Rsrc src 0 50
+Cout out load 100p
+Rload load 0 50
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+* 20 ps steps resolve the switching edges of the code step
+tran 20p 2u 0 20p
+
+* bias device stress after the supplies are valid
+let vce_rep = v(xmir.rc) - v(xmir.re)
+let vce_hlp = v(xmir.hc) - v(vbb)
+let vbc_rep = v(idac) - v(xmir.rc)
+let vbc_hlp = v(iref) - v(xmir.hc)
+meas tran vce_rep_max max vce_rep from=300n to=2u
+meas tran vce_hlp_max max vce_hlp from=300n to=2u
+meas tran vbc_rep_max max vbc_rep from=300n to=2u
+meas tran vbc_hlp_max max vbc_hlp from=300n to=2u
+let vce_max_v = max(vce_rep_max, vce_hlp_max)
+let vbc_max_v = max(vbc_rep_max, vbc_hlp_max)
+meas tran x0_min min v(xdac.x0) from=300n to=2u
+meas tran x3_min min v(xdac.x3) from=300n to=2u
+let dac_x_min_v = min(x0_min, x3_min)
+
+* settled levels
+meas tran v7 avg v(vbb) from=0.95u to=1u
+meas tran v8 avg v(vbb) from=1.45u to=1.5u
+meas tran v4 avg v(vbb) from=1.95u to=2u
+meas tran p7 avg v(in) from=0.95u to=1u
+meas tran p8 avg v(in) from=1.45u to=1.5u
+meas tran p4 avg v(in) from=1.95u to=2u
+meas tran e8 avg v(xarr.x1.e1) from=1.45u to=1.5u
+meas tran vcas_v avg v(vcas) from=1.45u to=1.5u
+meas tran voff_v avg v(voff) from=1.45u to=1.5u
+meas tran vsw_v avg v(vsw) from=1.45u to=1.5u
+
+* overshoot of each step
+meas tran vmax1 max v(vbb) from=1u to=1.5u
+meas tran vmin2 min v(vbb) from=1.5u to=2u
+let up = v8 - v7
+let down = v8 - v4
+let over_up = 100*(vmax1 - v8)/up
+let over_down = 100*(v4 - vmin2)/down
+let overshoot_pct = max(over_up, over_down)
+
+* settling at the in pin, from the last crossing of the 10% band
+let in_up = p8 - 0.1*(p8 - p7)
+let in_down = p4 + 0.1*(p8 - p4)
+meas tran t_up when v(in)=in_up cross=last from=1u to=1.5u
+meas tran t_down when v(in)=in_down cross=last from=1.5u to=2u
+let settle_up = (t_up - 1u)*1e9
+let settle_down = (t_down - 1.5u)*1e9
+let settle_ns = max(settle_up, settle_down)
+let vbb_up = v8 - 0.1*up
+let vbb_down = v4 + 0.1*down
+meas tran u_up when v(vbb)=vbb_up cross=last from=1u to=1.5u
+meas tran u_down when v(vbb)=vbb_down cross=last from=1.5u to=2u
+let vbb_settle_ns = max((u_up - 1u)*1e9, (u_down - 1.5u)*1e9)
+
+let vbb_v = v8
+let lsb_mv = 1e3*(up + down)/5
+* the emitter current of one q1 over its nominal 4.35 ohm re
+let ic_q1_ma = 1e3*e8/4.352
+
+echo "overshoot_pct = $&overshoot_pct"
+echo "settle_ns = $&settle_ns"
+echo "vbb_settle_ns = $&vbb_settle_ns"
+echo "vbb_v = $&vbb_v"
+echo "lsb_mv = $&lsb_mv"
+echo "ic_q1_ma = $&ic_q1_ma"
+echo "vce_max_v = $&vce_max_v"
+echo "vbc_max_v = $&vbc_max_v"
+echo "vcas_v = $&vcas_v"
+echo "voff_v = $&voff_v"
+echo "vsw_v = $&vsw_v"
+echo "dac_x_min_v = $&dac_x_min_v"
+.endc
+.end

@@ -1,0 +1,16 @@
+* kinline-amp top level: gain array, bias and sense path
+* ctl_* are the controller outputs at vddl, buffered here by kit cells
+.subckt kinline_amp in out vcc vddl gnd iptat clk cmp ctl_code0 ctl_code1 ctl_code2 ctl_code3 ctl_range
+
+* controller outputs into the analog blocks
+XBUF0 code0 ctl_code0 vddl gnd sg13g2_buf_2
+XBUF1 code1 ctl_code1 vddl gnd sg13g2_buf_2
+XBUF2 code2 ctl_code2 vddl gnd sg13g2_buf_2
+XBUF3 code3 ctl_code3 vddl gnd sg13g2_buf_2
+XBUFR range_sel ctl_range vddl gnd sg13g2_buf_2
+XBUFK clk_latch clk vddl gnd sg13g2_buf_2
+
+XBIAS iptat code0 code1 code2 code3 range_sel vbb vcas vsw nbias ncas vcc vddl gnd bias
+XARR in out vbb vcas vsw vcc gnd gain_array
+XSENSE in out clk_latch cmp vcc vddl gnd nbias ncas sense_path
+.ends kinline_amp
