@@ -10,7 +10,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .DEFAULT_GOAL := all
--include logic/logic.mk
+include logic/logic.mk
 
 .DELETE_ON_ERROR:
 .PHONY: all netlist cosim calibrate test pytest signoff clean
@@ -28,9 +28,10 @@ $(BUILD)/cells/%.spice: cells/%.sch
 	@if grep -q 'IS MISSING' $@; then echo "$@: symbol without a netlist"; rm -f $@; exit 1; fi
 
 calibrate: all
-	signoff sim signoff/kinline.toml cal --corner tt | tee $(BUILD)/calibrate.log
-	@grep -E '^ *(code|gain_db|gain_pretrim_db|cycles) ' $(BUILD)/calibrate.log || \
-	  { echo "calibration printed no code or gain"; exit 1; }
+	signoff sim signoff/kinline.toml cal --corner tt > $(BUILD)/calibrate.log
+	@grep -E '^cal tt:' $(BUILD)/calibrate.log | tr ',' '\n' | \
+	  grep -E '(^| )(code|gain_db|gain_pretrim_db|cycles)=' || \
+	  { cat $(BUILD)/calibrate.log; echo "calibration printed no code or gain"; exit 1; }
 
 pytest:
 	python3 -m pytest -q tests

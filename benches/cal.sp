@@ -12,7 +12,8 @@ kinline-amp start-up calibration at the 1 GHz tone with the controller in d_cosi
 * supplies ramp up in 50 ns, the ptat reference follows vcc
 Vcc vcc 0 pwl(0 0 50n {vdd})
 Vddl vddl 0 pwl(0 0 50n {vddl})
-Bptat vcc iptat I=20u*(temper+273.15)/300.15*min(max(v(vcc)/{vdd}, 0), 1)
+* the ptat source loses its current within 0.2 V of vcc, as a real one does
+Bptat vcc iptat I=20u*(temper+273.15)/300.15*min(max((v(vcc)-v(iptat))/0.2, 0), 1)
 
 * 50 mV peak at the matched in pin, 1 GHz, from 50 ohm
 Vsrc src 0 dc 0 sin(0 0.1 1e9)

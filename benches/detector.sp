@@ -1,7 +1,7 @@
 detector: balance ramp of the sense path
 
 .include netlist/sense_path.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param amp_in = 0.05
 .param balance = 3.162

@@ -9,7 +9,8 @@ kinline-amp power, code 15, high range, clock running, tone on
 * supplies and ptat reference
 Vcc vcc 0 {vdd}
 Vddl vddl 0 {vddl}
-Bptat vcc iptat I=20u*(temper+273.15)/300.15
+* the ptat source loses its current within 0.2 V of vcc, as a real one does
+Bptat vcc iptat I=20u*(temper+273.15)/300.15*min(max((v(vcc)-v(iptat))/0.2, 0), 1)
 
 * 50 mV peak at the matched in pin, 1 GHz, from 50 ohm
 Vsrc src 0 dc 0 sin(0 0.1 1e9)

@@ -9,7 +9,8 @@ kinline-amp S-parameters, 0.1 to 60 GHz, both ranges, codes 0 and 15
 * supplies and ptat reference
 Vcc vcc 0 {vdd}
 Vddl vddl 0 {vddl}
-Bptat vcc iptat I=20u*(temper+273.15)/300.15
+* the ptat source loses its current within 0.2 V of vcc, as a real one does
+Bptat vcc iptat I=20u*(temper+273.15)/300.15*min(max((v(vcc)-v(iptat))/0.2, 0), 1)
 
 * ports behind the bench coupling capacitors
 V1 p1 0 dc 0 ac 1 portnum 1 z0 50
@@ -18,11 +19,14 @@ Cin p1 in 100p
 Cout out p2 100p
 
 * controller outputs held by bench sources through 1 kohm
-Vc0 c0s 0 0
-Vc1 c1s 0 0
-Vc2 c2s 0 0
-Vc3 c3s 0 0
-Vrg rgs 0 0
+* codes are set by alterparam and reset, because an operating point started
+* from the previous code failed to converge at slow_hot
+.param bit0=0 bit1=0 bit2=0 bit3=0 low_range=0
+Vc0 c0s 0 {bit0*vddl}
+Vc1 c1s 0 {bit1*vddl}
+Vc2 c2s 0 {bit2*vddl}
+Vc3 c3s 0 {bit3*vddl}
+Vrg rgs 0 {low_range*vddl}
 Rc0 c0s ctl0 1k
 Rc1 c1s ctl1 1k
 Rc2 c2s ctl2 1k
@@ -31,33 +35,23 @@ Rrg rgs ctlr 1k
 Vclk clks 0 0
 Rclk clks clk 1k
 
+* a nodeset on the bias loop keeps the operating point from wandering off at slow_hot
+.nodeset v(xdut.vbb)=0.83 v(xdut.xbias.xmir.iref)=1.7
 XDUT in out vcc vddl 0 iptat clk cmp ctl0 ctl1 ctl2 ctl3 ctlr kinline_amp
 
 
 .control
 set num_threads=1
-let vlogic = @vddl[dc]
-let vanalog = @vcc[dc]
 let Rbase = 50
-let vhigh = vlogic
 foreach range 0 1
   foreach code 0 15
-    if $code = 15
-      alter vc0 dc = $&vhigh
-      alter vc1 dc = $&vhigh
-      alter vc2 dc = $&vhigh
-      alter vc3 dc = $&vhigh
-    else
-      alter vc0 dc = 0
-      alter vc1 dc = 0
-      alter vc2 dc = 0
-      alter vc3 dc = 0
-    end
-    if $range = 1
-      alter vrg dc = $&vhigh
-    else
-      alter vrg dc = 0
-    end
+    let bit = $code/15
+    alterparam bit0 = $&bit
+    alterparam bit1 = $&bit
+    alterparam bit2 = $&bit
+    alterparam bit3 = $&bit
+    alterparam low_range = $range
+    reset
     sp dec 40 0.1e9 70e9
     wrs2p sparam_range{$range}_code{$code}.s2p
     destroy

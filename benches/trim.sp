@@ -9,7 +9,8 @@ kinline-amp trim sweep, high range, codes 0 to 15 at 1 GHz
 * supplies and ptat reference
 Vcc vcc 0 {vdd}
 Vddl vddl 0 {vddl}
-Bptat vcc iptat I=20u*(temper+273.15)/300.15
+* the ptat source loses its current within 0.2 V of vcc, as a real one does
+Bptat vcc iptat I=20u*(temper+273.15)/300.15*min(max((v(vcc)-v(iptat))/0.2, 0), 1)
 
 * 50 ohm source and load through the bench coupling capacitors
 Vsrc src 0 dc 0 ac 1
@@ -19,11 +20,14 @@ Cout out pout 100p
 Rload pout 0 50
 
 * controller outputs held by bench sources through 1 kohm
-Vc0 c0s 0 0
-Vc1 c1s 0 0
-Vc2 c2s 0 0
-Vc3 c3s 0 0
-Vrg rgs 0 0
+* codes are set by alterparam and reset, because an operating point started
+* from the previous code failed to converge at slow_hot
+.param bit0=0 bit1=0 bit2=0 bit3=0 low_range=0
+Vc0 c0s 0 {bit0*vddl}
+Vc1 c1s 0 {bit1*vddl}
+Vc2 c2s 0 {bit2*vddl}
+Vc3 c3s 0 {bit3*vddl}
+Vrg rgs 0 {low_range*vddl}
 Rc0 c0s ctl0 1k
 Rc1 c1s ctl1 1k
 Rc2 c2s ctl2 1k
@@ -32,6 +36,8 @@ Rrg rgs ctlr 1k
 Vclk clks 0 0
 Rclk clks clk 1k
 
+* a nodeset on the bias loop keeps the operating point from wandering off at slow_hot
+.nodeset v(xdut.vbb)=0.83 v(xdut.xbias.xmir.iref)=1.7
 XDUT in out vcc vddl 0 iptat clk cmp ctl0 ctl1 ctl2 ctl3 ctlr kinline_amp
 
 * model emitter resistance of an Nx=8 npn13G2 at this corner and temperature
@@ -39,8 +45,6 @@ Bre re_probe 0 V=7.13*(4/8)*vbic_re*pow((temper+273.15)/300.15, -0.42)
 
 .control
 set num_threads=1
-let vlogic = @vddl[dc]
-let vanalog = @vcc[dc]
 let gains = vector(16)
 let mid = vector(4)
 let code = 0
@@ -49,14 +53,11 @@ while code < 16
   let bit1 = floor(code/2) - 2*floor(code/4)
   let bit2 = floor(code/4) - 2*floor(code/8)
   let bit3 = floor(code/8)
-  let v0 = bit0*vlogic
-  let v1 = bit1*vlogic
-  let v2 = bit2*vlogic
-  let v3 = bit3*vlogic
-  alter vc0 dc = $&v0
-  alter vc1 dc = $&v1
-  alter vc2 dc = $&v2
-  alter vc3 dc = $&v3
+  alterparam bit0 = $&bit0
+  alterparam bit1 = $&bit1
+  alterparam bit2 = $&bit2
+  alterparam bit3 = $&bit3
+  reset
   op
   if code = 8
     let mid[0] = @q.xdut.xarr.x1.xq1.qnpn13g2[ic]

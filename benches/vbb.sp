@@ -6,7 +6,8 @@ vbb code-step response of the bias loop with the gain array as its load
 * supplies and ptat reference
 Vcc vcc 0 pwl(0 0 100n {vdd})
 Vl vddl 0 pwl(0 0 100n {vddl})
-Bpt vcc iptat I=20u*(temper+273.15)/300.15
+* the ptat source loses its current within 0.2 V of vcc, as a real one does
+Bpt vcc iptat I=20u*(temper+273.15)/300.15*min(max((v(vcc)-v(iptat))/0.2, 0), 1)
 
 * code 0111, then 1000 at 1 us and 0100 at 1.5 us, through kit buffers
 Vb0 b0 0 pwl(0 0 100n {vddl} 1u {vddl} 1.0001u 0)
@@ -96,8 +97,8 @@ let vbb_settle_ns = max((u_up - 1u)*1e9, (u_down - 1.5u)*1e9)
 
 let vbb_v = v8
 let lsb_mv = 1e3*(up + down)/5
-* the emitter current of one q1 over its nominal 4.35 ohm re
-let ic_q1_ma = 1e3*e8/4.352
+* the emitter current of one q1 over its nominal 2.9 ohm re
+let ic_q1_ma = 1e3*e8/2.90
 
 echo "overshoot_pct = $&overshoot_pct"
 echo "settle_ns = $&settle_ns"

@@ -50,14 +50,14 @@ C {sg13g2_pr/cap_cmim.sym} 1800 0 0 0 {name=Chc model=cap_cmim w=30u l=30u m=1 s
 C {lab_pin.sym} 1800 -30 0 0 {name=l24 sig_type=std_logic lab=hc}
 C {lab_pin.sym} 1800 30 0 0 {name=l25 sig_type=std_logic lab=vss}
 T {1.35 pF} 1840 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 0 0 0 {name=Cb model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 0 0 0 {name=Cb model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 -30 0 0 {name=l26 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 2100 30 0 0 {name=l27 sig_type=std_logic lab=vss}
-T {1.35 pF, dominant pole of the helper loop} 2140 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=Cv model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
+T {5.4 pF, dominant pole of the helper loop, well under the vbb pole of the 20 pF} 2140 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=Cv model=cap_cmim w=115u l=115u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=l28 sig_type=std_logic lab=vbb}
 C {lab_pin.sym} 0 230 0 0 {name=l29 sig_type=std_logic lab=vss}
-T {5.4 pF, AC ground of the base-line termination} 40 240 0 0 0.2 0.2 {}
+T {20 pF, AC ground of the base-line termination down to 0.5 GHz} 40 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 200 0 0 {name=Md w=2u l=2u ng=1 m=30 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 170 0 0 {name=l30 sig_type=std_logic lab=pdx}
 C {lab_pin.sym} 280 200 0 0 {name=l31 sig_type=std_logic lab=nbias}

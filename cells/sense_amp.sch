@@ -10,8 +10,6 @@ C {opin.sym} -400 60 0 0 {name=p2 lab=outp}
 C {opin.sym} -400 120 0 0 {name=p3 lab=outn}
 C {iopin.sym} -400 180 0 0 {name=p4 lab=vcc}
 C {iopin.sym} -400 240 0 0 {name=p5 lab=vss}
-C {ipin.sym} -400 300 0 0 {name=p6 lab=nbias}
-C {ipin.sym} -400 360 0 0 {name=p7 lab=ncas}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1
 model=cap_cmim
 w=36.46u
@@ -271,27 +269,7 @@ m=1}
 C {lab_pin.sym} 480 750 0 0 {name=l85 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 480 810 0 0 {name=l86 sig_type=std_logic lab=outp}
 T {equal to R7, 14 um wide for matching} 440 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 780 0 0 {name=M1
-l=0.500u
-w=600.000u
-ng=60
-m=1
-model=sg13_hv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 740 750 0 0 {name=l87 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 700 780 0 0 {name=l88 sig_type=std_logic lab=ncas}
-C {lab_pin.sym} 740 810 0 0 {name=l89 sig_type=std_logic lab=mid}
-C {lab_pin.sym} 740 780 0 0 {name=l90 sig_type=std_logic lab=vss}
-T {cascode} 680 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 780 0 0 {name=M2
-l=2.000u
-w=600.000u
-ng=60
-m=1
-model=sg13_hv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 980 750 0 0 {name=l91 sig_type=std_logic lab=mid}
-C {lab_pin.sym} 940 780 0 0 {name=l92 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 980 810 0 0 {name=l93 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 980 780 0 0 {name=l94 sig_type=std_logic lab=vss}
-T {3 mA tail} 920 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 720 780 0 0 {name=R9 w=10u l=12.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 750 0 0 {name=l87 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 720 810 0 0 {name=l89 sig_type=std_logic lab=vss}
+T {330 ohm tail, 3 mA at tt. A resistor because 1200 um of sink gate on nbias took 600 ns to charge at power-up} 740 830 0 0 0.2 0.2 {}

@@ -12,3 +12,43 @@ Netlists made with the wrong kit's xschemrc
 -------------------------------------------
 
 The machine's environment sets PDK to another kit, and the Makefile took PDK from the environment. xschem then read that kit's xschemrc, found none of the SG13G2 symbols, and wrote a subcircuit of comments ("IS MISSING"), which make kept. The Makefile now fixes PDK to ihp-sg13g2, deletes a target whose recipe fails, and refuses a netlist that contains a missing symbol.
+
+Gain hump below 1 GHz from the vbb driver
+-----------------------------------------
+
+With the real bias in place, abs(S21) rose by 3 dB near 0.5 GHz and S11 was -6.6 dB there, while the array with an ideal vbb was flat within 0.1 dB. The follower that drives vbb carried 0.3 mA and its output (about 80 ohm with 2.4 pF) sat in series with the far-end base termination. The follower now runs at about 2 mA through a 500 ohm pull-down, it is an Nx=4 device, and vbb carries 20 pF. The helper base carries 5.4 pF so that it stays the dominant pole of the loop. The larger vbb capacitance first raised the code-step overshoot to 19.7% at slow_cold, which the larger helper-base capacitance brought back to 3.6%.
+
+Range step of 4.5 dB instead of 6 dB
+------------------------------------
+
+The Q3 bases of all four cells share vsw, which only the 150 fF local capacitors decoupled. In the low range the node swung at the signal, so Q3 took less than half of the AC current. Each common-base base now has 1 pF of local cap_cmim, and the step is 5.7 to 5.9 dB.
+
+Q3 over its V_CE limit while off
+--------------------------------
+
+In the high range Q3 carries no current, so its collector resistor drops nothing and the collector sits at vcc. At the tone's trough V_CE reached 1.78 V. A 2.2 kohm bleed from the collector to ground holds it near 0.88 vcc, which costs about 0.9 mA a cell.
+
+Trim steps shrinking with the code
+----------------------------------
+
+The first Q1 was an Nx=4 device with 4.4 ohm of Re. Its own emitter resistance of 7.1 ohm made x = gm (Re + re) grow from 0.45 at code 0 to 0.8 at code 15, and because each dB step goes as 1/(1 + x)^2, the span above the mid code was only 1.38 to 1.46 dB at steps of 0.3 dB. An Nx=8 device with 2.9 ohm of Re gives x of 0.28 to 0.40, and the LSB at vbb was cut to 1.3 mV. The span above the mid code is now 1.52 to 1.70 dB with steps of 0.30 dB or less.
+
+Operating point lost at slow_hot
+--------------------------------
+
+The trim sweep stopped at code 14 at slow_hot with "timestep too small" in the replica, although code 14 alone converged. Each code is now set by alterparam and reset, and a nodeset on vbb and on the helper base keeps the solver near the right solution.
+
+Slow start-up
+-------------
+
+The first full calibration came up 250 ns after the supplies, so the first decision was taken on a cold amplifier. Two causes were found. The bench's ideal PTAT source drove iptat to 18 V before the reference cascode was biased, and the node then took 100 ns to come down. The sense amplifier tails hung 1200 um of gate on nbias, which the 20 uA reference needs about 600 ns to charge. The bench source now loses its current within 0.2 V of vcc, as a real source does, and the sense amplifiers have resistor tails. The amplifier is now settled 100 ns after the supplies.
+
+Peaking at 55 GHz
+-----------------
+
+With L_M = 150 pH the fast_cold corner at code 15 peaked 9 to 10 dB at 55 GHz, where the interstage coil resonates with the cascode node, and Rollett K went negative. L_M is now 100 pH.
+
+Bias and sense path
+-------------------
+
+A DAC that switched the sources of its branches kicked nbias and ncas through Cgs and overshot 277%. The branches now stay on and are steered into the replica base or dumped into vbb. Make-before-break drivers let 0111 to 1000 pass 15 units for a moment, so every bit is now driven by two fast inverters and all bits move together. In the sense amplifiers the kit's area mismatch of each npn13G2 also moves its re and its capacitances, so one device a side set a 3% ratio error between the two amplifiers. Eight separate devices a side with the load pole near 2.5 GHz fixed it. Latch kickback pushed its inputs to 1.41 V until 1 pF was placed on each.

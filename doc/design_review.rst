@@ -67,3 +67,65 @@ The plan of kinline-amp was reviewed against the specification before design wor
      - major
      - About 16 instances a detector, selft = 0 below 100 uA, one ramp a sample.
      - CI wall time in the README
+   * - SR1
+     - The replica's V_CE is two VBE (1.8 V at -40 C) and the helper's V_CE reaches 1.8 V at 2.625 V and 85 C, and no bench printed either.
+     - major
+     - 2 kohm between the helper base and the replica collector, and a collector resistor on the helper. The vbb bench prints the largest V_CE and V_BC of the bias devices.
+     - vbb bench at every corner; the 2.625 V, 85 C crossing was run on the earlier helper only (listed below)
+   * - SR2
+     - The highest frequency within 3 dB of the 1 GHz gain hides a hole or a peak inside the band, and any departure below 1 GHz.
+     - major
+     - The bandwidth is the first frequency above 1 GHz where abs(S21) departs by 3 dB from its 1 GHz value, and it is 0 when abs(S21) departs by 3 dB anywhere from 0.1 to 1 GHz.
+     - kinline.sparam and tests/test_sparam.py, sparam bench
+   * - SR3
+     - The vbb follower only sources current, so a downward code step leaves the in pin to discharge through the cells' base current, about 80 ns.
+     - major
+     - A 500 ohm pull-down and a PTAT sink on vbb. The vbb bench steps 0111 to 1000 and 1000 to 0100 and reports the worse settling.
+     - vbb bench (row vbb_overshoot and settle_ns)
+   * - SR4
+     - The sense amplifier with gm Re = 8 and a gain of 3 needs a 1.67 V load drop at 85 C, which 2.375 V cannot give.
+     - blocking
+     - gm (Re + re) near 0.5, because the absolute gain cancels between the two matched amplifiers, and 250 ohm loads for the real detector load.
+     - detector bench at every corner, 30-sample run
+   * - D1
+     - R_s set to the divider's Thevenin resistance less 25 ohm unbalances the sense nodes, because both sense networks are driven from pin voltages and each pin has its own 25 ohm outside the ratio.
+     - major
+     - R_s equals R_top in parallel with R_bot, and R_top is trimmed by an AC point so the ratio is 1/3.162 at 1 GHz.
+     - detector bench
+   * - D2
+     - With 150 fF on each common-base base and no bypass on vsw, the Q3 bases carried the signal in the low range and the range step was 4.5 to 5.0 dB at tt.
+     - blocking
+     - 1 pF cap_cmim on each common-base base.
+     - range bench (rows low_range_min, low_range_max)
+   * - D3
+     - The follower that drives vbb ran at 0.3 mA with 2.4 pF, so the base-line termination saw about 80 ohm at 0.5 to 1 GHz. S11 was -6.6 dB and abs(S21) rose 3 dB at 0.5 GHz.
+     - blocking
+     - About 2 mA in the follower through a 500 ohm pull-down, 20 pF on vbb, and 5.4 pF on the helper base as the loop's dominant pole.
+     - sparam bench (rows s11, bandwidth), vbb bench (row vbb_overshoot)
+   * - D4
+     - Q3 is off in the high range with its collector at vcc, so its V_CE reached 1.78 V at the tone's trough.
+     - major
+     - A 2.2 kohm bleed from the Q3 collector to ground holds it near 0.88 vcc.
+     - cal bench (cell_vce_max_v), range bench
+   * - D5
+     - With Q1 of Nx=4 (re = 7.1 ohm), x grew from 0.45 to 0.8 over the code range, the dB steps shrank with the code, and the span above the mid code was 1.38 to 1.46 dB.
+     - blocking
+     - Q1 of Nx=8 (re = 3.6 ohm) with Re of 2.9 ohm, so x is 0.28 to 0.40 at the mid code, and a 1.3 mV LSB at vbb.
+     - trim bench at every corner
+   * - D6
+     - The amplifier came up 250 ns after the supplies: 1200 um of sink gate on nbias (the sense amplifier tails) took the 20 uA reference about 600 ns to charge.
+     - blocking
+     - Resistor tails in the sense amplifiers. The benches' PTAT source also loses its current within 0.2 V of vcc, as a real source does, instead of driving iptat to 18 V.
+     - cal bench from a supply ramp (gain_pretrim_db is taken 250 ns after the supplies)
+   * - D7
+     - With L_M = 150 pH, abs(S21) peaked 9 to 10 dB at 55 GHz at fast_cold and code 15, and Rollett K fell below 1.
+     - blocking
+     - L_M = 100 pH.
+     - sparam bench at fast_cold (row rollett_k)
+   * - D8
+     - A preamp gain of 30 with loads to vcc spans the latch inputs from 0.54 to 1.13 V over corners.
+     - major
+     - Gain of 8 with a 0.52 divider into the latch, which the latch offset allows.
+     - detector bench, latch input levels
+
+Not run yet: the 2.625 V, 85 C crossing on the final bias, and the latch alone under mismatch (a 10-sample scratch run of the latch gave 5.7 mV, above the 5 mV the plan gives; the 30-sample detector run includes the latch).

@@ -17,3 +17,13 @@ $(COSIM_LIB): $(COSIM_SOURCES) logic/logic.mk
 	  ngspice vlnggen -- -sv --top-module kinline_cal_cosim \
 	  kinline_cal_cosim.v $(abspath logic/kinline_cal.sv)
 	@test -s $@
+
+# self-checking bench and reset test in icarus, run by signoff as the logic bench
+LOGIC_BENCH_DIR := $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),$(BUILD)/logic)
+
+.PHONY: logic-bench
+
+logic-bench: logic/kinline_cal.sv benches/tb_kinline_cal.sv
+	mkdir -p $(LOGIC_BENCH_DIR)
+	iverilog -g2012 -o $(LOGIC_BENCH_DIR)/tb_kinline_cal.vvp $^
+	vvp -n $(LOGIC_BENCH_DIR)/tb_kinline_cal.vvp

@@ -26,8 +26,8 @@ X3 b3 c3 m3a m3b vcas vsw vcc vss gain_cell
 X4 b4 c4 m4a m4b vcas vsw vcc vss gain_cell
 
 * interstage coils of the bandwidth-enhanced cascode
-XLM1 m1a m1b coil l=150p
-XLM2 m2a m2b coil l=150p
-XLM3 m3a m3b coil l=150p
-XLM4 m4a m4b coil l=150p
+XLM1 m1a m1b coil l=100p
+XLM2 m2a m2b coil l=100p
+XLM3 m3a m3b coil l=100p
+XLM4 m4a m4b coil l=100p
 .ends gain_array
