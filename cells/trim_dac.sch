@@ -62,12 +62,12 @@ C {lab_pin.sym} 1480 0 0 0 {name=l31 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1520 -30 0 0 {name=l32 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1520 0 0 0 {name=l33 sig_type=std_logic lab=vcc}
 T {wide for low VSG, iref headroom at 2.375 V} 1540 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=Pi w=36u l=1u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=Pi w=33.5u l=1u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 30 0 0 {name=l34 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1780 0 0 0 {name=l35 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1820 -30 0 0 {name=l36 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1820 0 0 0 {name=l37 sig_type=std_logic lab=vcc}
-T {4.5 x, 0.23 mA replica current, 1.3 mA a Q1 at code 8} 1840 40 0 0 0.2 0.2 {}
+T {4.2 x, 0.21 mA replica current, 1.2 mA a Q1 at code 8, so the gain before trim is centred at the tone} 1840 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=Pc w=8u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 30 0 0 {name=l38 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 2080 0 0 0 {name=l39 sig_type=std_logic lab=pd}

@@ -40,133 +40,133 @@ Characteristics
      - limit
      - bench
    * - calibrated gain at the 1 GHz, 50 mV tone (dB)
-     - CAL_TT
-     - CAL_SC
-     - CAL_SH
-     - CAL_FC
+     - 9.75
+     - 9.62
+     - 9.76
+     - 9.79
      - 9 to 11
      - cal
    * - gain before trim, code 1000 (dB)
-     - PRE_TT
-     - PRE_SC
-     - PRE_SH
-     - PRE_FC
+     - 10.19
+     - 10.48
+     - 9.75
+     - 10.88
      - 8.8 to 11.2
      - cal
    * - code after calibration
-     - CODE_TT
-     - CODE_SC
-     - CODE_SH
-     - CODE_FC
+     - 6
+     - 4
+     - 8
+     - 3
      -
      - cal
    * - small-signal gain at 1 GHz, code 1000 (dB)
-     - 10.34
-     - 10.63
-     - 10.10
-     - 10.65
+     - 9.91
+     - 10.24
+     - 9.67
+     - 10.20
      -
      - trim
    * - trim span above the mid code (dB)
-     - 1.59
-     - 1.60
-     - 1.52
-     - 1.70
+     - 1.65
+     - 1.67
+     - 1.58
+     - 1.76
      - 1.5 or more
      - trim
    * - trim span below the mid code (dB)
-     - 2.11
-     - 2.23
-     - 2.05
-     - 2.24
+     - 2.18
+     - 2.31
+     - 2.12
+     - 2.30
      - 1.5 or more
      - trim
    * - largest trim step (dB)
+     - 0.29
+     - 0.31
      - 0.28
-     - 0.30
-     - 0.27
      - 0.30
      - 0.35 or less
      - trim
    * - gm (Re + re) of Q1 at the mid code
-     - 0.30
-     - 0.40
-     - 0.31
      - 0.28
+     - 0.38
+     - 0.29
+     - 0.26
      - 1 or less
      - trim
    * - high range less low range, least and most over codes 0, 8, 15 (dB)
-     - 5.78, 5.86
-     - 5.78, 5.86
-     - 5.74, 5.82
+     - 5.79, 5.86
      - 5.79, 5.87
+     - 5.75, 5.83
+     - 5.80, 5.88
      - 5.4 to 6.6
      - range
    * - 3-dB bandwidth, both ranges, codes 0 and 15 (GHz)
-     - 57.0
-     - 61.6
-     - 41.7
-     - 43.2
+     - 59.0
+     - 47.5
+     - 39.6
+     - 44.3
      - 18 or more
      - sparam
    * - worst S11, 0.5 to 15 GHz (dB)
      - -14.4
-     - -13.8
+     - -13.9
      - -14.0
-     - -15.7
+     - -15.8
      - -8 or less
      - sparam
    * - worst S22, 0.5 to 15 GHz (dB)
      - -23.1
      - -17.6
      - -17.1
-     - -27.0
+     - -26.9
      - -8 or less
      - sparam
    * - least Rollett K, 0.1 to 60 GHz
-     - 5.99
-     - 7.25
-     - 9.42
-     - 4.32
+     - 6.76
+     - 7.97
+     - 10.2
+     - 5.04
      - above 1
      - sparam
    * - largest abs(delta), 0.1 to 60 GHz
-     - 0.092
-     - 0.079
-     - 0.068
-     - 0.120
+     - 0.082
+     - 0.074
+     - 0.064
+     - 0.102
      - below 1
      - sparam
    * - vbb overshoot, code steps 0111 to 1000 and 1000 to 0100 (%)
-     - 3.2
+     - 2.8
+     - 3.1
      - 3.6
-     - 4.0
-     - 2.1
+     - 1.8
      - 10 or less
      - vbb
    * - in-pin settling to 10% of a code step (ns)
-     - 19.0
+     - 19.1
      - 20.6
      - 20.3
      - 17.9
      -
      - vbb
    * - sense path error at the 50 mV tone, nominal devices (%)
-     - DET_TT
+     - -0.22
      - -0.80
      - -0.84
      - 0.64
      - within 4
      - detector
    * - noise figure at 10 GHz, estimated from .noise (dB)
-     - NF_TT
-     - 4.11
-     - 5.42
-     - 3.96
+     - 4.81
+     - 4.15
+     - 5.48
+     - 4.02
      - 7 or less (stretch)
      - noise
    * - total power, code 15, high range, tone on (mW)
-     - PW_TT
+     - 53.3
      -
      -
      -
@@ -181,5 +181,7 @@ The sense path error over a fixed-seed 30-sample mismatch run at tt is DET_MC.
 
 Notes on the curves
 -------------------
+
+The calibrated gain sits 0.2 to 0.4 dB under 10 dB at every corner. The search ends on the code just below the comparator's flip, which leaves half a step (about 0.15 dB) of truncation, and the second harmonic of the single-ended cells lifts the peak-to-peak reading of the output by up to 0.3 dB (the peak-to-peak detection of the design review's DR3), so the comparator flips early. The search takes 28 cycles at every corner.
 
 abs(S21) rises about 1.2 dB near 0.25 GHz and S11 reaches -13 dB there, because the far-end base termination returns to vbb, whose follower and 20 pF are not a perfect AC ground below 1 GHz. The gain falls gently from 1 to 20 GHz as the coil loss grows, and the interstage coils lift it again above 40 GHz.

@@ -2,6 +2,8 @@
 
 Run after `signoff sim signoff/kinline.toml sparam --corner tt`:
     python3 doc/plot_sparam.py build/signoff/kinline.sim.sparam/spec/sparam/tt doc/sparam_tt.png
+
+signoff names the run folder after the configuration, kinline.sim.sparam for signoff/kinline.toml.
 """
 
 import sys

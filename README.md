@@ -18,27 +18,27 @@ kinline-amp is a 0.1 to 18 GHz distributed gain stage for the receive path of an
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), simulated by `signoff sim signoff/kinline.toml BENCH --corner tt` on this revision, unless the row says otherwise. The specification's limits are in signoff/kinline.limits.toml.
+All figures are from the schematic (no block is drawn yet), simulated by `signoff sim signoff/kinline.toml BENCH --corner tt` on this revision. doc/datasheet.rst gives the same figures at the other three corners. The specification's limits are in signoff/kinline.limits.toml.
 
 | figure | value at tt | limit | bench |
 |---|---|---|---|
-| calibrated gain at the 1 GHz tone | CAL_GAIN dB | 9 to 11 dB | cal |
-| gain at the mid code before trim | CAL_PRE dB | 8.8 to 11.2 dB | cal |
-| trim code after calibration | CAL_CODE | | cal |
-| cycles from reset release to done | CAL_CYCLES | 32 at most | cal |
-| 3-dB bandwidth, both ranges, codes 0 and 15 | SP_BW GHz | 18 GHz at least | sparam |
-| worst S11, 0.5 to 15 GHz | SP_S11 dB | -8 dB at most | sparam |
-| worst S22, 0.5 to 15 GHz | SP_S22 dB | -8 dB at most | sparam |
-| least Rollett K, 0.1 to 60 GHz | SP_K | above 1 | sparam |
-| largest abs(delta), 0.1 to 60 GHz | SP_D | below 1 | sparam |
-| total power, code 15, high range | PW_MW mW | 80 mW at most | power |
-| sense path error at the 50 mV tone, no mismatch | DET_ERR % | within 4% | detector |
-| trim span above the mid code | TR_UP dB | 1.5 dB at least | trim |
-| trim span below the mid code | TR_DN dB | 1.5 dB at least | trim |
-| largest trim step | TR_STEP dB | 0.35 dB at most | trim |
-| gm (Re + re) at the mid code | TR_X | 1 at most | trim |
-| low range below high range, codes 0, 8, 15 | RG_MIN to RG_MAX dB | 5.4 to 6.6 dB | range |
-| noise figure at 10 GHz, estimated from .noise | NF_DB dB | 7 dB (stretch) | noise |
+| calibrated gain at the 1 GHz tone | 9.75 dB | 9 to 11 dB | cal |
+| gain at the mid code before trim | 10.19 dB | 8.8 to 11.2 dB | cal |
+| trim code after calibration | 6 (0110) | | cal |
+| cycles from reset release to done | 28 | 32 at most | cal |
+| 3-dB bandwidth, both ranges, codes 0 and 15 | 59.0 GHz | 18 GHz at least | sparam |
+| worst S11, 0.5 to 15 GHz | -14.4 dB | -8 dB at most | sparam |
+| worst S22, 0.5 to 15 GHz | -23.1 dB | -8 dB at most | sparam |
+| least Rollett K, 0.1 to 60 GHz | 6.76 | above 1 | sparam |
+| largest abs(delta), 0.1 to 60 GHz | 0.082 | below 1 | sparam |
+| total power, code 15, high range | 53.3 mW | 80 mW at most | power |
+| sense path error at the 50 mV tone, no mismatch | -0.22 % | within 4% | detector |
+| trim span above the mid code | 1.65 dB | 1.5 dB at least | trim |
+| trim span below the mid code | 2.18 dB | 1.5 dB at least | trim |
+| largest trim step | 0.29 dB | 0.35 dB at most | trim |
+| gm (Re + re) at the mid code | 0.28 | 1 at most | trim |
+| low range below high range, codes 0, 8, 15 | 5.79 to 5.86 dB | 5.4 to 6.6 dB | range |
+| noise figure at 10 GHz, estimated from .noise | 4.81 dB | 7 dB (stretch) | noise |
 
 The detector row of the specification is judged over a fixed-seed 30-sample mismatch run at tt: DET_MC. Every corner of the run in CI is printed by `signoff run`; the rows that are not met yet are listed in signoff/pending with their figures.
 
