@@ -7,7 +7,6 @@ kinline-amp start-up calibration at the 1 GHz tone with the controller in d_cosi
 .include netlist/kinline_amp.spice
 
 .csparam vlogic={vddl}
-.csparam vanalog={vdd}
 
 * supplies ramp up in 50 ns, the ptat reference follows vcc
 Vcc vcc 0 pwl(0 0 50n {vdd})

@@ -5,6 +5,8 @@ detector: balance ramp of the sense path
 
 .param amp_in = 0.05
 .param balance = 3.162
+.param ramp = 1
+.param step = 0
 
 * supplies
 vcc vcc 0 {vdd}
@@ -22,9 +24,11 @@ bin src_in 0 v = 0.85 - 0.0014*(temper-27) + amp_in*sin(2*pi*1e9*time)
 vain src_in ac_in dc 0 ac 1
 rin ac_in in 25
 
-* out pin tone, ramped from -8% to +8% and back
+* out pin tone, ramped from -8% to +8% and back, or held and stepped by 4 LSB
+* of dc (48 mV with a 1 ns edge) for the code-step case
 vmod mod 0 pwl(0 -0.08 60n -0.08 380n 0.08 700n -0.08)
-bout src_out 0 v = 2.2 + balance*amp_in*(1 + v(mod))*sin(2*pi*1e9*time)
+vstep dcstep 0 pwl(0 0 60n 0 61n {0.048*step})
+bout src_out 0 v = 2.2 + v(dcstep) + balance*amp_in*(1 + ramp*v(mod))*sin(2*pi*1e9*time)
 vaout src_out ac_out dc 0 ac 1
 rout ac_out out 25
 
@@ -123,5 +127,25 @@ meas tran vd_b find vd at=290n
 let per_pct = (vd_b - vd_a)/7
 let per_pct_mv = per_pct*1000
 echo "detector_mv_per_pct = $&per_pct_mv"
+set per_pct = "$&per_pct"
+
+* code step at the balanced tone
+alterparam ramp = 0
+alterparam step = 1
+reset
+save xsp.dip xsp.din xsp.dop xsp.don
+tran 20p 120n
+let vd = v(xsp.dop) - v(xsp.dip) + v(xsp.don) - v(xsp.din)
+meas tran vd_0 avg vd from=40n to=60n
+let excess_v = abs(vd - vd_0) - abs($per_pct)
+meas tran excess_max max excess_v from=60n to=120n
+let recover = 0
+if excess_max > 0
+  meas tran t_last when excess_v=0 fall=last from=60n to=120n
+  let recover = (t_last - 60n)*1e9
+end
+echo "step_recover_ns = $&recover"
+let step_peak = (excess_max + abs($per_pct))/abs($per_pct)
+echo "step_peak_pct = $&step_peak"
 .endc
 .end

@@ -128,4 +128,6 @@ The plan of kinline-amp was reviewed against the specification before design wor
      - Gain of 8 with a 0.52 divider into the latch, which the latch offset allows.
      - detector bench, latch input levels
 
-Not run yet: the 2.625 V, 85 C crossing on the final bias, and the latch alone under mismatch (a 10-sample scratch run of the latch gave 5.7 mV, above the 5 mV the plan gives; the 30-sample detector run includes the latch).
+Still open: the largest V_CE of the gain cells over the calibration run is 1.70 V at slow_cold and 1.71 V at fast_cold, over the plan's 1.6 V, and the device that sets it has not been found. The plan already left Q2 at fast_cold open for this reason.
+
+Not run yet: the 2.625 V, 85 C crossing on the final bias, and the latch alone under mismatch. A 10-sample scratch run of the latch gave 5.7 mV, above the 5 mV that the plan gives, and the 30-sample detector run includes the latch.

@@ -40,7 +40,7 @@ All figures are from the schematic (no block is drawn yet), simulated by `signof
 | low range below high range, codes 0, 8, 15 | 5.79 to 5.86 dB | 5.4 to 6.6 dB | range |
 | noise figure at 10 GHz, estimated from .noise | 4.81 dB | 7 dB (stretch) | noise |
 
-The detector row of the specification is judged over a fixed-seed 30-sample mismatch run at tt: DET_MC. Every corner of the run in CI is printed by `signoff run`; the rows that are not met yet are listed in signoff/pending with their figures.
+The detector row of the specification is judged over a fixed-seed 30-sample mismatch run at tt: -2.67% to +1.77% (first CI run of the clean clone on this revision). Every corner of the run in CI is printed by `signoff run`; the rows that are not met yet are listed in signoff/pending with their figures.
 
 ## Ports
 
@@ -85,6 +85,12 @@ The project needs the machine's tools on PATH: ngspice 45 with Verilator d_cosim
 
 ## Open items
 
-signoff/pending lists every row of the specification that is not met or not built yet, with its reason. In this revision these are the model and its agreement row, the logic bench and the OpenROAD flow of the controller, the drawn core (so every row marked "extracted core" is judged on the schematic), and the planted faults.
+signoff/pending lists every row of the specification that is not met or not built yet, with its reason. In this revision these are the model with its agreement row and the stretch row on group delay, the OpenROAD flow of the controller, the drawn core (so every row marked "extracted core" is judged on the schematic), and the planted faults.
+
+These checks are open outside signoff:
+
+- The largest V_CE of the gain cells over the calibration run is 1.70 V at slow_cold and 1.71 V at fast_cold, above the 1.6 V that every npn13G2 must keep. No row covers it yet, and the device that sets it has not been found.
+- The crossings of the specification's ranges outside CI have not been run: fast and hot at low supply, and slow transistors with fast passives. The bias alone was run at 2.625 V and 85 C only before its follower current was raised.
+- The latch alone has not been shown to keep its offset under 5 mV. One 10-sample run of the latch gave 5.7 mV. The 30-sample detector run includes the latch.
 
 CI wall time: CI_TIME.
