@@ -173,7 +173,7 @@ Characteristics
      - 80 or less
      - power
 
-The sense path error over a fixed-seed 30-sample mismatch run at tt is -2.67% to +1.77% (first CI run of the clean clone on this revision).
+The sense path error over a fixed-seed 30-sample mismatch run at tt is -2.67% to +1.77% over the 30 samples (signoff run in `bash .ci/run` on a clean clone of this revision).
 
 .. figure:: sparam_tt.png
 

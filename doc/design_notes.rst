@@ -52,3 +52,8 @@ Bias and sense path
 -------------------
 
 A DAC that switched the sources of its branches kicked nbias and ncas through Cgs and overshot 277%. The branches now stay on and are steered into the replica base or dumped into vbb. Make-before-break drivers let 0111 to 1000 pass 15 units for a moment, so every bit is now driven by two fast inverters and all bits move together. In the sense amplifiers the kit's area mismatch of each npn13G2 also moves its re and its capacitances, so one device a side set a 3% ratio error between the two amplifiers. Eight separate devices a side with the load pole near 2.5 GHz fixed it. Latch kickback pushed its inputs to 1.41 V until 1 pF was placed on each.
+
+Code-step case left out of CI
+-----------------------------
+
+The code-step case of the sense path first had a bench of its own, held by a project goal on its recovery time. signoff runs only the benches that a row of the specification uses, so the bench never ran and the goal failed for want of a figure. The case is now a second transient in the detector bench, after the balance ramp, with the same mismatch draw.

@@ -40,7 +40,7 @@ All figures are from the schematic (no block is drawn yet), simulated by `signof
 | low range below high range, codes 0, 8, 15 | 5.79 to 5.86 dB | 5.4 to 6.6 dB | range |
 | noise figure at 10 GHz, estimated from .noise | 4.81 dB | 7 dB (stretch) | noise |
 
-The detector row of the specification is judged over a fixed-seed 30-sample mismatch run at tt: -2.67% to +1.77% (first CI run of the clean clone on this revision). Every corner of the run in CI is printed by `signoff run`; the rows that are not met yet are listed in signoff/pending with their figures.
+The detector row of the specification is judged over a fixed-seed 30-sample mismatch run at tt: -2.67% to +1.77% over the 30 samples (signoff run in `bash .ci/run` on a clean clone of this revision). Every corner of the run in CI is printed by `signoff run`; the rows that are not met yet are listed in signoff/pending with their figures.
 
 ## Ports
 
@@ -93,4 +93,4 @@ These checks are open outside signoff:
 - The crossings of the specification's ranges outside CI have not been run: fast and hot at low supply, and slow transistors with fast passives. The bias alone was run at 2.625 V and 85 C only before its follower current was raised.
 - The latch alone has not been shown to keep its offset under 5 mV. One 10-sample run of the latch gave 5.7 mV. The 30-sample detector run includes the latch.
 
-CI wall time: CI_TIME.
+CI wall time: 1582 s on 8 cores, for `bash .ci/run` on a clean clone of this revision. The calibration transient takes 16 to 20 CPU-min a corner, more than the plan's 5, because the whole circuit holds 184 npn13G2 (162 of them in the sense path) and each run covers 730 ns in 25 ps steps. A detector sample takes about 3 CPU-min against the plan's 2. On 2 cores the same work should take roughly four times as long, which has not been tried.
