@@ -93,4 +93,4 @@ These checks are open outside signoff:
 - The crossings of the specification's ranges outside CI have not been run: fast and hot at low supply, and slow transistors with fast passives. The bias alone was run at 2.625 V and 85 C only before its follower current was raised.
 - The latch alone has not been shown to keep its offset under 5 mV. One 10-sample run of the latch gave 5.7 mV. The 30-sample detector run includes the latch.
 
-CI wall time: 1582 s on 8 cores, for `bash .ci/run` on a clean clone of this revision. The calibration transient takes 16 to 20 CPU-min a corner, more than the plan's 5, because the whole circuit holds 184 npn13G2 (162 of them in the sense path) and each run covers 730 ns in 25 ps steps. A detector sample takes about 3 CPU-min against the plan's 2. On 2 cores the same work should take roughly four times as long, which has not been tried.
+CI wall time: 1582 s on 8 cores, for `bash .ci/run` on a clean clone, measured before the d_cosim smoke test (about 30 s) joined the Python tests. The calibration transient takes 16 to 20 CPU-min a corner, more than the plan's 5, because the whole circuit holds 184 npn13G2 (162 of them in the sense path) and each run covers 730 ns in 25 ps steps. A detector sample takes about 3 CPU-min against the plan's 2. On 2 cores the same work should take roughly four times as long, which has not been tried.
