@@ -23,7 +23,7 @@ netlist: $(CELL_NETLISTS)
 $(BUILD)/cells/%.spice: cells/%.sch
 	@mkdir -p $(@D) $(BUILD)/xschem-home/.xschem
 	HOME=$(abspath $(BUILD)/xschem-home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $<
+	  --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(abspath cells)' -o $(abspath $(@D)) $<
 	@test -s $@
 	@if grep -q 'IS MISSING' $@; then echo "$@: symbol without a netlist"; rm -f $@; exit 1; fi
 
@@ -41,3 +41,6 @@ test: all pytest
 
 clean:
 	rm -rf $(BUILD)
+
+# the core's netlist carries its cells' subcircuits
+$(BUILD)/cells/gain_core.spice: cells/gain_cell.sch cells/gain_cell.sym cells/bias_mirror.sch cells/bias_mirror.sym

@@ -50,10 +50,10 @@ save in out done ctl0 ctl1 ctl2 ctl3 cmp
 + xdut.xarr.c1 xdut.xarr.c2 xdut.xarr.c3 xdut.xarr.c4
 + xdut.xarr.m1a xdut.xarr.m2a xdut.xarr.m3a xdut.xarr.m4a
 + xdut.xarr.m1b xdut.xarr.m2b xdut.xarr.m3b xdut.xarr.m4b
-+ xdut.xarr.x1.e1 xdut.xarr.x2.e1 xdut.xarr.x3.e1 xdut.xarr.x4.e1
-+ xdut.xarr.x1.b2 xdut.xarr.x2.b2 xdut.xarr.x3.b2 xdut.xarr.x4.b2
-+ xdut.xarr.x1.b3 xdut.xarr.x2.b3 xdut.xarr.x3.b3 xdut.xarr.x4.b3
-+ xdut.xarr.x1.c3 xdut.xarr.x2.c3 xdut.xarr.x3.c3 xdut.xarr.x4.c3
++ xdut.xarr.xcore.x1.e1 xdut.xarr.xcore.x2.e1 xdut.xarr.xcore.x3.e1 xdut.xarr.xcore.x4.e1
++ xdut.xarr.xcore.x1.b2 xdut.xarr.xcore.x2.b2 xdut.xarr.xcore.x3.b2 xdut.xarr.xcore.x4.b2
++ xdut.xarr.xcore.x1.b3 xdut.xarr.xcore.x2.b3 xdut.xarr.xcore.x3.b3 xdut.xarr.xcore.x4.b3
++ xdut.xarr.xcore.x1.c3 xdut.xarr.xcore.x2.c3 xdut.xarr.xcore.x3.c3 xdut.xarr.xcore.x4.c3
 tran 25p 730n 0 25p
 
 * fundamental at 1 ghz over whole periods: before trim (reset, code 1000) and after done
@@ -89,11 +89,11 @@ let vce_cells = vector(12)
 let vbc_cells = vector(8)
 let index = 0
 foreach cell 1 2 3 4
-  let vce_cells[index] = vecmax(v(xdut.xarr.m{$cell}a) - v(xdut.xarr.x{$cell}.e1))
+  let vce_cells[index] = vecmax(v(xdut.xarr.m{$cell}a) - v(xdut.xarr.xcore.x{$cell}.e1))
   let vce_cells[index + 4] = vecmax(v(xdut.xarr.c{$cell}) - v(xdut.xarr.m{$cell}b))
-  let vce_cells[index + 8] = vecmax(v(xdut.xarr.x{$cell}.c3) - v(xdut.xarr.m{$cell}b))
+  let vce_cells[index + 8] = vecmax(v(xdut.xarr.xcore.x{$cell}.c3) - v(xdut.xarr.m{$cell}b))
   let vbc_cells[index] = vecmax(v(xdut.xarr.b{$cell}) - v(xdut.xarr.m{$cell}a))
-  let vbc_cells[index + 4] = vecmax(v(xdut.xarr.x{$cell}.b2) - v(xdut.xarr.c{$cell}))
+  let vbc_cells[index + 4] = vecmax(v(xdut.xarr.xcore.x{$cell}.b2) - v(xdut.xarr.c{$cell}))
   let index = index + 1
 end
 let cell_vce_max = vecmax(vce_cells)

@@ -1,6 +1,7 @@
 vbb code-step response of the bias loop with the gain array as its load
 .include netlist/coil.spice
 .include netlist/gain_array.spice
+.include netlist/bias.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supplies and ptat reference
@@ -27,11 +28,8 @@ XU3 code3 a3 vddl 0 sg13g2_buf_2
 XUR range_sel ar vddl 0 sg13g2_buf_2
 
 * bias and its load
-XDAC iptat code0 code1 code2 code3 idac iref vbb nbias ncas vcc vddl 0 trim_dac
-XMIR iref idac vbb nbias ncas vcc 0 bias_mirror
-XCAS vcas voff vcc 0 casc_bias
-XRSW range_sel vsw vcas voff vcc vddl 0 range_switch
-XARR in out vbb vcas vsw vcc 0 gain_array
+XBIAS iptat code0 code1 code2 code3 range_sel iref idac vbb vcas vsw nbias ncas vcc vddl 0 bias
+XARR in out vbb iref idac nbias ncas vcas vsw vcc 0 gain_array
 
 * 50 ohm source and load, ac-coupled
 Cin in src 100p
@@ -46,18 +44,18 @@ option method=gear reltol=1e-4
 tran 20p 2u 0 20p
 
 * bias device stress after the supplies are valid
-let vce_rep = v(xmir.rc) - v(xmir.re)
-let vce_hlp = v(xmir.hc) - v(vbb)
-let vbc_rep = v(idac) - v(xmir.rc)
-let vbc_hlp = v(iref) - v(xmir.hc)
+let vce_rep = v(xarr.xcore.xmir.rc) - v(xarr.xcore.xmir.re)
+let vce_hlp = v(xarr.xcore.xmir.hc) - v(vbb)
+let vbc_rep = v(idac) - v(xarr.xcore.xmir.rc)
+let vbc_hlp = v(iref) - v(xarr.xcore.xmir.hc)
 meas tran vce_rep_max max vce_rep from=300n to=2u
 meas tran vce_hlp_max max vce_hlp from=300n to=2u
 meas tran vbc_rep_max max vbc_rep from=300n to=2u
 meas tran vbc_hlp_max max vbc_hlp from=300n to=2u
 let vce_max_v = max(vce_rep_max, vce_hlp_max)
 let vbc_max_v = max(vbc_rep_max, vbc_hlp_max)
-meas tran x0_min min v(xdac.x0) from=300n to=2u
-meas tran x3_min min v(xdac.x3) from=300n to=2u
+meas tran x0_min min v(xbias.xdac.x0) from=300n to=2u
+meas tran x3_min min v(xbias.xdac.x3) from=300n to=2u
 let dac_x_min_v = min(x0_min, x3_min)
 
 * settled levels
@@ -67,9 +65,9 @@ meas tran v4 avg v(vbb) from=1.95u to=2u
 meas tran p7 avg v(in) from=0.95u to=1u
 meas tran p8 avg v(in) from=1.45u to=1.5u
 meas tran p4 avg v(in) from=1.95u to=2u
-meas tran e8 avg v(xarr.x1.e1) from=1.45u to=1.5u
+meas tran e8 avg v(xarr.xcore.x1.e1) from=1.45u to=1.5u
 meas tran vcas_v avg v(vcas) from=1.45u to=1.5u
-meas tran voff_v avg v(voff) from=1.45u to=1.5u
+meas tran voff_v avg v(xbias.voff) from=1.45u to=1.5u
 meas tran vsw_v avg v(vsw) from=1.45u to=1.5u
 
 * overshoot of each step

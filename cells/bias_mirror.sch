@@ -24,10 +24,10 @@ C {lab_pin.sym} -20 0 0 0 {name=l9 sig_type=std_logic lab=idac}
 C {lab_pin.sym} 20 30 0 0 {name=l10 sig_type=std_logic lab=re}
 C {lab_pin.sym} 20 0 0 0 {name=l11 sig_type=std_logic lab=vss}
 T {replica, Nx 2 at a quarter of the Q1 current} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=Re w=15u l=0.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=Re w=17.25u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -30 0 0 {name=l12 sig_type=std_logic lab=re}
 C {lab_pin.sym} 300 30 0 0 {name=l13 sig_type=std_logic lab=vss}
-T {11.6 ohm, four Re} 340 40 0 0 0.2 0.2 {}
+T {11.6 ohm, four Re, same rppd length as Re} 340 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=Rsh w=2u l=1.74u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -30 0 0 {name=l14 sig_type=std_logic lab=vbb}
 C {lab_pin.sym} 600 30 0 0 {name=l15 sig_type=std_logic lab=idac}
@@ -54,10 +54,16 @@ C {sg13g2_pr/cap_cmim.sym} 2100 0 0 0 {name=Cb model=cap_cmim w=60u l=60u m=1 sp
 C {lab_pin.sym} 2100 -30 0 0 {name=l26 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 2100 30 0 0 {name=l27 sig_type=std_logic lab=vss}
 T {5.4 pF, dominant pole of the helper loop, well under the vbb pole of the 20 pF} 2140 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=Cv model=cap_cmim w=115u l=115u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 170 0 0 {name=l28 sig_type=std_logic lab=vbb}
-C {lab_pin.sym} 0 230 0 0 {name=l29 sig_type=std_logic lab=vss}
-T {20 pF, AC ground of the base-line termination down to 0.5 GHz} 40 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -200 200 0 0 {name=CvA model=cap_cmim w=66.5u l=66.5u m=1 spiceprefix=X}
+C {lab_pin.sym} -200 170 0 0 {name=l28 sig_type=std_logic lab=vbb}
+C {lab_pin.sym} -200 230 0 0 {name=l29 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -100 200 0 0 {name=CvB model=cap_cmim w=66.5u l=66.5u m=1 spiceprefix=X}
+C {lab_pin.sym} -100 170 0 0 {name=l38 sig_type=std_logic lab=vbb}
+C {lab_pin.sym} -100 230 0 0 {name=l39 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CvC model=cap_cmim w=66.5u l=66.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 170 0 0 {name=l40 sig_type=std_logic lab=vbb}
+C {lab_pin.sym} 0 230 0 0 {name=l41 sig_type=std_logic lab=vss}
+T {20 pF in three devices under the MIM area limit, AC ground of the base-line termination down to 0.5 GHz} -200 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 200 0 0 {name=Md w=2u l=2u ng=1 m=30 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 170 0 0 {name=l30 sig_type=std_logic lab=pdx}
 C {lab_pin.sym} 280 200 0 0 {name=l31 sig_type=std_logic lab=nbias}

@@ -10,7 +10,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=base}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=e1}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {common emitter, Nx=8 halves re, so x and the trim steps vary less over corners} 60 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 20 120 0 0 {name=RE w=60e-6 l=0.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 120 0 0 {name=RE w=69e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 90 0 0 {name=l5 lab=e1}
 C {lab_pin.sym} 20 150 0 0 {name=l6 lab=vss}
 T {2.9 ohm: x = gm (Re + re) near 0.3 at the mid code} 40 110 0 0 0.2 0.2 {}
@@ -64,22 +64,6 @@ C {sg13g2_pr/cap_cmim.sym} 300 -550 0 0 {name=CPAD model=cap_cmim w=5.7e-6 l=5.7
 C {lab_pin.sym} 300 -580 0 0 {name=l33 lab=coll}
 C {lab_pin.sym} 300 -520 0 0 {name=l34 lab=vss}
 T {collector padding, 49 fF, matches the tap delay to the base line} 320 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -300 0 0 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} -300 -30 0 0 {name=l35 lab=base}
-C {lab_pin.sym} -300 30 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -300 -150 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} -300 -180 0 0 {name=l37 lab=lm_a}
-C {lab_pin.sym} -300 -120 0 0 {name=l38 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -300 -250 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} -300 -280 0 0 {name=l39 lab=lm_b}
-C {lab_pin.sym} -300 -220 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 -650 0 0 {name=CW4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 300 -680 0 0 {name=l41 lab=coll}
-C {lab_pin.sym} 300 -620 0 0 {name=l42 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -300 120 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} -300 90 0 0 {name=l43 lab=e1}
-C {lab_pin.sym} -300 150 0 0 {name=l44 lab=vss}
-T {estimated wire loads} -360 180 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -600 0 0 {name=p0 lab=base}
 C {iopin.sym} -600 -570 0 0 {name=p1 lab=coll}
 C {iopin.sym} -600 -540 0 0 {name=p2 lab=lm_a}

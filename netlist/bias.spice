@@ -1,6 +1,5 @@
-.subckt bias iptat code0 code1 code2 code3 range_sel vbb vcas vsw nbias ncas vcc vddl vss
+.subckt bias iptat code0 code1 code2 code3 range_sel iref idac vbb vcas vsw nbias ncas vcc vddl vss
 XDAC iptat code0 code1 code2 code3 idac iref vbb nbias ncas vcc vddl vss trim_dac
-XMIR iref idac vbb nbias ncas vcc vss bias_mirror
 XCAS vcas voff vcc vss casc_bias
 XRSW range_sel vsw vcas voff vcc vddl vss range_switch
 .ends bias

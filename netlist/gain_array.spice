@@ -1,5 +1,5 @@
 * four-cell distributed gain array with its base and collector lines
-.subckt gain_array in out vbb vcas vsw vcc vss
+.subckt gain_array in out vbb iref idac nbias ncas vcas vsw vcc vss
 
 * base line, 50 ohm with 69 fF a section
 XLB0 in b1 coil l=86p
@@ -19,11 +19,9 @@ XLC2 c2 c3 coil l=172p
 XLC3 c3 c4 coil l=172p
 XLC4 c4 out coil l=86p
 
-* cells
-X1 b1 c1 m1a m1b vcas vsw vcc vss gain_cell
-X2 b2 c2 m2a m2b vcas vsw vcc vss gain_cell
-X3 b3 c3 m3a m3b vcas vsw vcc vss gain_cell
-X4 b4 c4 m4a m4b vcas vsw vcc vss gain_cell
+* drawn core: four cells and the bias mirror
+XCORE b1 b2 b3 b4 c1 c2 c3 c4 m1a m2a m3a m4a m1b m2b m3b m4b
++ vbb iref idac nbias ncas vcas vsw vcc vss gain_core
 
 * interstage coils of the bandwidth-enhanced cascode
 XLM1 m1a m1b coil l=100p
