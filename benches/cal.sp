@@ -84,20 +84,44 @@ let code = (bit3 gt half)*8 + (bit2 gt half)*4 + (bit1 gt half)*2 + (bit0 gt hal
 meas tran done_time when v(done)=$&half rise=1
 let cycles = ceil((done_time - 350n)/10n)
 
-* largest junction voltages of the gain cells over the whole run
-let vce_cells = vector(12)
-let vbc_cells = vector(8)
-let index = 0
+* largest junction voltages of the gain cells over the whole run, start-up included
+let cell_vce_max = -1
+let cell_vbc_max = -1
+set vce_device = none
+set vbc_device = none
 foreach cell 1 2 3 4
-  let vce_cells[index] = vecmax(v(xdut.xarr.m{$cell}a) - v(xdut.xarr.xcore.x{$cell}.e1))
-  let vce_cells[index + 4] = vecmax(v(xdut.xarr.c{$cell}) - v(xdut.xarr.m{$cell}b))
-  let vce_cells[index + 8] = vecmax(v(xdut.xarr.xcore.x{$cell}.c3) - v(xdut.xarr.m{$cell}b))
-  let vbc_cells[index] = vecmax(v(xdut.xarr.b{$cell}) - v(xdut.xarr.m{$cell}a))
-  let vbc_cells[index + 4] = vecmax(v(xdut.xarr.xcore.x{$cell}.b2) - v(xdut.xarr.c{$cell}))
-  let index = index + 1
+  let q1_vce = vecmax(v(xdut.xarr.m{$cell}a) - v(xdut.xarr.xcore.x{$cell}.e1))
+  let q2_vce = vecmax(v(xdut.xarr.c{$cell}) - v(xdut.xarr.m{$cell}b))
+  let q3_vce = vecmax(v(xdut.xarr.xcore.x{$cell}.c3) - v(xdut.xarr.m{$cell}b))
+  let q1_vbc = vecmax(v(xdut.xarr.b{$cell}) - v(xdut.xarr.m{$cell}a))
+  let q2_vbc = vecmax(v(xdut.xarr.xcore.x{$cell}.b2) - v(xdut.xarr.c{$cell}))
+  let q3_vbc = vecmax(v(xdut.xarr.xcore.x{$cell}.b3) - v(xdut.xarr.xcore.x{$cell}.c3))
+  if q1_vce > cell_vce_max
+    let cell_vce_max = q1_vce
+    set vce_device = "Q1 of cell $cell"
+  end
+  if q2_vce > cell_vce_max
+    let cell_vce_max = q2_vce
+    set vce_device = "Q2 of cell $cell"
+  end
+  if q3_vce > cell_vce_max
+    let cell_vce_max = q3_vce
+    set vce_device = "Q3 of cell $cell"
+  end
+  if q1_vbc > cell_vbc_max
+    let cell_vbc_max = q1_vbc
+    set vbc_device = "Q1 of cell $cell"
+  end
+  if q2_vbc > cell_vbc_max
+    let cell_vbc_max = q2_vbc
+    set vbc_device = "Q2 of cell $cell"
+  end
+  if q3_vbc > cell_vbc_max
+    let cell_vbc_max = q3_vbc
+    set vbc_device = "Q3 of cell $cell"
+  end
 end
-let cell_vce_max = vecmax(vce_cells)
-let cell_vbc_max = vecmax(vbc_cells)
+echo "largest V_CE of the cells at $vce_device, largest V_BC at $vbc_device"
 
 show q : vbe vbc
 echo "vin_peak_v = $&vin_peak"

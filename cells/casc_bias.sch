@@ -26,9 +26,9 @@ C {lab_pin.sym} 600 30 0 0 {name=l10 sig_type=std_logic lab=vss}
 T {2.94 kohm, 0.5 mA in the divider} 640 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=C1 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -30 0 0 {name=l11 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 900 30 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {5 pF, settles in 50 ns} 940 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 30 0 0 {name=l12 sig_type=std_logic lab=vcc}
+T {5 pF to vcc, so vcas follows a supply ramp instead of lagging it} 940 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C2 model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l13 sig_type=std_logic lab=voff}
-C {lab_pin.sym} 1200 30 0 0 {name=l14 sig_type=std_logic lab=vss}
-T {5 pF} 1240 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1200 30 0 0 {name=l14 sig_type=std_logic lab=vcc}
+T {5 pF to vcc, likewise} 1240 40 0 0 0.2 0.2 {}

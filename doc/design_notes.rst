@@ -57,3 +57,18 @@ Code-step case left out of CI
 -----------------------------
 
 The code-step case of the sense path first had a bench of its own, held by a project goal on its recovery time. signoff runs only the benches that a row of the specification uses, so the bench never ran and the goal failed for want of a figure. The case is now a second transient in the detector bench, after the balance ramp, with the same mismatch draw.
+
+Cascode bases lagging the supply ramp
+-------------------------------------
+
+The largest V_CE of the gain cells over a calibration run was 1.63 V at tt and 1.71 V at fast_cold, set by Q2 of cell 1 at the end of the 50 ns supply ramp, while the cells still carried no current. The collector line follows vcc through R_TC, but vcas charged its 5 pF to ground through the 1.4 kohm divider and stood 0.55 V short of its final value, so the Q2 emitters sat low. Both tap capacitors of casc_bias now return to vcc instead of ground. With the 4 pF of local base bypass on the ground side, vcas and voff start near their divider ratios and follow the ramp. The peak at fast_cold fell to 1.55 V, at the turn-on of the cells, and the settled figure is 1.45 V at the tone's crest.
+
+Symbol pins that disagree with the schematic
+--------------------------------------------
+
+xschem exited with status 10 on bias_mirror.sch once a symbol of the same name stood beside it, because the symbol declared every pin inout while the schematic has vbb as an output and nbias and ncas as inputs. The netlist was written, but make deleted it. The symbol's pin directions now match the schematic.
+
+Device stress bounds that read only the typical corner
+------------------------------------------------------
+
+signoff's goals read the figures of rows, not of benches. In a trial configuration, a stretch row with no bound handed its goal the tt figure alone, so a corner over 1.6 V would have passed. Each stress row of signoff/kinline.toml carries its bound as a stretch row, which makes signoff report the worst corner, and the two goals bound the worst of those rows.
