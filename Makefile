@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 include logic/logic.mk
 
 .DELETE_ON_ERROR:
-.PHONY: all netlist cosim calibrate test pytest signoff clean
+.PHONY: all netlist cosim calibrate test pytest signoff clean layout
 
 all: netlist cosim
 
@@ -44,3 +44,22 @@ clean:
 
 # the core's netlist carries its cells' subcircuits
 $(BUILD)/cells/gain_core.spice: cells/gain_cell.sch cells/gain_cell.sym cells/bias_mirror.sch cells/bias_mirror.sym
+
+# drawn core: kit device cells from the PCells, then the Magic script
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT := $(BUILD)/layout
+
+layout: $(LAYOUT)/gain_core.gds
+
+$(LAYOUT)/devices.txt: layout/pcells.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) layout/pcells.py $(@D) > $@
+
+# magic exits 0 on a failed script, so the log is searched too
+$(LAYOUT)/gain_core.gds: layout/gain_core.tcl $(LAYOUT)/devices.txt
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gain_core.tcl $(LAYOUT) $@ \
+	  > $(LAYOUT)/gain_core.log 2>&1 < /dev/null
+	@if grep -E '^Error|invalid command|expected' $(LAYOUT)/gain_core.log; then rm -f $@; exit 1; fi
+	@test -s $@
