@@ -60,34 +60,27 @@ for {set k 0} {$k < 4} {incr k} {
     place rppd_re [expr {$x + 26.3}] 15
     place ptap [expr {$x + 21}] 17
 
-    # Q1 emitter to RE: via2 over the emitter, M3 to M5 down to a M2 to M5 sheet on
-    # RE's south contact. Q1 sits east of RE's centre, so the current spreads along
-    # the sheet (69 x 4 um on M2 to M5, 9.9 um on M3 to M5 west of Q1).
-    # Sheets in parallel: M2 to M5 at 0.088 ohm/sq each, 0.022 ohm/sq together.
-    # Vertical run 15 um wide, 6 um long: 0.4 sq, 9 mohm. Spread along the sheet,
-    # 40 um west and 15 um east of the feed at about 10 um height: 13 mohm.
-    # Via1 row on RE's contact, 167 cuts at 9 ohm: 54 mohm. Via2 to via4 arrays:
-    # under 5 mohm. Q1 emitter to RE: about 0.08 ohm.
+    # Q1 emitter to RE, by hand from the kit's typical ITF (M2 to M5 0.088 ohm/sq,
+    # via1 to via4 9 ohm a cut): via2 on the emitter, 105 cuts, 86 mohm; M3 to M5 run
+    # and spread along RE, 21 mohm; via2 into the M2 sheet, 864 cuts, 10 mohm; via1
+    # row on RE's contact, 168 cuts, 54 mohm. Emitter to RE 0.17 ohm.
     stack m2 m3 [expr {$x + 65.175}] 7.315 [expr {$x + 79.775}] 8.67
     stack m3 m5 [expr {$x + 26.3}] 5.0 [expr {$x + 80}] 11.0
     stack m3 m5 [expr {$x + 26.3}] 11.0 [expr {$x + 95.3}] 12.0
     stack m2 m5 [expr {$x + 26.3}] 12.0 [expr {$x + 95.3}] 14.97
     rect via1 [expr {$x + 26.42}] 14.62 [expr {$x + 95.18}] 14.82
 
-    # RE to the cell's ground sheet: via1 row of 167 cuts at 9 ohm, 54 mohm, then the
-    # M2 to M5 sheet 94 x 4.5 um, under 5 mohm across. RE to ground: about 0.06 ohm.
-    # Q1 emitter to ground through metal: about 0.14 ohm.
+    # RE to the cell's ground sheet: via1 row of 168 cuts, 54 mohm. Q1 path 0.22 ohm.
     stack m2 m5 [expr {$x - ($k == 0 ? 5.0 : -1.0)}] 15.53 [expr {$x + 95.5}] 20.0
     rect via1 [expr {$x + 26.42}] 15.68 [expr {$x + 95.18}] 15.88
     rect via1 [expr {$x + 21.2}] 17.2 [expr {$x + 21.8}] 17.8
 
     if {$k == 2} {
-        # replica emitter to Re, drawn as Q1's at a quarter of the width: via1 row of
-        # 41 cuts, 0.22 ohm; sheets 17 um wide, under 0.02 ohm. Re to ground: via1
-        # row of 41 cuts, 0.22 ohm. Qr emitter to ground: about 0.46 ohm, 3.3 times
-        # Q1's 0.14 ohm.
+        # replica path at four times Q1's: via2 on the emitter, 21 cuts, 0.43 ohm;
+        # sheet 12 mohm; via2 into the M2 sheet, 216 cuts, 42 mohm; via1 rows of 42
+        # cuts on both contacts of Re, 0.21 ohm each. Qr path 0.91 ohm, 4.1 times Q1's.
         place rppd_rer [expr {$x + 2}] 15
-        stack m2 m3 [expr {$x + 8.875}] 7.315 [expr {$x + 12.375}] 8.67
+        stack m2 m3 [expr {$x + 9.05}] 7.315 [expr {$x + 12.1}] 8.67
         stack m3 m5 [expr {$x + 2}] 5.0 [expr {$x + 19.25}] 12.0
         stack m2 m5 [expr {$x + 2}] 12.0 [expr {$x + 19.25}] 14.97
         rect via1 [expr {$x + 2.12}] 14.62 [expr {$x + 19.13}] 14.82
