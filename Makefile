@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 include logic/logic.mk
 
 .DELETE_ON_ERROR:
-.PHONY: all netlist cosim calibrate test pytest signoff clean layout
+.PHONY: all netlist cosim calibrate test pytest signoff clean layout layout-picture
 
 all: netlist cosim
 
@@ -63,3 +63,9 @@ $(LAYOUT)/gain_core.gds: layout/gain_core.tcl $(LAYOUT)/devices.txt
 	  > $(LAYOUT)/gain_core.log 2>&1 < /dev/null
 	@if grep -E '^Error|invalid command|expected' $(LAYOUT)/gain_core.log; then rm -f $@; exit 1; fi
 	@test -s $@
+
+# committed picture of the drawn core, made from the built GDS
+layout-picture: doc/gain_core.png
+
+doc/gain_core.png: layout/picture.py $(LAYOUT)/gain_core.gds
+	$(PYTHON_EXE) layout/picture.py $(LAYOUT)/gain_core.gds $@
