@@ -3,6 +3,9 @@ kinline-amp gain core S-parameters between the lumped lines, both ranges, codes 
 .include netlist/coil.spice
 .include netlist/gain_array.spice
 .include netlist/bias.spice
+.include build/cells/trim_dac.spice
+.include build/cells/casc_bias.spice
+.include build/cells/range_switch.spice
 
 * supplies and ptat reference, as in the shared fixture
 Vcc vcc 0 {vdd}
