@@ -15,7 +15,7 @@ include logic/logic.mk
 .DELETE_ON_ERROR:
 .PHONY: all netlist cosim calibrate test pytest signoff clean layout layout-picture
 
-all: netlist cosim
+all: netlist cosim layout
 
 netlist: $(CELL_NETLISTS)
 

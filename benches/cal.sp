@@ -50,10 +50,10 @@ save in out done ctl0 ctl1 ctl2 ctl3 cmp
 + xdut.xarr.c1 xdut.xarr.c2 xdut.xarr.c3 xdut.xarr.c4
 + xdut.xarr.m1a xdut.xarr.m2a xdut.xarr.m3a xdut.xarr.m4a
 + xdut.xarr.m1b xdut.xarr.m2b xdut.xarr.m3b xdut.xarr.m4b
-+ xdut.xarr.xcore.x1.e1 xdut.xarr.xcore.x2.e1 xdut.xarr.xcore.x3.e1 xdut.xarr.xcore.x4.e1
-+ xdut.xarr.xcore.x1.b2 xdut.xarr.xcore.x2.b2 xdut.xarr.xcore.x3.b2 xdut.xarr.xcore.x4.b2
-+ xdut.xarr.xcore.x1.b3 xdut.xarr.xcore.x2.b3 xdut.xarr.xcore.x3.b3 xdut.xarr.xcore.x4.b3
-+ xdut.xarr.xcore.x1.c3 xdut.xarr.xcore.x2.c3 xdut.xarr.xcore.x3.c3 xdut.xarr.xcore.x4.c3
++ xdut.xarr.xcore.x1_e1 xdut.xarr.xcore.x2_e1 xdut.xarr.xcore.x3_e1 xdut.xarr.xcore.x4_e1
++ xdut.xarr.xcore.x1_b2 xdut.xarr.xcore.x2_b2 xdut.xarr.xcore.x3_b2 xdut.xarr.xcore.x4_b2
++ xdut.xarr.xcore.x1_b3 xdut.xarr.xcore.x2_b3 xdut.xarr.xcore.x3_b3 xdut.xarr.xcore.x4_b3
++ xdut.xarr.xcore.x1_c3 xdut.xarr.xcore.x2_c3 xdut.xarr.xcore.x3_c3 xdut.xarr.xcore.x4_c3
 tran 25p 730n 0 25p
 
 * fundamental at 1 ghz over whole periods: before trim (reset, code 1000) and after done
@@ -90,12 +90,12 @@ let cell_vbc_max = -1
 set vce_device = none
 set vbc_device = none
 foreach cell 1 2 3 4
-  let q1_vce = vecmax(v(xdut.xarr.m{$cell}a) - v(xdut.xarr.xcore.x{$cell}.e1))
+  let q1_vce = vecmax(v(xdut.xarr.m{$cell}a) - v(xdut.xarr.xcore.x{$cell}_e1))
   let q2_vce = vecmax(v(xdut.xarr.c{$cell}) - v(xdut.xarr.m{$cell}b))
-  let q3_vce = vecmax(v(xdut.xarr.xcore.x{$cell}.c3) - v(xdut.xarr.m{$cell}b))
+  let q3_vce = vecmax(v(xdut.xarr.xcore.x{$cell}_c3) - v(xdut.xarr.m{$cell}b))
   let q1_vbc = vecmax(v(xdut.xarr.b{$cell}) - v(xdut.xarr.m{$cell}a))
-  let q2_vbc = vecmax(v(xdut.xarr.xcore.x{$cell}.b2) - v(xdut.xarr.c{$cell}))
-  let q3_vbc = vecmax(v(xdut.xarr.xcore.x{$cell}.b3) - v(xdut.xarr.xcore.x{$cell}.c3))
+  let q2_vbc = vecmax(v(xdut.xarr.xcore.x{$cell}_b2) - v(xdut.xarr.c{$cell}))
+  let q3_vbc = vecmax(v(xdut.xarr.xcore.x{$cell}_b3) - v(xdut.xarr.xcore.x{$cell}_c3))
   if q1_vce > cell_vce_max
     let cell_vce_max = q1_vce
     set vce_device = "Q1 of cell $cell"

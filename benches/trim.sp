@@ -34,9 +34,9 @@ while code < 16
   reset
   op
   if code = 8
-    let mid[0] = @q.xdut.xarr.xcore.x1.xq1.qnpn13g2[ic]
-    let mid[1] = @q.xdut.xarr.xcore.x1.xq1.qnpn13g2[gm]
-    let mid[2] = v(xdut.xarr.xcore.x1.e1)/(mid[0] + @q.xdut.xarr.xcore.x1.xq1.qnpn13g2[ib])
+    let mid[0] = @q.xdut.xarr.xcore.x1_xq1.qnpn13g2[ic]
+    let mid[1] = @q.xdut.xarr.xcore.x1_xq1.qnpn13g2[gm]
+    let mid[2] = v(xdut.xarr.xcore.x1_e1)/(mid[0] + @q.xdut.xarr.xcore.x1_xq1.qnpn13g2[ib])
     let mid[3] = v(re_probe)
   end
   ac lin 1 1e9 1e9

@@ -44,10 +44,10 @@ option method=gear reltol=1e-4
 tran 20p 2u 0 20p
 
 * bias device stress after the supplies are valid
-let vce_rep = v(xarr.xcore.xmir.rc) - v(xarr.xcore.xmir.re)
-let vce_hlp = v(xarr.xcore.xmir.hc) - v(vbb)
-let vbc_rep = v(idac) - v(xarr.xcore.xmir.rc)
-let vbc_hlp = v(iref) - v(xarr.xcore.xmir.hc)
+let vce_rep = v(xarr.xcore.xmir_rc) - v(xarr.xcore.xmir_re)
+let vce_hlp = v(xarr.xcore.xmir_hc) - v(vbb)
+let vbc_rep = v(idac) - v(xarr.xcore.xmir_rc)
+let vbc_hlp = v(iref) - v(xarr.xcore.xmir_hc)
 meas tran vce_rep_max max vce_rep from=300n to=2u
 meas tran vce_hlp_max max vce_hlp from=300n to=2u
 meas tran vbc_rep_max max vbc_rep from=300n to=2u
@@ -65,7 +65,7 @@ meas tran v4 avg v(vbb) from=1.95u to=2u
 meas tran p7 avg v(in) from=0.95u to=1u
 meas tran p8 avg v(in) from=1.45u to=1.5u
 meas tran p4 avg v(in) from=1.95u to=2u
-meas tran e8 avg v(xarr.xcore.x1.e1) from=1.45u to=1.5u
+meas tran e8 avg v(xarr.xcore.x1_e1) from=1.45u to=1.5u
 meas tran vcas_v avg v(vcas) from=1.45u to=1.5u
 meas tran voff_v avg v(xbias.voff) from=1.45u to=1.5u
 meas tran vsw_v avg v(vsw) from=1.45u to=1.5u
