@@ -1,4 +1,8 @@
 * four-cell distributed gain array with its base and collector lines
+
+* interstage coil, leads from the core's pins included
+.param l_m=100p
+
 .subckt gain_array in out vbb iref idac nbias ncas vcas vsw vcc vss
 
 * base line, 50 ohm with 69 fF a section
@@ -24,8 +28,8 @@ XCORE b1 b2 b3 b4 c1 c2 c3 c4 m1a m2a m3a m4a m1b m2b m3b m4b
 + vbb iref idac nbias ncas vcas vsw vcc vss gain_core
 
 * interstage coils of the bandwidth-enhanced cascode
-XLM1 m1a m1b coil l=100p
-XLM2 m2a m2b coil l=100p
-XLM3 m3a m3b coil l=100p
-XLM4 m4a m4b coil l=100p
+XLM1 m1a m1b coil l={l_m}
+XLM2 m2a m2b coil l={l_m}
+XLM3 m3a m3b coil l={l_m}
+XLM4 m4a m4b coil l={l_m}
 .ends gain_array
