@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 include logic/logic.mk
 
 .DELETE_ON_ERROR:
-.PHONY: all netlist cosim calibrate test pytest signoff clean
+.PHONY: all netlist cosim calibrate test pytest signoff clean crossings
 
 all: netlist cosim
 
@@ -41,6 +41,28 @@ test: all pytest
 
 clean:
 	rm -rf $(BUILD)
+
+# crossings of the supply, temperature and process ranges, outside CI
+CROSSINGS := fast_hot_low fast_hot_high slow_mos_fast_passives fast_mos_slow_passives
+CROSSING_BENCHES := trim range sparam vbb
+CAL_CROSSINGS := fast_hot_high
+CROSSING_RUNS := $(CAL_CROSSINGS:%=cal.%) $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=$(bench).%))
+CROSSING_LOGS := $(CROSSING_RUNS:%=$(BUILD)/crossings/%.log)
+
+# two ngspice runs at a time, because the machine's cores are shared
+crossings: all
+	rm -rf $(BUILD)/crossings
+	mkdir -p $(BUILD)/crossings
+	git describe --always --dirty --abbrev=10 > $(BUILD)/crossings/revision
+	$(MAKE) -j2 $(CROSSING_LOGS)
+	python3 crossings/table.py --revision $(BUILD)/crossings/revision --output doc/crossings_results.rst $(CROSSING_LOGS)
+
+# a missed row or a failed run is a result, so the recipe records the exit status and goes on
+$(BUILD)/crossings/%.log:
+	/usr/bin/time -f 'cpu_s=%U wall_s=%e' -o $(BUILD)/crossings/$*.time \
+	  signoff sim crossings/crossings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) -j 1 \
+	  --out $(BUILD)/crossings/$* > $@.part 2>&1; echo "exit $$?" >> $@.part
+	mv $@.part $@
 
 # the core's netlist carries its cells' subcircuits
 $(BUILD)/cells/gain_core.spice: cells/gain_cell.sch cells/gain_cell.sym cells/bias_mirror.sch cells/bias_mirror.sym
