@@ -59,7 +59,7 @@ crossings: all
 
 # a missed row or a failed run is a result, so the recipe records the exit status and goes on
 $(BUILD)/crossings/%.log:
-	/usr/bin/time -f 'cpu_s=%U wall_s=%e' -o $(BUILD)/crossings/$*.time \
+	/usr/bin/time -f 'user_s=%U system_s=%S wall_s=%e' -o $(BUILD)/crossings/$*.time \
 	  signoff sim crossings/crossings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) -j 1 \
 	  --out $(BUILD)/crossings/$* > $@.part 2>&1; echo "exit $$?" >> $@.part
 	mv $@.part $@

@@ -1,5 +1,3 @@
-"""Write the crossing results page from the logs of `signoff sim`."""
-
 import argparse
 import re
 import sys
@@ -44,10 +42,26 @@ def limit_text(row):
     return f"{high:g}{unit} or less"
 
 
+def printed(text):
+    """Each 'name = number' line of an ngspice or post log, last value kept, as signoff judges it."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)(.*)", line)
+        if not match or match.group(3).strip() == "bytes.":
+            continue
+        try:
+            value = f"{float(match.group(2).split(',')[0]):.5g}"
+        except ValueError:
+            value = match.group(2)
+        found.pop(match.group(1).lower(), None)
+        found[match.group(1).lower()] = value
+    return found
+
+
 def read_run(log, bench, crossing):
     """Figures, row verdicts, fault text and exit status of one run."""
     text = log.read_text(errors="replace")
-    run = {"figures": {}, "rows": {}, "fault": "", "exit": None, "seconds": None}
+    run = {"figures": {}, "rows": {}, "misses": [], "fault": "", "exit": None, "seconds": None}
 
     status = re.search(r"^exit (\d+)$", text, re.M)
     if not status:
@@ -55,27 +69,31 @@ def read_run(log, bench, crossing):
     run["exit"] = int(status.group(1))
 
     summary = re.search(rf"^{bench} {crossing}: (.*)$", text, re.M)
-    if summary:
-        items = summary.group(1).split(", ")
-        pairs = [re.fullmatch(r"(\w+)=(\S+)", item) for item in items]
-        if all(pairs):
-            run["figures"] = {pair.group(1): pair.group(2) for pair in pairs}
-        elif any(pairs):
-            raise LogError(f"{log}: unreadable figure in: {summary.group(1)}")
-        else:
-            run["fault"] = summary.group(1)
+    if summary and re.match(r"\w+=", summary.group(1)):
+        # signoff's summary line stops at 30 names, so the figures are read from the run's own logs
+        folder = log.with_suffix("") / "spec" / bench / crossing
+        for name in ("run.log", "post.log"):
+            if (folder / name).is_file():
+                run["figures"] |= printed((folder / name).read_text(errors="replace"))
+        if not run["figures"]:
+            raise LogError(f"{folder}: signoff printed figures, but the logs hold none")
+    elif summary:
+        run["fault"] = summary.group(1)
     else:
         lines = [line for line in text.splitlines() if line.strip() and not line.startswith("exit ")]
         run["fault"] = " ".join(lines[-3:]) or "signoff printed nothing"
 
-    for name, verdict in re.findall(r"^row (\w+), ([^:]+):", text, re.M):
+    for line in re.findall(r"^row \w+, .*$", text, re.M):
+        name, verdict = re.match(r"row (\w+), ([^:]+):", line).groups()
         run["rows"][name] = verdict
+        if not verdict.startswith("met"):
+            run["misses"].append(line)
 
     timing = log.with_suffix(".time")
     if timing.is_file():
-        found = re.search(r"cpu_s=([\d.]+)", timing.read_text())
+        found = re.search(r"user_s=([\d.]+) system_s=([\d.]+)", timing.read_text())
         if found:
-            run["seconds"] = float(found.group(1))
+            run["seconds"] = float(found.group(1)) + float(found.group(2))
     return run
 
 
@@ -89,11 +107,8 @@ def mark(verdicts):
     return ", ".join(sorted(set(verdicts)))
 
 
-def list_table(header, rows, widths=None):
-    lines = [".. list-table::", "   :header-rows: 1"]
-    if widths:
-        lines.append(f"   :widths: {' '.join(map(str, widths))}")
-    lines.append("")
+def list_table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
     for row in [header, *rows]:
         for index, cell in enumerate(row):
             lines.append(f"   {'*' if index == 0 else ' '} - {cell}" if cell != "" else f"   {'*' if index == 0 else ' '} -")
@@ -132,9 +147,9 @@ def page(corners, runs, rows, revision):
     lines += ["", "Figures", "~~~~~~~", ""]
     figure_rows = []
     for bench in benches:
-        printed = [name for (other, _), run in runs.items() if other == bench for name in run["figures"]]
+        shown = [name for (other, _), run in runs.items() if other == bench for name in run["figures"]]
         judged = [figure.partition(".")[2] for figure in rows if figure.partition(".")[0] == bench]
-        names = list(dict.fromkeys(printed + judged))
+        names = list(dict.fromkeys(shown + judged))
         for name in names:
             limits = rows.get(f"{bench}.{name}", [])
             cells = []
@@ -153,13 +168,13 @@ def page(corners, runs, rows, revision):
             figure_rows.append([bench, name, *cells, limit, names_of_rows])
     lines += list_table(["bench", "figure", *corners, "limit", "row"], figure_rows)
 
-    failed = [(bench, crossing, run) for (bench, crossing), run in runs.items() if run["fault"]]
-    lines += ["", "Failed runs", "~~~~~~~~~~~", ""]
-    if failed:
-        for bench, crossing, run in failed:
-            lines += [f"{bench} at {crossing}, as signoff printed it::", "", f"   {run['fault']}", ""]
-    else:
-        lines += ["Every run printed its figures.", ""]
+    lines += ["", "Missed rows and failed runs", "~~~~~~~~~~~~~~~~~~~~~~~~~~~", ""]
+    troubled = [(bench, crossing, run) for (bench, crossing), run in runs.items() if run["fault"] or run["misses"]]
+    for bench, crossing, run in troubled:
+        said = ([f"{bench} {crossing}: {run['fault']}"] if run["fault"] else []) + run["misses"]
+        lines += [f"{bench} at {crossing}, as signoff printed it::", "", *(f"   {line}" for line in said), ""]
+    if not troubled:
+        lines += ["Every run printed its figures and met every row.", ""]
     return "\n".join(lines).rstrip() + "\n"
 
 
