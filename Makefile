@@ -45,16 +45,17 @@ clean:
 # crossings of the supply, temperature and process ranges, outside CI
 CROSSINGS := fast_hot_low fast_hot_high slow_mos_fast_passives fast_mos_slow_passives
 CROSSING_BENCHES := trim range sparam vbb
-CAL_CROSSINGS := fast_hot_high
+CAL_CROSSINGS := $(CROSSINGS)
+CROSSING_JOBS ?= 2
 CROSSING_RUNS := $(CAL_CROSSINGS:%=cal.%) $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=$(bench).%))
 CROSSING_LOGS := $(CROSSING_RUNS:%=$(BUILD)/crossings/%.log)
 
-# two ngspice runs at a time, because the machine's cores are shared
+# two ngspice runs at a time by default, because the machine's cores may be shared
 crossings: all
 	rm -rf $(BUILD)/crossings
 	mkdir -p $(BUILD)/crossings
 	git describe --always --dirty --abbrev=10 > $(BUILD)/crossings/revision
-	$(MAKE) -j2 $(CROSSING_LOGS)
+	$(MAKE) -j$(CROSSING_JOBS) $(CROSSING_LOGS)
 	python3 crossings/table.py --revision $(BUILD)/crossings/revision --output doc/crossings_results.rst $(CROSSING_LOGS)
 
 # a missed row or a failed run is a result, so the recipe records the exit status and goes on
