@@ -195,8 +195,8 @@ for {set k 0} {$k < 4} {incr k} {
 
 # bias mirror, west of the row
 
-place nmoshv_md -80 6
-place nmoshv_mdc -80 12
+place nmoshv_md -44 6
+place nmoshv_mdc -50 6
 place npn_4 -70 26
 place rppd_rc -84 8
 place rppd_rsh -58 18
@@ -209,35 +209,38 @@ place cmim_cv -286 2
 place cmim_cv -354 2
 place ptap -4.5 7
 
-# pull-down: sources to the ground sheet, drains of Md to sources of Mdc, gate bars
-for {set i 0} {$i <= 30} {incr i} {
-    set left [expr {-80 + 0.07 + 2.38 * $i}]
+# pull-down: Md sources down to the ground bar, Md drains and Mdc sources up to
+# one bar, Mdc drains down to vbb, gate bars under Md and over Mdc
+for {set i 0} {$i <= 3} {incr i} {
+    set left [expr {-44 + 0.07 + 2.38 * $i}]
+    if {$i % 2 == 0} {
+        rect m1 $left 26.0 [expr {$left + 0.16}] 27.4
+    } else {
+        rect m1 $left 4.6 [expr {$left + 0.16}] 6.0
+    }
+    set left [expr {-50 + 0.07 + 0.88 * $i}]
     if {$i % 2 == 0} {
         rect m1 $left 4.6 [expr {$left + 0.16}] 6.0
     } else {
-        rect m1 $left 8.0 [expr {$left + 0.16}] 9.8
-    }
-    set left [expr {-80 + 0.07 + 0.88 * $i}]
-    if {$i % 2 == 0} {
-        rect m1 $left 10.6 [expr {$left + 0.16}] 12.0
-    } else {
-        rect m1 $left 14.0 [expr {$left + 0.16}] 15.8
+        rect m1 $left 26.0 [expr {$left + 0.16}] 27.4
     }
 }
-rect m1 -80 4.6 -3.5 5.2
-rect m1 -77.6 9.3 -10.7 9.8
-rect m1 -80 10.6 -52.5 11.2
-rect m1 -77.6 9.3 -52.5 11.2
-rect m1 -79.8 15.3 -53.3 15.8
-rect poly -81.0 8.18 -8.03 8.68
-rect poly -81.6 8.08 -80.5 8.78
-rect m1 -81.6 8.08 -80.5 8.78
-rect pc -81.2 8.28 -80.9 8.58
+rect m1 -41.55 4.6 -3.5 5.2
+rect m1 -49.05 26.9 -39.01 27.4
+rect poly -45.0 5.32 -36.9 5.82
+rect poly -45.6 5.22 -44.5 5.92
+rect m1 -45.6 5.22 -44.5 5.92
+rect pc -45.2 5.42 -44.9 5.72
+rect m1 -45.6 3.6 -45.0 5.22
+rect m1 -82.3 3.6 -45.0 4.1
+rect m1 -82.3 3.6 -81.7 8.18
 pin nbias m1 -82.3 8.18 -81.1 8.68
-rect poly -81.0 14.18 -53.03 14.68
-rect poly -81.6 14.08 -80.5 14.78
-rect m1 -81.6 14.08 -80.5 14.78
-rect pc -81.2 14.28 -80.9 14.58
+rect poly -51.0 26.18 -47.4 26.68
+rect poly -51.6 26.08 -50.5 26.78
+rect m1 -51.6 26.08 -50.5 26.78
+rect pc -51.2 26.28 -50.9 26.58
+rect m1 -51.6 14.18 -51.0 26.08
+rect m1 -81.1 14.18 -51.0 14.68
 pin ncas m1 -82.3 14.18 -81.1 14.68
 
 # pull-down sources and the mirror's tap to the first cell's ground sheet
@@ -247,7 +250,10 @@ rect m1 -4.42 5.2 -3.58 7.1
 stack m1 m2 -4.4 7.1 -3.6 7.9
 
 # vbb: Mdc drains, Qh emitter, Rsh and Rpd, and the vbb capacitors over TopMetal2
-stack m1 m2 -79.8 15.3 -76 15.8
+rect m1 -60.6 4.6 -48.01 5.2
+stack m1 m2 -60.6 4.6 -59.4 5.2
+rect m2 -60.6 5.2 -59.4 19.8
+stack m1 m2 -60.6 19.8 -59.4 20.2
 rect m2 -88.5 15.3 -66 16.3
 rect m2 -88.5 8 -86.5 16.3
 rect m2 -68 15.3 -66 26.77

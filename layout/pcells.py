@@ -26,8 +26,10 @@ DEVICES = [
     ("cmim_chc", "cmim", {"w": "30u", "l": "30u"}),
     ("cmim_cbr", "cmim", {"w": "60u", "l": "60u"}),
     ("cmim_cv", "cmim", {"w": "66.5u", "l": "66.5u"}),
-    ("nmoshv_md", "nmosHV", {"w": "60u", "l": "2u", "ng": 30}),
-    ("nmoshv_mdc", "nmosHV", {"w": "60u", "l": "0.5u", "ng": 30}),
+    # Md and Mdc in three wide fingers, because Magic extracts every finger as its own
+    # device and each one slows every transient of the whole circuit
+    ("nmoshv_md", "nmosHV", {"w": "60u", "l": "2u", "ng": 3}),
+    ("nmoshv_mdc", "nmosHV", {"w": "60u", "l": "0.5u", "ng": 3}),
     ("ptap", "ptap1", {"w": "1u", "l": "1u"}),
 ]
 
