@@ -64,18 +64,18 @@ C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CvC model=cap_cmim w=66.5u l=66.5u m=
 C {lab_pin.sym} 0 170 0 0 {name=l40 sig_type=std_logic lab=vbb}
 C {lab_pin.sym} 0 230 0 0 {name=l41 sig_type=std_logic lab=vss}
 T {20 pF in three devices under the MIM area limit, AC ground of the base-line termination down to 0.5 GHz} -200 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 200 0 0 {name=Md w=2u l=2u ng=1 m=30 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 200 0 0 {name=Md w=20u l=2u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 170 0 0 {name=l30 sig_type=std_logic lab=pdx}
 C {lab_pin.sym} 280 200 0 0 {name=l31 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 320 230 0 0 {name=l32 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 200 0 0 {name=l33 sig_type=std_logic lab=vss}
-T {0.3 mA pull-down, lets vbb fall as fast as it rises} 340 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=Mdc w=2u l=0.5u ng=1 m=30 model=sg13_hv_nmos spiceprefix=X}
+T {0.3 mA pull-down, lets vbb fall as fast as it rises. Three wide fingers, as drawn, so the extraction carries three devices} 340 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=Mdc w=20u l=0.5u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l34 sig_type=std_logic lab=vbb}
 C {lab_pin.sym} 580 200 0 0 {name=l35 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 620 230 0 0 {name=l36 sig_type=std_logic lab=pdx}
 C {lab_pin.sym} 620 200 0 0 {name=l37 sig_type=std_logic lab=vss}
-T {cascode} 640 240 0 0 0.2 0.2 {}
+T {cascode, three fingers as drawn} 640 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 200 0 0 {name=Rpd w=2u l=3.71u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 170 0 0 {name=l60 sig_type=std_logic lab=vbb}
 C {lab_pin.sym} 900 230 0 0 {name=l61 sig_type=std_logic lab=vss}

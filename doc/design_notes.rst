@@ -72,3 +72,13 @@ Device stress bounds that read only the typical corner
 ------------------------------------------------------
 
 signoff's goals read the figures of rows, not of benches. In a trial configuration, a stretch row with no bound handed its goal the tt figure alone, so a corner over 1.6 V would have passed. Each stress row of signoff/kinline.toml carries its bound as a stretch row, which makes signoff report the worst corner, and the two goals bound the worst of those rows.
+
+Extracted pull-down fingers
+---------------------------
+
+The first extraction of gain_core turned each of the 30 fingers of the vbb pull-down (Md and Mdc) into its own MOS instance, 60 PSP devices where the schematic has two. Every transient of the whole circuit slowed by about 40%, and the calibration run took 28 CPU-min a corner instead of 16. The pull-down is now drawn as three 20 um fingers for each device, and the schematic holds the same three devices, because a 20 um finger carries 0.9% more current than ten 2 um ones of the same total width. The extraction holds six MOS instances, and the power transient at tt takes 28% less CPU time than with 60.
+
+Interstage coil and its leads at fast_cold
+------------------------------------------
+
+The coil pins sit 13.7 um from Q1 and 2.2 um from the Q2 and Q3 group, which adds an estimated 8 to 16 pH of lead to L_M. The sparam bench at fast_cold on the extracted core gave a least Rollett K of 3.38 at L_M = 100 pH, 2.26 at 115 pH and -0.07 at 130 pH (bandwidth 42.8, 39.6 and 37.1 GHz). The coil and its leads together must therefore stay under about 125 pH, and the drawn coil is specified as 100 pH less the lead.
