@@ -56,7 +56,7 @@ crossings: all
 	mkdir -p $(BUILD)/crossings
 	git describe --always --dirty --abbrev=10 > $(BUILD)/crossings/revision
 	$(MAKE) -j$(CROSSING_JOBS) $(CROSSING_LOGS)
-	python3 crossings/table.py --revision $(BUILD)/crossings/revision --output doc/crossings_results.rst $(CROSSING_LOGS)
+	python3 -m crossings.table --revision $(BUILD)/crossings/revision --output doc/crossings_results.rst $(CROSSING_LOGS)
 
 # a missed row or a failed run is a result, so the recipe records the exit status and goes on
 $(BUILD)/crossings/%.log:

@@ -4,8 +4,10 @@ import sys
 import tomllib
 from pathlib import Path
 
+from kinline.logs import printed
+
 CONFIG = Path("crossings/crossings.toml")
-LIMITS = Path("signoff/kinline.limits.toml")
+LIMITS = [Path("signoff/kinline.limits.toml"), Path("signoff/kinline.toml")]
 SETTINGS = ["process", "hbt", "res", "cap", "vdd", "vddl", "temp"]
 
 
@@ -25,10 +27,11 @@ def crossings(path):
     return found
 
 
-def limit_rows(path):
+def limit_rows(paths):
     rows = {}
-    for row in tomllib.loads(path.read_text())["spec"]:
-        rows.setdefault(row["figure"], []).append(row)
+    for path in paths:
+        for row in tomllib.loads(path.read_text()).get("spec", []):
+            rows.setdefault(row["figure"], []).append(row)
     return rows
 
 
@@ -40,22 +43,6 @@ def limit_text(row):
     if low is not None:
         return f"{low:g}{unit} or more"
     return f"{high:g}{unit} or less"
-
-
-def printed(text):
-    """Each 'name = number' line of an ngspice or post log, last value kept, as signoff judges it."""
-    found = {}
-    for line in text.splitlines():
-        match = re.match(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)(.*)", line)
-        if not match or match.group(3).strip() == "bytes.":
-            continue
-        try:
-            value = f"{float(match.group(2).split(',')[0]):.5g}"
-        except ValueError:
-            value = match.group(2)
-        found.pop(match.group(1).lower(), None)
-        found[match.group(1).lower()] = value
-    return found
 
 
 def read_run(log, bench, crossing):
@@ -119,7 +106,7 @@ def page(corners, runs, rows, revision):
     benches = list(dict.fromkeys(bench for bench, _ in runs))
     lines = [
         f"These results were written by ``make crossings`` on revision {revision}. "
-        "Every figure comes from the schematic (no block is drawn yet), simulated by "
+        "Every figure comes from the extracted gain core with the other blocks as schematics, simulated by "
         "``signoff sim`` at the crossing named in its column, and met or missed is signoff's own verdict "
         "on the specification's row for that figure.",
         "",

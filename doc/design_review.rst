@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of kinline-amp was reviewed against the specification before design work, by working concrete cases through it at the worst corner. Each finding below was fixed in the plan or in the circuits, or stays open for the reason given. Findings DR1 to DR11 come from that review, SR1 to SR4 from a second reading of the plan, and D1 onward from simulations of the first circuits.
+The plan of kinline-amp was reviewed against the specification before design work, by working concrete cases through it at the worst corner. Each finding below was fixed in the plan or in the circuits, or stays open for the reason given. Findings DR1 to DR11 come from that review, SR1 to SR4 from a second reading of the plan, D1 onward from simulations of the first circuits, and DR12 to DR20 from a review of the drawn core and of the landed circuit.
 
 .. list-table::
    :header-rows: 1
@@ -127,7 +127,35 @@ The plan of kinline-amp was reviewed against the specification before design wor
      - major
      - Gain of 8 with a 0.52 divider into the latch, which the latch offset allows.
      - detector bench, latch input levels
-
-Still open: the largest V_CE of the gain cells over the calibration run is 1.70 V at slow_cold and 1.71 V at fast_cold, over the plan's 1.6 V, and the device that sets it has not been found. The plan already left Q2 at fast_cold open for this reason.
+   * - DR12
+     - Re of l = 0.4 um is under the kit's least rppd length, and the 20 pF vbb capacitor as one cap_cmim is over the MIM area limit, so the core as drawn from the schematics fails LVS or DRC, and a layout fault that shortens Re is mended silently by the PCell.
+     - blocking
+     - Re is 69 um by 0.5 um (2.9 ohm) in Q1 and 17.25 um by 0.5 um (11.6 ohm) in the replica, and vbb carries three cap_cmim of 66.5 um. No device of the core is under a kit minimum.
+     - drc and lvs of gain_core (signoff/core.toml), trim bench on the extraction
+   * - DR13
+     - A circuit fault planted inside the drawn core is caught by LVS, never by the row it aims at.
+     - major
+     - fault_circuit_gain is planted in trim_dac, which stays schematic (the 8-unit branch built of 4 units).
+     - [[fault]] of signoff/kinline.toml on the row trim_step
+   * - DR14
+     - The CPU budget did not add up once the core was extracted.
+     - major
+     - Each bench priced from measured runs. The calibration transient took 28 CPU-min a corner on the first extraction, because each finger of the vbb pull-down became its own MOS, so the pull-down is drawn in three wide fingers. The detector ramp spans 5% each way instead of 8%, which shortens every mismatch sample by 30%.
+     - CI wall and CPU time in the README
+   * - DR15
+     - The extraction drops the helper's selft = 0, and self-heating can stall a cold start from zero current.
+     - major
+     - Run the cal bench on the extracted core at both cold corners. It started and calibrated at both (slow_cold 9.64 dB, code 4; fast_cold 9.84 dB, code 3; 28 cycles), so the helper keeps its self-heating in the extraction.
+     - cal at slow_cold and fast_cold on the extraction, in CI
+   * - DR16
+     - The coil leads add inductance that neither the extraction nor the coil model sees.
+     - major
+     - A 60 um coil bay east of every cell with the coil pins on its edge, 13.7 um from Q1 and 2.2 um from Q2 and Q3. The sparam bench at fast_cold on the extraction gave a least K of 3.38 at L_M = 100 pH, 2.26 at 115 pH (the estimated lead added) and -0.07 at 130 pH, so the coil with its leads must stay under about 125 pH.
+     - sparam at fast_cold with the gain array's l_m raised, run once outside CI
+   * - DR17
+     - Q2 reached 1.63 V of V_CE at tt and 1.71 V at fast_cold at the end of the supply ramp, while the cells carried no current, because vcas charged its 5 pF to ground and lagged the ramp by 0.55 V.
+     - major
+     - The tap capacitors of casc_bias return to vcc, so vcas and voff follow the ramp. Q2 peaks at 1.55 V at fast_cold. Stretch rows carry the largest V_CE and V_BC that the cal, range, vbb and detector benches print, and two goals hold their worst to 1.6 V and 0.3 V.
+     - goals device_vce_max_v and device_vbc_max_v in signoff/kinline.toml, every corner
 
 Not run yet: the 2.625 V, 85 C crossing on the final bias, and the latch alone under mismatch. A 10-sample scratch run of the latch gave 5.7 mV, above the 5 mV that the plan gives, and the 30-sample detector run includes the latch.
