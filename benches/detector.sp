@@ -4,7 +4,10 @@ detector: balance ramp of the sense path
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param amp_in = 0.05
-.param balance = 3.162
+* designed balance ratio: the 1/3.162 output divider, and an in-side sense
+* amplifier with 4.1% more gain than the out side's, so the flip sits half a
+* trim step above 10 dB at the tone and the search ends centred on it
+.param balance = 3.29
 .param ramp = 1
 .param step = 0
 

@@ -62,12 +62,12 @@ C {lab_pin.sym} 1480 0 0 0 {name=l31 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1520 -30 0 0 {name=l32 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1520 0 0 0 {name=l33 sig_type=std_logic lab=vcc}
 T {wide for low VSG, iref headroom at 2.375 V} 1540 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=Pi w=33.5u l=1u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=Pi w=33.05u l=1u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 30 0 0 {name=l34 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1780 0 0 0 {name=l35 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1820 -30 0 0 {name=l36 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1820 0 0 0 {name=l37 sig_type=std_logic lab=vcc}
-T {4.2 x, 0.21 mA replica current, 1.2 mA a Q1 at code 8, so the gain before trim is centred at the tone} 1840 40 0 0 0.2 0.2 {}
+T {4.13 x, 0.21 mA replica current, 1.2 mA a Q1 at code 8, so the gain before trim is centred at the tone with the 5.25 uA LSB} 1840 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=Pc w=8u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 30 0 0 {name=l38 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 2080 0 0 0 {name=l39 sig_type=std_logic lab=pd}
@@ -84,13 +84,13 @@ C {sg13g2_pr/cap_cmim.sym} 300 200 0 0 {name=Cc model=cap_cmim w=10u l=10u m=1 s
 C {lab_pin.sym} 300 170 0 0 {name=l46 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 300 230 0 0 {name=l47 sig_type=std_logic lab=vss}
 T {0.15 pF, ncas filter} 340 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=M0 w=1u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=M0 w=1.05u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l48 sig_type=std_logic lab=d0}
 C {lab_pin.sym} 580 200 0 0 {name=l49 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 620 230 0 0 {name=l50 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 200 0 0 {name=l51 sig_type=std_logic lab=vss}
-T {1 x 5 uA, never switched} 640 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 200 0 0 {name=M0c w=1u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {1 x 5.25 uA, never switched} 640 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 200 0 0 {name=M0c w=1.05u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 0 {name=l52 sig_type=std_logic lab=x0}
 C {lab_pin.sym} 880 200 0 0 {name=l53 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 920 230 0 0 {name=l54 sig_type=std_logic lab=d0}
@@ -129,13 +129,13 @@ C {lab_pin.sym} 320 430 0 0 {name=l76 sig_type=std_logic lab=goff0}
 C {lab_pin.sym} 280 400 0 0 {name=l77 sig_type=std_logic lab=gon0}
 C {lab_pin.sym} 320 370 0 0 {name=l78 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 320 400 0 0 {name=l79 sig_type=std_logic lab=vddl}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 400 0 0 {name=M1 w=1u l=2u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 400 0 0 {name=M1 w=1.05u l=2u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 370 0 0 {name=l80 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 580 400 0 0 {name=l81 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 620 430 0 0 {name=l82 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 400 0 0 {name=l83 sig_type=std_logic lab=vss}
-T {2 x 5 uA, never switched} 640 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 400 0 0 {name=M1c w=1u l=0.5u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+T {2 x 5.25 uA, never switched} 640 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 400 0 0 {name=M1c w=1.05u l=0.5u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 370 0 0 {name=l84 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 880 400 0 0 {name=l85 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 920 430 0 0 {name=l86 sig_type=std_logic lab=d1}
@@ -174,13 +174,13 @@ C {lab_pin.sym} 320 630 0 0 {name=l108 sig_type=std_logic lab=goff1}
 C {lab_pin.sym} 280 600 0 0 {name=l109 sig_type=std_logic lab=gon1}
 C {lab_pin.sym} 320 570 0 0 {name=l110 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 320 600 0 0 {name=l111 sig_type=std_logic lab=vddl}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=M2 w=1u l=2u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=M2 w=1.05u l=2u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l112 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 580 600 0 0 {name=l113 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 620 630 0 0 {name=l114 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 600 0 0 {name=l115 sig_type=std_logic lab=vss}
-T {4 x 5 uA, never switched} 640 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 600 0 0 {name=M2c w=1u l=0.5u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+T {4 x 5.25 uA, never switched} 640 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 600 0 0 {name=M2c w=1.05u l=0.5u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 570 0 0 {name=l116 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 880 600 0 0 {name=l117 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 920 630 0 0 {name=l118 sig_type=std_logic lab=d2}
@@ -219,13 +219,13 @@ C {lab_pin.sym} 320 830 0 0 {name=l140 sig_type=std_logic lab=goff2}
 C {lab_pin.sym} 280 800 0 0 {name=l141 sig_type=std_logic lab=gon2}
 C {lab_pin.sym} 320 770 0 0 {name=l142 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 320 800 0 0 {name=l143 sig_type=std_logic lab=vddl}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 800 0 0 {name=M3 w=1u l=2u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 800 0 0 {name=M3 w=1.05u l=2u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 770 0 0 {name=l144 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 580 800 0 0 {name=l145 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 620 830 0 0 {name=l146 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 800 0 0 {name=l147 sig_type=std_logic lab=vss}
-T {8 x 5 uA, never switched} 640 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 800 0 0 {name=M3c w=1u l=0.5u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
+T {8 x 5.25 uA, never switched} 640 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 800 0 0 {name=M3c w=1.05u l=0.5u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 770 0 0 {name=l148 sig_type=std_logic lab=x3}
 C {lab_pin.sym} 880 800 0 0 {name=l149 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 920 830 0 0 {name=l150 sig_type=std_logic lab=d3}

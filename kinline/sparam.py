@@ -6,13 +6,15 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-FIGURES = ("bw_min_ghz", "s11_max_db", "s22_max_db", "k_min", "delta_max")
+FIGURES = ("bw_min_ghz", "s11_max_db", "s22_max_db", "k_min", "delta_max", "ripple_db", "peak_db")
 
 REFERENCE_HZ = 1e9
 DEPARTURE_DB = 3.0
 FLAT_BAND_HZ = (0.1e9, 1e9)
 MATCH_BAND_HZ = (0.5e9, 15e9)
 STABILITY_BAND_HZ = (0.1e9, 60e9)
+RIPPLE_BAND_HZ = (0.1e9, 18e9)
+PEAK_BAND_HZ = (0.1e9, 60e9)
 COVERED_BAND_HZ = (0.1e9, 60e9)
 
 FREQUENCY_UNITS = {"hz": 1.0, "khz": 1e3, "mhz": 1e6, "ghz": 1e9}
@@ -151,11 +153,26 @@ def bandwidth_hz(name, frequencies, s21_db):
     return float(left_hz + (target - left_db) / (right_db - left_db) * (right_hz - left_hz))
 
 
+def ripple_db(frequencies, s21_db):
+    """Largest less least |S21| over the ripple band."""
+    band = band_values(frequencies, s21_db, RIPPLE_BAND_HZ)
+    return float(np.max(band) - np.min(band))
+
+
+def peak_db(frequencies, s21_db):
+    """Largest rise of |S21| above its 1 GHz value over the peak band."""
+    reference = np.interp(REFERENCE_HZ, frequencies, s21_db)
+    return float(np.max(band_values(frequencies, s21_db, PEAK_BAND_HZ)) - reference)
+
+
 def network_figures(path):
     network = read_network(path)
     name = Path(path).name
     frequencies = network.f
     s = network.s
+    zero = np.flatnonzero(np.abs(s[:, 1, 0]) == 0)
+    if zero.size:
+        raise TouchstoneError(f"{path}: S21 is zero at {frequencies[zero[0]] / 1e9:g} GHz")
     s_db = network.s_db
     delta = np.abs(s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0])
     return {
@@ -164,6 +181,8 @@ def network_figures(path):
         "s22_max_db": float(np.max(band_values(frequencies, s_db[:, 1, 1], MATCH_BAND_HZ))),
         "k_min": float(np.min(band_values(frequencies, network.stability, STABILITY_BAND_HZ))),
         "delta_max": float(np.max(band_values(frequencies, delta, STABILITY_BAND_HZ))),
+        "ripple_db": ripple_db(frequencies, s_db[:, 1, 0]),
+        "peak_db": peak_db(frequencies, s_db[:, 1, 0]),
     }
 
 
@@ -177,6 +196,8 @@ def worst_figures(paths):
         "s22_max_db": max(figures["s22_max_db"] for figures in each),
         "k_min": min(figures["k_min"] for figures in each),
         "delta_max": max(figures["delta_max"] for figures in each),
+        "ripple_db": max(figures["ripple_db"] for figures in each),
+        "peak_db": max(figures["peak_db"] for figures in each),
     }
 
 

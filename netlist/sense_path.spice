@@ -1,6 +1,6 @@
 .subckt sense_path in out clk cmp vcc vddl vss nbias ncas
 xnet in out sin sout vss sense_network
-xai sin aip ain vcc vss sense_amp
+xai sin aip ain vcc vss sense_amp_in
 xao sout aop aon vcc vss sense_amp
 xdip aip dip vcc vss peak_detector
 xdin ain din vcc vss peak_detector

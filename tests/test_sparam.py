@@ -24,9 +24,10 @@ def ladder_s(sections, frequency):
     """S-parameters of the ladder by cascading ABCD matrices."""
     omega = 2 * np.pi * frequency
     chain = np.eye(2, dtype=complex)
-    for series, capacitance, shunt in sections:
+    for series, capacitance, shunt, *bypass in sections:
+        impedance = 1 / (1 / series + sum(1j * omega * value for value in bypass))
         admittance = 1j * omega * capacitance + 1 / shunt
-        chain = chain @ np.array([[1, series], [0, 1]]) @ np.array([[1, 0], [admittance, 1]])
+        chain = chain @ np.array([[1, impedance], [0, 1]]) @ np.array([[1, 0], [admittance, 1]])
     (a, b), (c, d) = chain
     denominator = a + b / Z0 + c * Z0 + d
     return np.array([
@@ -48,12 +49,15 @@ def expected_figures(sections):
 
     reference = s21_db(1e9)
     bandwidth = brentq(lambda f: s21_db(f) - reference + 3.0, 1e9, 60e9, xtol=1e3)
+    ripple_band = FREQUENCIES_HZ <= 18e9 * (1 + 1e-9)
     return {
         "bw_min_ghz": bandwidth / 1e9,
         "s11_max_db": db[match, 0, 0].max(),
         "s22_max_db": db[match, 1, 1].max(),
         "k_min": k.min(),
         "delta_max": delta.max(),
+        "ripple_db": np.ptp(db[ripple_band, 1, 0]),
+        "peak_db": db[:, 1, 0].max() - reference,
     }
 
 
@@ -63,6 +67,8 @@ def assert_figures(measured, expected):
     assert measured["s22_max_db"] == pytest.approx(expected["s22_max_db"], abs=1e-3)
     assert measured["k_min"] == pytest.approx(expected["k_min"], abs=1e-4)
     assert measured["delta_max"] == pytest.approx(expected["delta_max"], abs=1e-4)
+    assert measured["ripple_db"] == pytest.approx(expected["ripple_db"], abs=1e-3)
+    assert measured["peak_db"] == pytest.approx(expected["peak_db"], abs=1e-3)
 
 
 def run_command(*arguments, env=None):
@@ -76,7 +82,8 @@ def test_cases_match_generator(tmp_path):
         assert made.read_text() == (CASES / made.name).read_text(), made.name
 
 
-@pytest.mark.parametrize("name", ["rc_ladder", "rc_ladder_wide", "rc_ladder_lossy"])
+@pytest.mark.parametrize("name", ["rc_ladder", "rc_ladder_wide", "rc_ladder_lossy",
+                                  "rc_ladder_peaking"])
 def test_ladder_against_abcd(name):
     assert_figures(sparam.worst_figures([CASES / f"{name}.s2p"]), expected_figures(LADDERS[name]))
 
@@ -91,6 +98,36 @@ def test_swapped_ports():
         assert swapped[name] == pytest.approx(forward[name], rel=1e-5)
 
 
+def test_flatness_bands():
+    frequencies = np.linspace(0.1e9, 60e9, 600)
+    s21_db = np.full(frequencies.size, 10.0)
+    # a dip at 10 GHz, a deeper one at 30 GHz and a rise at 40 GHz
+    s21_db[[99, 299, 399]] = 9.0, 7.0, 12.0
+    assert frequencies[[99, 299, 399]] == pytest.approx([10e9, 30e9, 40e9])
+    assert sparam.ripple_db(frequencies, s21_db) == pytest.approx(1.0)
+    assert sparam.peak_db(frequencies, s21_db) == pytest.approx(2.0)
+    assert sparam.peak_db(frequencies, -s21_db) == pytest.approx(3.0)
+
+
+def test_flatness_of_monotonic_ladder():
+    sections = LADDERS["rc_ladder"]
+    figures = sparam.worst_figures([CASES / "rc_ladder.s2p"])
+
+    def s21_db(frequency):
+        return 20 * np.log10(abs(ladder_s(sections, frequency)[1, 0]))
+
+    assert figures["ripple_db"] == pytest.approx(s21_db(0.1e9) - s21_db(18e9), abs=1e-3)
+    assert figures["peak_db"] == pytest.approx(s21_db(0.1e9) - s21_db(1e9), abs=1e-4)
+
+
+def test_flatness_of_peaking_ladder():
+    figures = sparam.worst_figures([CASES / "rc_ladder_peaking.s2p"])
+    expected = expected_figures(LADDERS["rc_ladder_peaking"])
+    assert expected["peak_db"] > 2.0
+    assert figures["peak_db"] == pytest.approx(expected["peak_db"], abs=1e-3)
+    assert figures["ripple_db"] == pytest.approx(expected["ripple_db"], abs=1e-3)
+
+
 def test_worst_in_both_orders():
     lossy = expected_figures(LADDERS["rc_ladder_lossy"])
     wide = expected_figures(LADDERS["rc_ladder_wide"])
@@ -100,15 +137,31 @@ def test_worst_in_both_orders():
         "s22_max_db": lossy["s22_max_db"],
         "k_min": wide["k_min"],
         "delta_max": wide["delta_max"],
+        "ripple_db": lossy["ripple_db"],
+        "peak_db": lossy["peak_db"],
     }
     assert lossy["bw_min_ghz"] < 0.8 * wide["bw_min_ghz"]
     assert wide["s11_max_db"] > lossy["s11_max_db"] + 1.0
     assert lossy["s22_max_db"] > wide["s22_max_db"] + 1.0
     assert wide["k_min"] < lossy["k_min"] - 0.2
     assert wide["delta_max"] > lossy["delta_max"] + 0.1
+    assert lossy["ripple_db"] > wide["ripple_db"] + 1.0
+    assert lossy["peak_db"] > wide["peak_db"] + 0.005
     files = [CASES / "rc_ladder_lossy.s2p", CASES / "rc_ladder_wide.s2p"]
     assert_figures(sparam.worst_figures(files), worst)
     assert_figures(sparam.worst_figures(files[::-1]), worst)
+
+
+def test_flatness_worst_in_both_orders():
+    falling = expected_figures(LADDERS["rc_ladder"])
+    peaking = expected_figures(LADDERS["rc_ladder_peaking"])
+    assert falling["ripple_db"] > peaking["ripple_db"] + 1.0
+    assert peaking["peak_db"] > falling["peak_db"] + 1.0
+    files = [CASES / "rc_ladder.s2p", CASES / "rc_ladder_peaking.s2p"]
+    for order in (files, files[::-1]):
+        figures = sparam.worst_figures(order)
+        assert figures["ripple_db"] == pytest.approx(falling["ripple_db"], abs=1e-3)
+        assert figures["peak_db"] == pytest.approx(peaking["peak_db"], abs=1e-3)
 
 
 def test_departure_below_reference(capsys):
@@ -146,6 +199,7 @@ def damaged(tmp_path, name, text):
 
 GOOD = (CASES / "rc_ladder.s2p").read_text()
 DATA_LINES = [line for line in GOOD.splitlines() if line.startswith(" ")]
+NO_S21 = " ".join(DATA_LINES[300].split()[:3] + ["0.0", "0.0"] + DATA_LINES[300].split()[5:])
 
 
 @pytest.mark.parametrize("name, text, message", [
@@ -157,6 +211,8 @@ DATA_LINES = [line for line in GOOD.splitlines() if line.startswith(" ")]
     ("narrow.s2p", "\n".join(GOOD.splitlines()[:5] + GOOD.splitlines()[14:]) + "\n",
      r"covers 1 to 60 GHz"),
     ("empty.s2p", "", "no option line"),
+    ("ripple_band.s2p", "\n".join(GOOD.splitlines()[:185]) + "\n", r"covers 0\.1 to 18 GHz"),
+    ("no_s21.s2p", GOOD.replace(DATA_LINES[300], NO_S21, 1), "S21 is zero at 30.1 GHz"),
 ])
 def test_damaged_file(tmp_path, name, text, message):
     path = damaged(tmp_path, name, text)

@@ -8,7 +8,8 @@ Z0 = 50.0
 FREQUENCIES_HZ = np.linspace(0.1e9, 60e9, 600)
 
 # series resistance (ohm), shunt capacitance (F) and shunt resistance (ohm)
-# of each section, from port 1 to port 2
+# of each section, from port 1 to port 2, and where given a capacitance (F)
+# across the series resistor
 NO_SHUNT = np.inf
 LADDERS = {
     "rc_ladder": (
@@ -21,6 +22,9 @@ LADDERS = {
         (10.0, 20e-12, NO_SHUNT), (15.0, 15e-12, NO_SHUNT), (5.0, 10e-12, NO_SHUNT)),
     "rc_ladder_flat": (
         (10.0, 1e-15, NO_SHUNT), (15.0, 1e-15, NO_SHUNT), (5.0, 1e-15, NO_SHUNT)),
+    "rc_ladder_peaking": (
+        (10.0, 0.05e-12, NO_SHUNT), (100.0, 0.1e-12, NO_SHUNT, 0.3e-12),
+        (5.0, 0.05e-12, NO_SHUNT)),
 }
 
 
@@ -32,12 +36,13 @@ def nodal_s(frequency, sections, reverse=False):
     nodes = len(sections) + 1
     omega = 2 * np.pi * frequency
     matrix = np.zeros((nodes, nodes), dtype=complex)
-    for index, (series, capacitance, shunt) in enumerate(sections):
+    for index, (series, capacitance, shunt, *bypass) in enumerate(sections):
         a, b = index, index + 1
-        matrix[a, a] += 1 / series
-        matrix[b, b] += 1 / series
-        matrix[a, b] -= 1 / series
-        matrix[b, a] -= 1 / series
+        through = 1 / series + sum(1j * omega * value for value in bypass)
+        matrix[a, a] += through
+        matrix[b, b] += through
+        matrix[a, b] -= through
+        matrix[b, a] -= through
         node = a if reverse else b
         matrix[node, node] += 1j * omega * capacitance + 1 / shunt
 
