@@ -27,10 +27,12 @@ bin src_in 0 v = 0.85 - 0.0014*(temper-27) + amp_in*sin(2*pi*1e9*time)
 vain src_in ac_in dc 0 ac 1
 rin ac_in in 25
 
-* out pin tone, ramped from -5% to +5% and back, or held and stepped by 4 LSB
-* of dc (48 mV with a 1 ns edge) for the code-step case. The ramp spans the row's
-* 4% with a margin and no more, because this run is repeated for every mismatch sample.
-vmod mod 0 pwl(0 -0.05 60n -0.05 260n 0.05 460n -0.05)
+* out pin tone, ramped from -7% to +7% and back at 1% in 20 ns, or held and
+* stepped by 4 LSB of dc (48 mV with a 1 ns edge) for the code-step case.
+* The flips lie about 2.5% either side of the balance (the latch's and the
+* detectors' hysteresis), so the ramp spans the row's 4%, that 2.5% and 0.5%
+* of margin, and no more, because this run is repeated for every mismatch sample.
+vmod mod 0 pwl(0 -0.07 60n -0.07 340n 0.07 620n -0.07)
 vstep dcstep 0 pwl(0 0 60n 0 61n {0.048*step})
 bout src_out 0 v = 2.2 + v(dcstep) + balance*amp_in*(1 + ramp*v(mod))*sin(2*pi*1e9*time)
 vaout src_out ac_out dc 0 ac 1
@@ -62,19 +64,19 @@ save cmp vddl xsp.lp xsp.ln xsp.dip xsp.din xsp.dop xsp.don vcc
 + xsp.aip xsp.ain xsp.aop xsp.aon xsp.xai.b1 xsp.xai.b2 xsp.xai.e1 xsp.xai.e2 xsp.xao.b1 xsp.xao.b2 xsp.xao.e1 xsp.xao.e2
 + xsp.xdip.b xsp.xdin.b xsp.xdop.b xsp.xdon.b xsp.xdip.hold xsp.xdin.hold xsp.xdop.hold xsp.xdon.hold
 + xsp.xpre.xp xsp.xpre.xn xsp.xpre.ta xsp.xpre.tb xsp.xpre.fp xsp.xpre.fn xsp.xpre.cp xsp.xpre.cn
-tran 20p 460n
+tran 20p 620n
 meas tran vdl_v find v(vddl) at=50n
 let vth = 0.5*vdl_v
 meas tran q_start find v(cmp) at=58n
-meas tran q_top find v(cmp) at=258n
-meas tran t_up when v(cmp)=vth rise=1 from=60n to=260n
-meas tran t_down when v(cmp)=vth fall=1 from=260n to=460n
+meas tran q_top find v(cmp) at=338n
+meas tran t_up when v(cmp)=vth rise=1 from=60n to=340n
+meas tran t_down when v(cmp)=vth fall=1 from=340n to=620n
 if (q_start > vth) or (q_top < vth)
   echo "error: latch not low before the ramp or not high at its top"
   quit 1
 end
-let pct_up = -5 + (t_up - 60n)/20n
-let pct_down = 5 - (t_down - 260n)/20n
+let pct_up = -7 + (t_up - 60n)/20n
+let pct_down = 7 - (t_down - 340n)/20n
 let pct_source = (pct_up + pct_down)/2
 let error = ((1 + pct_source/100)*$ratio_pin - 1)*100
 echo "error_pct = $&error"
@@ -83,10 +85,10 @@ echo "flip_down_pct = $&pct_down"
 let pin_err = ($ratio_pin - 1)*100
 echo "pin_ratio_error_pct = $&pin_err"
 
-meas tran lat_lo_p min v(xsp.lp) from=60n to=460n
-meas tran lat_lo_n min v(xsp.ln) from=60n to=460n
-meas tran lat_hi_p max v(xsp.lp) from=60n to=460n
-meas tran lat_hi_n max v(xsp.ln) from=60n to=460n
+meas tran lat_lo_p min v(xsp.lp) from=60n to=620n
+meas tran lat_lo_n min v(xsp.ln) from=60n to=620n
+meas tran lat_hi_p max v(xsp.lp) from=60n to=620n
+meas tran lat_hi_n max v(xsp.ln) from=60n to=620n
 let lat_min = min(lat_lo_p, lat_lo_n)
 let lat_max = max(lat_hi_p, lat_hi_n)
 echo "lat_min_v = $&lat_min"
@@ -126,8 +128,8 @@ echo "vbc_max_v = $&vbc"
 
 * detector slope on the linear part of the ramp
 let vd = v(xsp.dop) - v(xsp.dip) + v(xsp.don) - v(xsp.din)
-meas tran vd_a find vd at=80n
-meas tran vd_b find vd at=220n
+meas tran vd_a find vd at=100n
+meas tran vd_b find vd at=240n
 let per_pct = (vd_b - vd_a)/7
 let per_pct_mv = per_pct*1000
 echo "detector_mv_per_pct = $&per_pct_mv"

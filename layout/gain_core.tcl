@@ -87,8 +87,8 @@ for {set k 0} {$k < 4} {incr k} {
         rect via1 [expr {$x + 2.12}] 15.68 [expr {$x + 19.13}] 15.88
 
         # replica base to idac, collector to rc
-        rect m1 [expr {$x + 10.325}] 1.4 [expr {$x + 10.925}] 6.98
-        stack m1 m3 [expr {$x + 10.2}] 1.4 [expr {$x + 11.05}] 2.6
+        rect m1 [expr {$x + 10.325}] 0.6 [expr {$x + 10.925}] 6.98
+        stack m1 m3 [expr {$x + 10.2}] 0.6 [expr {$x + 11.05}] 1.4
         rect m1 [expr {$x + 3.0}] 9.02 [expr {$x + 8.9}] 9.46
         rect m1 [expr {$x + 3.0}] 2.9 [expr {$x + 3.6}] 9.46
         stack m1 m3 [expr {$x + 2.9}] 2.9 [expr {$x + 3.7}] 4.1
@@ -265,9 +265,9 @@ stack m6 m7 -160 8 -156 12
 rect m6 -353 30 -152.5 36
 
 # Rsh: idac below, vbb above; Rpd: vbb below, vss above
-rect m2 -57.3 1.4 -56.7 17.9
+rect m2 -57.3 0.6 -56.7 17.9
 stack m1 m2 -57.6 17.57 -56.4 17.87
-stack m2 m3 -57.4 1.4 -56.6 2.6
+stack m2 m3 -57.4 0.6 -56.6 1.4
 rect m1 -66 19.8 -56 20.2
 stack m1 m2 -68 19.8 -65.8 20.2
 rect m1 -57.5 20.17 -56.5 29.87
@@ -298,15 +298,24 @@ rect m1 -52.5 39.07 -51.5 63.5
 stack m1 m3 -52.5 62 -51.5 63.5
 rect m5 -30 60 -20 65
 
-# buses along the north edge, and idac and rc along the south
+# buses along the north edge; idac and rc along the south, 370 um side by side,
+# with a vss line on M3 between them. Without it the two M3 wires coupled 31 fF
+# from the replica's base to its collector, across the bias loop, and the code
+# step of the extracted core overshot 12% against 3% on the schematic.
 set east [expr {4 * $pitch}]
 pin vcas m3 0 58 $east 59
 pin vsw m3 0 60 $east 61
 pin vcc m3 -53 62 $east 63.5
 stack m4 m5 -355 65 $east 70
 pin vss m5 -355 65 $east 70
-pin idac m3 -57.4 1.5 [expr {2 * $pitch + 11.05}] 2.5
+pin idac m3 -57.4 0.6 [expr {2 * $pitch + 11.05}] 1.4
 rect m3 -84.1 3.0 [expr {2 * $pitch + 3.7}] 4.0
+rect m3 -60.0 1.8 [expr {2 * $pitch + 11.05}] 2.6
+# the shield reaches the dummies' vss sheets by M4 over rc, in cells 1 and 2
+foreach x [list 0.0 $pitch] {
+    stack m3 m4 [expr {$x + 5}] 1.8 [expr {$x + 6}] 2.6
+    rect m4 [expr {$x + 5}] 1.8 [expr {$x + 6}] 5.5
+}
 
 select top cell
 gds write $output
