@@ -64,7 +64,10 @@ save cmp vddl xsp.lp xsp.ln xsp.dip xsp.din xsp.dop xsp.don vcc
 + xsp.aip xsp.ain xsp.aop xsp.aon xsp.xai.b1 xsp.xai.b2 xsp.xai.e1 xsp.xai.e2 xsp.xao.b1 xsp.xao.b2 xsp.xao.e1 xsp.xao.e2
 + xsp.xdip.b xsp.xdin.b xsp.xdop.b xsp.xdon.b xsp.xdip.hold xsp.xdin.hold xsp.xdop.hold xsp.xdon.hold
 + xsp.xpre.xp xsp.xpre.xn xsp.xpre.ta xsp.xpre.tb xsp.xpre.fp xsp.xpre.fn xsp.xpre.cp xsp.xpre.cn
-tran 20p 620n
+* 40 ps steps: over the 30 mismatch samples of one tt run, 24 gave the same
+* error_pct as at 20 ps to 0.001% and 6 moved by one clock decision (0.25%),
+* for 35% less CPU time a sample
+tran 40p 620n
 meas tran vdl_v find v(vddl) at=50n
 let vth = 0.5*vdl_v
 meas tran q_start find v(cmp) at=58n

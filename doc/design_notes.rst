@@ -82,3 +82,13 @@ Interstage coil and its leads at fast_cold
 ------------------------------------------
 
 The coil pins sit 13.7 um from Q1 and 2.2 um from the Q2 and Q3 group, which adds an estimated 8 to 16 pH of lead to L_M. The sparam bench at fast_cold on the extracted core gave a least Rollett K of 3.38 at L_M = 100 pH, 2.26 at 115 pH and -0.07 at 130 pH (bandwidth 42.8, 39.6 and 37.1 GHz). The coil and its leads together must therefore stay under about 125 pH, and the drawn coil is specified as 100 pH less the lead.
+
+Detector ramp narrower than the flips' hysteresis
+-------------------------------------------------
+
+To save CPU time the balance ramp of the detector bench was cut from 8% each way to 5%. The latch and the peak detectors together flip about 2.7% above the balance on the rising ramp and 2.5% below it on the falling one, and mismatch moves the balance itself by up to 2%. In the clean-clone CI run of that change, 3 of the 30 mismatch samples (17, 20 and 27) never flipped inside the ramp and gave no figure, while the other 27 spanned -1.89 to +2.07%. The ramp now spans 7% each way at the same 1% in 20 ns: the row's 4%, the 2.5% of hysteresis and 0.5% of margin. A sample takes about 35% longer than at 5%.
+
+Replica base and collector coupled along the core's south edge
+--------------------------------------------------------------
+
+On the first extraction of gain_core the code step of the bias loop overshot 10.6 to 12.0% at the four corners, against 2.9% on the schematic at slow_cold, and missed the 10% row. All of the excess was in the step down from 1000 to 0100. The idac and rc wires ran side by side on M3 along the south edge for 370 um, 0.5 um apart, which put 31 fF from the replica's base to its collector, across the loop. Deleting that one capacitor from the extracted netlist brought slow_cold to 4.6%; turning off the helper's self-heating (which the extraction keeps, DR15) changed nothing (11.9%). idac now runs 0.9 um lower, 1.6 um from rc, with a vss line on M3 between the two wires, tied to the dummies' ground sheets by M4 over rc. The coupling fell to 0.2 fF, and the vbb bench on the new extraction gave 6.6 to 7.9% over the four corners.
