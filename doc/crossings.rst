@@ -3,21 +3,30 @@ Crossings of the operating ranges
 
 CI judges every row at four corners: tt, slow_cold, slow_hot and fast_cold. Each pairs slow devices with low supplies and fast devices with high supplies, and moves the passives with the transistors. The crossings below combine the specification's ranges in the other directions (fast and hot at each end of the supply, and slow transistors against fast passives and the reverse). They run once outside CI, and a block that stops working or misses a row at one of them is mended and kept as a row, or listed here.
 
-The crossings are corners of their own configuration, crossings/crossings.toml, which includes the project's configuration and with it the specification's limits. signoff therefore writes the same model header into each deck and judges the same rows as in CI. ``make crossings`` runs ``signoff sim`` on it for each bench at each crossing, two runs at a time, each in its own folder under build/crossings, and writes the results below. Missed rows and failed runs are kept in the results and do not stop the target.
+The crossings are corners of their own configuration, crossings/crossings.toml, which includes the project's configuration and with it the specification's limits. signoff therefore writes the same model header into each deck and judges the same rows as in CI. ``make crossings`` runs ``signoff sim`` on it for each bench at each crossing, CROSSING_JOBS runs at a time (two by default), each in its own folder under build/crossings, and writes the results below. Missed rows and failed runs are kept in the results and do not stop the target.
 
 Choice of supply and temperature
 --------------------------------
 
 The fast and hot crossings take the specification's range at both ends of the supply. The crossings of passives against transistors take the supply and temperature at which their weak side is weakest.
 
-slow_mos_fast_passives runs at 2.375 V, 1.08 V and 85 C. The low supply leaves the ss mirror of trim_dac and the PTAT input the least headroom, and 1.08 V is the weakest drive of the sg13_lv code switches. Hot wcs bipolars give the least bandwidth and the smallest trim span above the mid code (1.58 dB at slow_hot against the 1.5 dB limit), and rppd at bcs shrinks R_SH and with it each step of vbb.
+slow_mos_fast_passives runs at 2.375 V, 1.08 V and 85 C. The low supply leaves the ss mirror of trim_dac and the PTAT input the least headroom, and 1.08 V is the weakest drive of the sg13_lv code switches. Hot wcs bipolars give the least bandwidth and the smallest trim span above the mid code (1.65 dB at slow_hot against the 1.5 dB limit, on the extracted core at revision 96d9dce), and rppd at bcs shrinks R_SH and with it each step of vbb.
 
-fast_mos_slow_passives runs at 2.625 V, 1.32 V and -40 C. Cold bcs bipolars at the high supply give the least Rollett K and the highest V_CE, which is why fast_cold is CI's corner for stability and breakdown. The cold corners also give the largest trim steps (0.30 and 0.31 dB against the 0.35 dB limit), and rppd at wcs raises R_SH and with it each step of vbb.
+fast_mos_slow_passives runs at 2.625 V, 1.32 V and -40 C. Cold bcs bipolars at the high supply give the least Rollett K and the highest V_CE, which is why fast_cold is CI's corner for stability and breakdown. The cold corners also give the largest trim steps (0.33 dB at slow_cold and 0.32 dB at fast_cold against the 0.35 dB limit, same run), and rppd at wcs raises R_SH and with it each step of vbb.
 
 Benches run
 -----------
 
-trim, range, sparam and vbb are run at every crossing. The cal bench takes 16 to 20 CPU-min a run, so it is run at fast_hot_high alone (2.625 V, 85 C, the stress case of the cell currents and voltages), and its other three crossings are not run in this revision. ``make crossings CAL_CROSSINGS="fast_hot_low fast_hot_high slow_mos_fast_passives fast_mos_slow_passives"`` runs them all.
+trim, range, sparam, vbb and cal are run at every crossing, with gain_core extracted from its layout as in CI. The cal bench took 6.2 to 7.6 CPU-min a run in the last run.
+
+Open after the last run
+-----------------------
+
+The calibration starts and ends within 9.85 to 10.05 dB at every crossing, in 28 cycles. Three rows are missed at the crossings of passives against transistors.
+
+The gain before trim, at code 1000, is 11.92 dB at fast_mos_slow_passives and 8.70 dB at slow_mos_fast_passives, outside 8.8 to 11.2 dB. The gain goes nearly as 1/Re, and Re is rppd, so the sheet resistance alone moves it by about a dB each way once the bipolars no longer move with it; the calibration takes both back to 10 dB. No fix is in view that keeps Re in rppd, and the misses stay listed here and in the README.
+
+Two trim rows are missed at the same two crossings, and both come from one cause: the LSB current of trim_dac is a copy of the external PTAT current, which does not follow the rppd sheet resistance, while R_SH, which turns it into the vbb step, does. At fast_mos_slow_passives (rppd wcs, cold) the largest step is 0.37 dB against 0.35 dB, and at slow_mos_fast_passives (rppd bcs, hot) the span above the mid code is 1.49 dB against 1.5 dB. No rescale of the LSB or of R_SH mends both, because the two misses pull the LSB in opposite directions. The fix in view is an LSB current that follows rppd (a voltage across an rppd resistor), which makes the vbb step independent of the sheet resistance; it is not built in this revision, and both misses stay listed here and in the README.
 
 Results
 -------

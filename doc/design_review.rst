@@ -140,7 +140,7 @@ The plan of kinline-amp was reviewed against the specification before design wor
    * - DR14
      - The CPU budget did not add up once the core was extracted.
      - major
-     - Each bench priced from measured runs. The calibration transient took 28 CPU-min a corner on the first extraction, because each finger of the vbb pull-down became its own MOS, so the pull-down is drawn in three wide fingers. The detector ramp spans 5% each way instead of 8%, which shortens every mismatch sample by 30%.
+     - Each bench priced from measured runs. The calibration transient took 28 CPU-min a corner on the first extraction, because each finger of the vbb pull-down became its own MOS, so the pull-down is drawn in three wide fingers. A detector sample at 8% each way and 20 ps steps was the largest single cost. Its ramp now spans 7% each way (the row's 4%, the 2.5% of the flips' hysteresis and a margin; 5% lost 3 of 30 samples) at 40 ps steps, which over the 30 samples of one tt run gave the same error_pct as 20 ps to one clock decision (0.25%) for 35% less CPU time. The vbb bench makes its code steps 400 ns earlier, with the same figures to four digits at all four corners.
      - CI wall and CPU time in the README
    * - DR15
      - The extraction drops the helper's selft = 0, and self-heating can stall a cold start from zero current.
@@ -157,5 +157,20 @@ The plan of kinline-amp was reviewed against the specification before design wor
      - major
      - The tap capacitors of casc_bias return to vcc, so vcas and voff follow the ramp. Q2 peaks at 1.55 V at fast_cold. Stretch rows carry the largest V_CE and V_BC that the cal, range, vbb and detector benches print, and two goals hold their worst to 1.6 V and 0.3 V.
      - goals device_vce_max_v and device_vbc_max_v in signoff/kinline.toml, every corner
+   * - DR18
+     - The calibrated gain sat 0.2 to 0.4 dB below 10 dB at every corner (9.75, 9.62, 9.76 and 9.79 dB at tt, slow_cold, slow_hot and fast_cold, schematic, revision 887162d), because the search ends below the flip.
+     - minor
+     - The output divider stays at 1/3.162. The in-side sense amplifier (sense_amp_in) has longer load resistors and 4.1% more gain than the out side's, so the balance ratio is 3.29 and the flip sits half a step above 10 dB. On the extracted core (signoff run of revision 96d9dce) the calibrated gain is 10.19, 10.48, 9.99 and 9.99 dB at the same corners (codes 8, 8, 9, 4). slow_cold ends on the mid code, 0.48 dB above 10 dB, more than the half step the change aimed at; its cause has not been analysed.
+     - cal_gain at every corner and at the crossings
+   * - DR19
+     - Gain flatness was not shown.
+     - minor
+     - The sparam bench prints ripple_db and peak_db (both ranges, codes 0 and 15), and the datasheet carries them: on the extracted core (revision 96d9dce) the ripple from 0.1 to 18 GHz is 2.94, 3.96, 4.40 and 1.71 dB and the largest rise above the 1 GHz value 3.48, 1.93, 1.60 and 7.10 dB at tt, slow_cold, slow_hot and fast_cold. The hump near 0.25 GHz was not reduced, and no change to it was tried in this revision; the fix in view, a larger AC ground for the base termination, costs MIM area. It also lifts the 1 GHz reference of the bandwidth figure, which at slow_hot is 19.9 GHz on the extraction against 42.8 GHz on the schematic, because the extra droop of the extraction takes the 20 to 30 GHz trough past 3 dB.
+     - sparam bench figures, ungated
+   * - DR20
+     - The trim span above the mid code had the least margin of any row (1.58 dB at slow_hot against 1.5 dB, schematic, revision 887162d).
+     - major
+     - The DAC branches are 1.05 um wide in place of 1.0 um, a 5% wider step (5.25 uA LSB). On the extracted core (revision 96d9dce) the span above the mid code is 1.72, 1.72, 1.65 and 1.82 dB and the largest step 0.30, 0.33, 0.30 and 0.32 dB at tt, slow_cold, slow_hot and fast_cold.
+     - trim_span_up and trim_step at every corner and the crossings
 
 Not run yet: the 2.625 V, 85 C crossing on the final bias, and the latch alone under mismatch. A 10-sample scratch run of the latch gave 5.7 mV, above the 5 mV that the plan gives, and the 30-sample detector run includes the latch.
