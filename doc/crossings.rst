@@ -24,7 +24,7 @@ Open after the last run
 
 The calibration starts and ends within 9.85 to 10.05 dB at every crossing, in 28 cycles. Three rows are missed at the crossings of passives against transistors.
 
-The gain before trim, at code 1000, is 11.92 dB at fast_mos_slow_passives and 8.70 dB at slow_mos_fast_passives, outside 8.8 to 11.2 dB. The gain goes nearly as 1/Re, and Re is rppd, so the sheet resistance alone moves it by about a dB each way once the bipolars no longer move with it; the calibration takes both back to 10 dB. No fix is in view that keeps Re in rppd, and the misses stay listed here and in the README.
+The gain before trim, at code 1000, is 11.92 dB at fast_mos_slow_passives and 8.70 dB at slow_mos_fast_passives, outside 8.8 to 11.2 dB. The gain goes nearly as 1/Re, and Re is rppd, and where the sheet resistance moves against the bipolars the gain before trim lies 1.5 to 1.7 dB from its 10.19 dB at tt; the calibration takes both back to 10 dB. No fix is in view that keeps Re in rppd, and the misses stay listed here and in the README.
 
 Two trim rows are missed at the same two crossings, and both come from one cause: the LSB current of trim_dac is a copy of the external PTAT current, which does not follow the rppd sheet resistance, while R_SH, which turns it into the vbb step, does. At fast_mos_slow_passives (rppd wcs, cold) the largest step is 0.37 dB against 0.35 dB, and at slow_mos_fast_passives (rppd bcs, hot) the span above the mid code is 1.49 dB against 1.5 dB. No rescale of the LSB or of R_SH mends both, because the two misses pull the LSB in opposite directions. The fix in view is an LSB current that follows rppd (a voltage across an rppd resistor), which makes the vbb step independent of the sheet resistance; it is not built in this revision, and both misses stay listed here and in the README.
 
