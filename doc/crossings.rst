@@ -26,7 +26,7 @@ The calibration starts and ends within 9.85 to 10.05 dB at every crossing, in 28
 
 The gain before trim, at code 1000, is 11.92 dB at fast_mos_slow_passives and 8.70 dB at slow_mos_fast_passives, outside 8.8 to 11.2 dB. The gain goes nearly as 1/Re, and Re is rppd, and where the sheet resistance moves against the bipolars the gain before trim lies 1.5 to 1.7 dB from its 10.19 dB at tt; the calibration takes both back to 10 dB. No fix is in view that keeps Re in rppd, and the misses stay listed here and in the README.
 
-Two trim rows are missed at the same two crossings, and both come from one cause: the LSB current of trim_dac is a copy of the external PTAT current, which does not follow the rppd sheet resistance, while R_SH, which turns it into the vbb step, does. At fast_mos_slow_passives (rppd wcs, cold) the largest step is 0.37 dB against 0.35 dB, and at slow_mos_fast_passives (rppd bcs, hot) the span above the mid code is 1.49 dB against 1.5 dB. No rescale of the LSB or of R_SH mends both, because the two misses pull the LSB in opposite directions. The fix in view is an LSB current that follows rppd (a voltage across an rppd resistor), which makes the vbb step independent of the sheet resistance; it is not built in this revision, and both misses stay listed here and in the README.
+Two trim rows are missed at the same two crossings, and both come from one cause: the LSB current of trim_dac is a copy of the external PTAT current, which does not follow the rppd sheet resistance, while R_SH, which turns it into the vbb step, does. At fast_mos_slow_passives (rppd wcs, cold) the largest step is 0.37 dB against 0.35 dB, and at slow_mos_fast_passives (rppd bcs, hot) the span above the mid code is 1.49 dB against 1.5 dB. The vbb step per LSB is 1.28 mV at fast_mos_slow_passives and 1.48 mV at slow_mos_fast_passives (vbb bench), against 1.08 to 1.76 mV at the CI corners. No rescale of the LSB or of R_SH mends both, because the two misses pull the LSB in opposite directions. A second cause narrows the room: the dB steps shrink as the code rises, from 0.37 dB at code 0 to 0.26 dB at code 15 at fast_mos_slow_passives, because each LSB is a smaller part of a larger current, so the span above the mid code is made of the smallest steps while the largest step sits at the bottom. Two fixes are in view and neither is built in this revision: an LSB current that follows rppd (a voltage across an rppd resistor), which takes the sheet resistance out of the vbb step, and a DAC whose steps grow with the code, so that the dB steps are even. A hand estimate from the figures above, not a simulation, gives full rppd tracking alone a largest step of about 0.35 dB at fast_cold and a span of about 1.51 dB at slow_hot, so it would move the misses to the CI corners rather than remove them. Both misses stay listed here and in the README.
 
 Results
 -------
