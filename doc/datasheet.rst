@@ -3,7 +3,7 @@ kinline-amp datasheet
 
 kinline-amp is a four-cell distributed amplifier on IHP SG13G2 with a voltage gain of 10 dB from 0.1 to 18 GHz, set at start-up by its own calibration, and a second range 6 dB lower. It drives a 50 ohm load from a 50 ohm source through external coupling capacitors of 100 pF.
 
-Every figure on this page comes from the schematic (no block is drawn yet), simulated with `signoff sim signoff/kinline.toml BENCH --corner CORNER` on the revision that carries this page. Corners: tt (2.5 V, 1.2 V, 27 C), slow_cold (ss, wcs, 2.375 V, 1.08 V, -40 C), slow_hot (ss, wcs, 2.375 V, 1.08 V, 85 C), fast_cold (ff, bcs, 2.625 V, 1.32 V, -40 C).
+Every figure on this page comes from one run of `signoff run signoff/kinline.toml` and `signoff run signoff/core.toml` in `bash .ci/run` on a clean clone of revision @REV@, with gain_core (the four gain cells and their bias mirror) extracted from its layout (capacitance only) and every other block simulated from its schematic. Corners: tt (2.5 V, 1.2 V, 27 C), slow_cold (ss, wcs, 2.375 V, 1.08 V, -40 C), slow_hot (ss, wcs, 2.375 V, 1.08 V, 85 C), fast_cold (ff, bcs, 2.625 V, 1.32 V, -40 C). The crossings of these ranges in other directions are in the page on crossings (crossings.rst), run once outside CI.
 
 Operating conditions
 --------------------
@@ -29,159 +29,27 @@ Operating conditions
 Characteristics
 ---------------
 
-.. list-table::
-   :header-rows: 1
+The table is written by doc/characteristics.py from the run folders of that run. Total power is specified and run at tt alone.
 
-   * - figure
-     - tt
-     - slow_cold
-     - slow_hot
-     - fast_cold
-     - limit
-     - bench
-   * - calibrated gain at the 1 GHz, 50 mV tone (dB)
-     - 9.75
-     - 9.62
-     - 9.76
-     - 9.79
-     - 9 to 11
-     - cal
-   * - gain before trim, code 1000 (dB)
-     - 10.19
-     - 10.48
-     - 9.75
-     - 10.88
-     - 8.8 to 11.2
-     - cal
-   * - code after calibration
-     - 6
-     - 4
-     - 8
-     - 3
-     -
-     - cal
-   * - small-signal gain at 1 GHz, code 1000 (dB)
-     - 9.91
-     - 10.24
-     - 9.67
-     - 10.20
-     -
-     - trim
-   * - trim span above the mid code (dB)
-     - 1.65
-     - 1.67
-     - 1.58
-     - 1.76
-     - 1.5 or more
-     - trim
-   * - trim span below the mid code (dB)
-     - 2.18
-     - 2.31
-     - 2.12
-     - 2.30
-     - 1.5 or more
-     - trim
-   * - largest trim step (dB)
-     - 0.29
-     - 0.31
-     - 0.28
-     - 0.30
-     - 0.35 or less
-     - trim
-   * - gm (Re + re) of Q1 at the mid code
-     - 0.28
-     - 0.38
-     - 0.29
-     - 0.26
-     - 1 or less
-     - trim
-   * - high range less low range, least and most over codes 0, 8, 15 (dB)
-     - 5.79, 5.86
-     - 5.79, 5.87
-     - 5.75, 5.83
-     - 5.80, 5.88
-     - 5.4 to 6.6
-     - range
-   * - 3-dB bandwidth, both ranges, codes 0 and 15 (GHz)
-     - 59.0
-     - 47.5
-     - 39.6
-     - 44.3
-     - 18 or more
-     - sparam
-   * - worst S11, 0.5 to 15 GHz (dB)
-     - -14.4
-     - -13.9
-     - -14.0
-     - -15.8
-     - -8 or less
-     - sparam
-   * - worst S22, 0.5 to 15 GHz (dB)
-     - -23.1
-     - -17.6
-     - -17.1
-     - -26.9
-     - -8 or less
-     - sparam
-   * - least Rollett K, 0.1 to 60 GHz
-     - 6.76
-     - 7.97
-     - 10.2
-     - 5.04
-     - above 1
-     - sparam
-   * - largest abs(delta), 0.1 to 60 GHz
-     - 0.082
-     - 0.074
-     - 0.064
-     - 0.102
-     - below 1
-     - sparam
-   * - vbb overshoot, code steps 0111 to 1000 and 1000 to 0100 (%)
-     - 2.8
-     - 3.1
-     - 3.6
-     - 1.8
-     - 10 or less
-     - vbb
-   * - in-pin settling to 10% of a code step (ns)
-     - 19.1
-     - 20.6
-     - 20.3
-     - 17.9
-     -
-     - vbb
-   * - sense path error at the 50 mV tone, nominal devices (%)
-     - -0.22
-     - -0.80
-     - -0.84
-     - 0.64
-     - within 4
-     - detector
-   * - noise figure at 10 GHz, estimated from .noise (dB)
-     - 4.81
-     - 4.15
-     - 5.48
-     - 4.02
-     - 7 or less (stretch)
-     - noise
-   * - total power, code 15, high range, tone on (mW)
-     - 53.3
-     -
-     -
-     -
-     - 80 or less
-     - power
+.. include:: characteristics.rst
 
-The sense path error over a fixed-seed 30-sample mismatch run at tt is -2.67% to +1.77% over the 30 samples (signoff run in `bash .ci/run` on a clean clone of this revision).
+The sense path error over the fixed-seed 30-sample mismatch run at tt is @DET@ over the 30 samples (same run).
 
 .. figure:: sparam_tt.png
 
-   S21, S11 and S22 at tt in both ranges at codes 0 and 15, from the schematic (sparam bench). doc/plot_sparam.py draws it from the bench's Touchstone files.
+   S21, S11 and S22 at tt in both ranges at codes 0 and 15, on the extracted core (sparam bench, same run). doc/plot_sparam.py draws it from the bench's Touchstone files.
+
+.. figure:: sparam_slow_hot.png
+
+   The same at slow_hot, the corner of least bandwidth (same run, extracted core).
+
+.. figure:: gain_core.png
+
+   The drawn core, 979 um by 72 um: the vbb capacitors and the bias mirror at the west end, then the four cells at a 156 um pitch, each with its coil bay to the east. Drawn by layout/picture.py from the GDS that `make layout` writes.
 
 Notes on the curves
 -------------------
 
-The calibrated gain sits 0.2 to 0.4 dB under 10 dB at every corner. The search ends on the code just below the comparator's flip, which leaves half a step (about 0.15 dB) of truncation, and the second harmonic of the single-ended cells lifts the peak-to-peak reading of the output by up to 0.3 dB (the peak-to-peak detection of the design review's DR3), so the comparator flips early. The search takes 28 cycles at every corner.
+The calibrated gain lies between 9.99 and 10.48 dB over the four corners. The flip of the comparator is placed half a trim step above 10 dB by the in-side sense amplifier's 4.1% of extra gain (design review DR18), so the search, which ends on the code below the flip, lands near 10 dB. At slow_cold the search keeps the mid code, 0.48 dB above 10 dB, which is more than half a step; the cause has not been analysed. The search takes 28 cycles at every corner.
 
-abs(S21) rises about 1.2 dB near 0.25 GHz and S11 reaches -13 dB there, because the far-end base termination returns to vbb, whose follower and 20 pF are not a perfect AC ground below 1 GHz. The gain falls gently from 1 to 20 GHz as the coil loss grows, and the interstage coils lift it again above 40 GHz.
+Between 0.18 and 0.3 GHz abs(S21) rises 1.1 to 1.6 dB above its 1 GHz value (1.6 dB at slow_hot), and S11 reaches -10.4 dB there at slow_hot, below the 0.5 GHz at which its row starts, because the far-end base termination returns to vbb, whose follower and 20 pF are not a perfect AC ground below 1 GHz; this hump has not been reduced. The gain falls from 1 to 20 GHz as the coil loss grows, and the interstage coils lift it again above 30 GHz. At slow_hot the fall reaches 3 dB at 19.9 GHz in the high range at code 0, so the bandwidth there is 19.9 GHz on the extracted core against 42.8 GHz on the schematic (`signoff sim signoff/kinline.toml sparam --corner slow_hot --schematic` at revision 96d9dce): the trough between 20 and 30 GHz sits just below 3 dB on the extraction and just above it on the schematic. The ripple and the largest rise above the 1 GHz value in the table are printed for the datasheet and gate nothing.

@@ -173,4 +173,4 @@ The plan of kinline-amp was reviewed against the specification before design wor
      - The DAC branches are 1.05 um wide in place of 1.0 um, a 5% wider step (5.25 uA LSB). On the extracted core (revision 96d9dce) the span above the mid code is 1.72, 1.72, 1.65 and 1.82 dB and the largest step 0.30, 0.33, 0.30 and 0.32 dB at tt, slow_cold, slow_hot and fast_cold.
      - trim_span_up and trim_step at every corner and the crossings
 
-Not run yet: the 2.625 V, 85 C crossing on the final bias, and the latch alone under mismatch. A 10-sample scratch run of the latch gave 5.7 mV, above the 5 mV that the plan gives, and the 30-sample detector run includes the latch.
+The 2.625 V, 85 C crossing (fast_hot_high) was run on the extracted core at revision 138d5a0fb1 and met every row that its benches print (crossings page). Not run yet: the latch alone under mismatch. A 10-sample scratch run of the latch gave 5.7 mV, above the 5 mV that the plan gives, and the 30-sample detector run includes the latch.

@@ -1,9 +1,10 @@
 """Plots the datasheet's S-parameter figure from the sparam bench's Touchstone files.
 
-Run after `signoff sim signoff/kinline.toml sparam --corner tt`:
-    python3 doc/plot_sparam.py build/signoff/kinline.sim.sparam/spec/sparam/tt doc/sparam_tt.png
+Run after `signoff run signoff/kinline.toml` (or `signoff sim ... sparam`), with the
+view that the run simulated, "extracted core" or "schematic":
+    python3 doc/plot_sparam.py build/signoff/kinline/spec/sparam/tt "extracted core" doc/sparam_tt.png
 
-signoff names the run folder after the configuration, kinline.sim.sparam for signoff/kinline.toml.
+The corner in the titles is the name of the run folder.
 """
 
 import sys
@@ -23,7 +24,7 @@ LABELS = {
 }
 
 
-def main(folder, output):
+def main(folder, view, output):
     files = sorted(Path(folder).glob("sparam_range*_code*.s2p"))
     if len(files) != len(LABELS):
         raise SystemExit(f"{folder}: expected {len(LABELS)} Touchstone files, found {len(files)}")
@@ -36,8 +37,8 @@ def main(folder, output):
         if "code15" in path.stem:
             match.semilogx(frequency, 20 * np.log10(np.abs(network.s[:, 0, 0])), label=f"S11, {label}")
             match.semilogx(frequency, 20 * np.log10(np.abs(network.s[:, 1, 1])), "--", label=f"S22, {label}")
-    gain.set(xlabel="frequency (GHz)", ylabel="S21 (dB)", title="gain, schematic, tt")
-    match.set(xlabel="frequency (GHz)", ylabel="dB", title="match, schematic, tt", ylim=(-40, 0))
+    gain.set(xlabel="frequency (GHz)", ylabel="S21 (dB)", title=f"gain, {view}, {Path(folder).name}")
+    match.set(xlabel="frequency (GHz)", ylabel="dB", title=f"match, {view}, {Path(folder).name}", ylim=(-40, 0))
     for axes in (gain, match):
         axes.grid(True, which="both", alpha=0.3)
         axes.legend(fontsize=7)
@@ -46,6 +47,6 @@ def main(folder, output):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: plot_sparam.py FOLDER OUTPUT.png")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) != 4:
+        raise SystemExit("usage: plot_sparam.py FOLDER VIEW OUTPUT.png")
+    main(sys.argv[1], sys.argv[2], sys.argv[3])

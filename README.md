@@ -18,29 +18,14 @@ kinline-amp is a 0.1 to 18 GHz distributed gain stage for the receive path of an
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), simulated by `signoff sim signoff/kinline.toml BENCH --corner tt` on this revision. doc/datasheet.rst gives the same figures at the other three corners. The specification's limits are in signoff/kinline.limits.toml.
+Every figure below comes from one run of `bash .ci/run` on a clean clone of revision @REV@, with gain_core (the four gain cells and their bias mirror) extracted from its layout and every other block simulated from its schematic. doc/datasheet.rst gives the same run's figures at all four corners, and signoff/kinline.limits.toml and signoff/core.limits.toml hold the specification's limits. The last lines of that run were `SIGNOFF PASS core` and `SIGNOFF OPEN kinline`: every failure of kinline is on the pending list (see Open items), so the whole circuit is not signed off yet.
 
-| figure | value at tt | limit | bench |
-|---|---|---|---|
-| calibrated gain at the 1 GHz tone | 9.75 dB | 9 to 11 dB | cal |
-| gain at the mid code before trim | 10.19 dB | 8.8 to 11.2 dB | cal |
-| trim code after calibration | 6 (0110) | | cal |
-| cycles from reset release to done | 28 | 32 at most | cal |
-| 3-dB bandwidth, both ranges, codes 0 and 15 | 59.0 GHz | 18 GHz at least | sparam |
-| worst S11, 0.5 to 15 GHz | -14.4 dB | -8 dB at most | sparam |
-| worst S22, 0.5 to 15 GHz | -23.1 dB | -8 dB at most | sparam |
-| least Rollett K, 0.1 to 60 GHz | 6.76 | above 1 | sparam |
-| largest abs(delta), 0.1 to 60 GHz | 0.082 | below 1 | sparam |
-| total power, code 15, high range | 53.3 mW | 80 mW at most | power |
-| sense path error at the 50 mV tone, no mismatch | -0.22 % | within 4% | detector |
-| trim span above the mid code | 1.65 dB | 1.5 dB at least | trim |
-| trim span below the mid code | 2.18 dB | 1.5 dB at least | trim |
-| largest trim step | 0.29 dB | 0.35 dB at most | trim |
-| gm (Re + re) at the mid code | 0.28 | 1 at most | trim |
-| low range below high range, codes 0, 8, 15 | 5.79 to 5.86 dB | 5.4 to 6.6 dB | range |
-| noise figure at 10 GHz, estimated from .noise | 4.81 dB | 7 dB (stretch) | noise |
+| figure | value at tt | worst corner | limit | bench |
+|---|---|---|---|---|
+@TABLE@
+The detector row of the specification is judged over a fixed-seed 30-sample mismatch run at tt: @DET@ over the 30 samples.
 
-The detector row of the specification is judged over a fixed-seed 30-sample mismatch run at tt: -2.67% to +1.77% over the 30 samples (signoff run in `bash .ci/run` on a clean clone of this revision). Every corner of the run in CI is printed by `signoff run`; the rows that are not met yet are listed in signoff/pending with their figures.
+The drawn core (doc/gain_core.png) is 979 um by 72 um. `signoff run signoff/core.toml` finds no DRC error and an LVS match, and the core alone between lumped lines has a bandwidth of @COREBW@ GHz at its worst corner. The resistance of the emitter paths is computed by hand in layout/gain_core.tcl, because the extraction is capacitance only: 0.22 ohm from each Q1 emitter to ground, and 0.91 ohm for the replica, 4.1 times Q1's for a device of a quarter of its size.
 
 ## Ports
 
@@ -62,35 +47,46 @@ Reset must be released no earlier than 300 ns after both supplies are valid. The
 
 ## Use
 
-The project needs the machine's tools on PATH: ngspice 45 with Verilator d_cosim, xschem, Verilator, Icarus Verilog, Python 3 with the packages in requirements.txt, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the sign-off command of this machine. signoff judges the benches against the specification's limits; only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure is on the pending list.
+The project needs the machine's tools on PATH: ngspice 45 with Verilator d_cosim, xschem, Verilator, Icarus Verilog, Magic, Netgen, KLayout, Python 3 with the packages in requirements.txt, the KLayout Python module in $PYTHON_EXE (default /opt/eda/bin/python3) for the kit's PCells, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the sign-off command of this machine. signoff judges the benches, the layout and the faults against the specification's limits; only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure is on the pending list.
 
 | command | what it does |
 |---|---|
-| `make` | netlists the xschem cells into build/cells and builds the controller for d_cosim |
+| `make` | netlists the xschem cells into build/cells, builds the controller for d_cosim and draws the core into build/layout/gain_core.gds |
+| `make layout` | makes the kit's device cells from its PCells, then runs layout/gain_core.tcl in Magic |
+| `make layout-picture` | redraws doc/gain_core.png from the GDS |
 | `make calibrate` | runs the start-up calibration at tt and prints the trimmed code and gain |
 | `make test` | runs the Python tests, then `signoff run` on each configuration in signoff/ |
+| `make crossings` | runs the trim, range, sparam, vbb and cal benches at the four crossings of crossings/crossings.toml, outside CI (CROSSING_JOBS runs at a time, 2 by default), and writes doc/crossings_results.rst |
 | `bash .ci/run` | installs what the tests use and runs `make test` |
 
 ## Layout of the sources
 
 | folder | contents |
 |---|---|
-| cells/ | xschem schematics of the leaf cells |
+| cells/ | xschem schematics of the leaf cells and of gain_core, with the symbols that gain_core uses |
 | netlist/ | hand-written SPICE: coil model, gain array, bias, sense path, top level |
+| layout/ | the Magic script of the drawn core, the PCell step and the picture's generator |
 | logic/ | the SystemVerilog search, its d_cosim wrapper and its make fragment |
-| benches/ | ngspice decks run by signoff |
-| kinline/ | measurement code run after the benches (S-parameters, junction voltages) |
-| tests/ | pytest tests of the measurement code; tests/cases holds the inputs the project writes |
-| doc/ | datasheet, design review and design notes |
+| benches/ | ngspice decks run by signoff; fixture.spice is the supply, reference and controller fixture that five of them share |
+| kinline/ | measurement code run after the benches (S-parameters, junction voltages, log reading) |
+| crossings/ | the crossing corners and the writer of their results page |
+| signoff/ | the configurations, the locked limits files and the pending list |
+| tests/ | pytest tests of the measurement code; tests/cases holds the inputs the project writes, tests/faults the planted faults, each a patch that signoff applies to a copy |
+| doc/ | datasheet and its generators, crossings, design review and design notes |
 
 ## Open items
 
-signoff/pending lists every row of the specification that is not met or not built yet, with its reason. In this revision these are the model with its agreement row and the stretch row on group delay, the OpenROAD flow of the controller, the drawn core (so every row marked "extracted core" is judged on the schematic), and the planted faults.
+signoff/pending lists every row of the specification that is not met or not built yet, with its reason: the model with its agreement row and the stretch row on group delay, the OpenROAD flow of the controller, and the planted faults of the model and of the logic. CI prints it at the end.
 
-These checks are open outside signoff:
+These are open outside signoff:
 
-- The largest V_CE of the gain cells over the calibration run is 1.70 V at slow_cold and 1.71 V at fast_cold, above the 1.6 V that every npn13G2 must keep. No row covers it yet, and the device that sets it has not been found.
-- The crossings of the specification's ranges outside CI have not been run: fast and hot at low supply, and slow transistors with fast passives. The bias alone was run at 2.625 V and 85 C only before its follower current was raised.
+- Crossings (doc/crossings.rst, `make crossings` at revision 138d5a0fb1): at fast_mos_slow_passives the largest trim step is 0.37 dB (limit 0.35) and the gain before trim 11.92 dB (limit 11.2); at slow_mos_fast_passives the span above the mid code is 1.49 dB (limit 1.5) and the gain before trim 8.70 dB (limit 8.8). Calibration ends within 9.85 to 10.05 dB at all four crossings. The trim misses have two causes, named there with the fixes in view; neither fix is built.
+- Calibrated gain at slow_cold ends on the mid code, 0.48 dB above 10 dB, more than the half step that the design aims at; the cause has not been analysed.
+- Bandwidth at slow_hot is 19.9 GHz on the extracted core, 1.9 GHz above its limit, against 42.8 GHz on the schematic; the gain's fall from 1 to 20 GHz sits near 3 dB there. The hump of abs(S21) near 0.2 GHz, which lifts the 1 GHz reference of that figure, has not been reduced.
 - The latch alone has not been shown to keep its offset under 5 mV. One 10-sample run of the latch gave 5.7 mV. The 30-sample detector run includes the latch.
+- The extraction merges the interdigitated Q2 and Q3 fingers of each cell into shared devices, so those fingers share one mismatch draw in the extracted runs.
+- ngspice's `show` tables cut device names to 24 characters, so the device that kinline/soa.py names beside each largest V_CE or V_BC is cut short (q.xdut.xarr.xcore.xmi, say). The figures are still the largest over every device, because devices that print alike are pooled, not dropped.
 
-CI wall time: 1582 s on 8 cores, for `bash .ci/run` on a clean clone, measured before the d_cosim smoke test (about 30 s) joined the Python tests. The calibration transient takes 16 to 20 CPU-min a corner, more than the plan's 5, because the whole circuit holds 184 npn13G2 (162 of them in the sense path) and each run covers 730 ns in 25 ps steps. A detector sample takes about 3 CPU-min against the plan's 2. On 2 cores the same work should take roughly four times as long, which has not been tried.
+## CI time
+
+@CITIME@
