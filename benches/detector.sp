@@ -143,7 +143,8 @@ alterparam ramp = 0
 alterparam step = 1
 reset
 save xsp.dip xsp.din xsp.dop xsp.don
-tran 20p 120n
+* 40 ps steps here too: at tt the step figures moved by 1% of their value against 20 ps
+tran 40p 120n
 let vd = v(xsp.dop) - v(xsp.dip) + v(xsp.don) - v(xsp.din)
 meas tran vd_0 avg vd from=40n to=60n
 let excess_v = abs(vd - vd_0) - abs($per_pct)
