@@ -52,4 +52,4 @@ Notes on the curves
 
 The calibrated gain lies between 9.99 and 10.48 dB over the four corners. The flip of the comparator is placed half a trim step above 10 dB by the in-side sense amplifier's 4.1% of extra gain (design review DR18), so the search, which ends on the code below the flip, lands near 10 dB. At slow_cold the search keeps the mid code, 0.48 dB above 10 dB, which is more than half a step; the cause has not been analysed. The search takes 28 cycles at every corner.
 
-Between 0.18 and 0.3 GHz abs(S21) rises 1.1 to 1.6 dB above its 1 GHz value (1.6 dB at slow_hot), and S11 reaches -10.4 dB there at slow_hot, below the 0.5 GHz at which its row starts, because the far-end base termination returns to vbb, whose follower and 20 pF are not a perfect AC ground below 1 GHz; this hump has not been reduced. The gain falls from 1 to 20 GHz as the coil loss grows, and the interstage coils lift it again above 30 GHz. At slow_hot the fall reaches 3 dB at 19.9 GHz in the high range at code 0, so the bandwidth there is 19.9 GHz on the extracted core against 42.8 GHz on the schematic (`signoff sim signoff/kinline.toml sparam --corner slow_hot --schematic` at revision 96d9dce): the trough between 20 and 30 GHz sits just below 3 dB on the extraction and just above it on the schematic. The ripple and the largest rise above the 1 GHz value in the table are printed for the datasheet and gate nothing.
+Between 0.18 and 0.3 GHz abs(S21) rises 1.1 to 1.6 dB above its 1 GHz value (1.6 dB at slow_hot), and S11 reaches -10.4 dB there at slow_hot, below the 0.5 GHz at which its row starts, because the far-end base termination returns to vbb, which above the bias loop's bandwidth is held only by the helper follower and its 20 pF; this hump has not been reduced (design notes). The gain falls from 1 to 20 GHz as the coil loss grows, and the interstage coils lift it again above 30 GHz. At slow_hot the fall reaches 3 dB at 19.9 GHz in the high range at code 0, so the bandwidth there is 19.9 GHz on the extracted core against 42.8 GHz on the schematic (`signoff sim signoff/kinline.toml sparam --corner slow_hot --schematic` at revision 96d9dce): the trough between 20 and 30 GHz sits just below 3 dB on the extraction and just above it on the schematic. The ripple and the largest rise above the 1 GHz value in the table are printed for the datasheet and gate nothing.

@@ -92,3 +92,8 @@ Replica base and collector coupled along the core's south edge
 --------------------------------------------------------------
 
 On the first extraction of gain_core the code step of the bias loop overshot 10.6 to 12.0% at the four corners, against 2.9% on the schematic at slow_cold, and missed the 10% row. All of the excess was in the step down from 1000 to 0100. The idac and rc wires ran side by side on M3 along the south edge for 370 um, 0.5 um apart, which put 31 fF from the replica's base to its collector, across the loop. Deleting that one capacitor from the extracted netlist brought slow_cold to 4.6%; turning off the helper's self-heating (which the extraction keeps, DR15) changed nothing (11.9%). idac now runs 0.9 um lower, 1.6 um from rc, with a vss line on M3 between the two wires, tied to the dummies' ground sheets by M4 over rc. The coupling fell to 0.2 fF, and the vbb bench on the new extraction gave 6.6 to 7.9% over the four corners.
+
+Gain hump near 0.2 GHz, not reduced
+-----------------------------------
+
+abs(S21) rises 1.1 to 1.6 dB above its 1 GHz value between 0.18 and 0.3 GHz at every corner, and S11 reaches -10.4 dB there at slow_hot. The far-end base termination returns to vbb, and above the bias loop's bandwidth vbb is held only by the helper follower and the 20 pF, so the termination looks larger than 50 ohm until the capacitor takes over. Four trials on the schematic at slow_hot (sparam bench, hand-edited copies of one run's netlist, revision 96d9dce; hump in the high range at code 0, 1.40 dB as built): an ideal 1 nF on vbb took it to 0.06 dB, which confirms the cause; 3 ohm and 10 ohm in series with one of the three vbb capacitors gave 1.38 and 1.32 dB; twice the current in R_pd, about 4 mW more, gave 1.06 dB. No trial was free: the fixes that work cost MIM area or supply current, and both change the bias loop, whose code-step row has 2% of margin on the extraction. The hump is left as built and is printed in the datasheet as the ripple figure.

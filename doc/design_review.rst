@@ -165,7 +165,7 @@ The plan of kinline-amp was reviewed against the specification before design wor
    * - DR19
      - Gain flatness was not shown.
      - minor
-     - The sparam bench prints ripple_db and peak_db (both ranges, codes 0 and 15), and the datasheet carries them: on the extracted core (revision 96d9dce) the ripple from 0.1 to 18 GHz is 2.94, 3.96, 4.40 and 1.71 dB and the largest rise above the 1 GHz value 3.48, 1.93, 1.60 and 7.10 dB at tt, slow_cold, slow_hot and fast_cold. The hump near 0.25 GHz was not reduced, and no change to it was tried in this revision; the fix in view, a larger AC ground for the base termination, costs MIM area. It also lifts the 1 GHz reference of the bandwidth figure, which at slow_hot is 19.9 GHz on the extraction against 42.8 GHz on the schematic, because the extra droop of the extraction takes the 20 to 30 GHz trough past 3 dB.
+     - The sparam bench prints ripple_db and peak_db (both ranges, codes 0 and 15), and the datasheet carries them: on the extracted core (revision 96d9dce) the ripple from 0.1 to 18 GHz is 2.94, 3.96, 4.40 and 1.71 dB and the largest rise above the 1 GHz value 3.48, 1.93, 1.60 and 7.10 dB at tt, slow_cold, slow_hot and fast_cold. The hump near 0.2 GHz was not reduced. Four trials at slow_hot on the schematic (design notes) showed that it comes from vbb's impedance above the bias loop's bandwidth: an ideal 1 nF on vbb removed it, a damping resistor in series with one vbb capacitor did nothing, and twice the current in R_pd (about 4 mW) took 1.40 dB to 1.06 dB. Every fix costs MIM area or supply current and moves the bias loop, so none was made. The bandwidth figure at slow_hot is 19.9 GHz on the extraction against 42.8 GHz on the schematic, because the extra fall of the extraction takes the trough between 20 and 30 GHz past 3 dB; in the 1 nF trial the first 3-dB fall above 1 GHz stayed at the same frequency, so the hump does not set it.
      - sparam bench figures, ungated
    * - DR20
      - The trim span above the mid code had the least margin of any row (1.58 dB at slow_hot against 1.5 dB, schematic, revision 887162d).

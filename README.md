@@ -82,7 +82,7 @@ These are open outside signoff:
 
 - Crossings (doc/crossings.rst, `make crossings` at revision 138d5a0fb1): at fast_mos_slow_passives the largest trim step is 0.37 dB (limit 0.35) and the gain before trim 11.92 dB (limit 11.2); at slow_mos_fast_passives the span above the mid code is 1.49 dB (limit 1.5) and the gain before trim 8.70 dB (limit 8.8). Calibration ends within 9.85 to 10.05 dB at all four crossings. The trim misses have two causes, named there with the fixes in view; neither fix is built.
 - Calibrated gain at slow_cold ends on the mid code, 0.48 dB above 10 dB, more than the half step that the design aims at; the cause has not been analysed.
-- Bandwidth at slow_hot is 19.9 GHz on the extracted core, 1.9 GHz above its limit, against 42.8 GHz on the schematic; the gain's fall from 1 to 20 GHz sits near 3 dB there. The hump of abs(S21) near 0.2 GHz, which lifts the 1 GHz reference of that figure, has not been reduced.
+- Bandwidth at slow_hot is 19.9 GHz on the extracted core, 1.9 GHz above its limit, against 42.8 GHz on the schematic; the gain's fall from 1 to 20 GHz sits near 3 dB there. The hump of abs(S21) near 0.2 GHz (1.1 to 1.6 dB) has not been reduced; the trials in doc/design_notes.rst show that each fix costs MIM area or supply current.
 - The latch alone has not been shown to keep its offset under 5 mV. One 10-sample run of the latch gave 5.7 mV. The 30-sample detector run includes the latch.
 - The extraction merges the interdigitated Q2 and Q3 fingers of each cell into shared devices, so those fingers share one mismatch draw in the extracted runs.
 - ngspice's `show` tables cut device names to 24 characters, so the device that kinline/soa.py names beside each largest V_CE or V_BC is cut short (q.xdut.xarr.xcore.xmi, say). The figures are still the largest over every device, because devices that print alike are pooled, not dropped.
