@@ -3,7 +3,7 @@ kinline-amp datasheet
 
 kinline-amp is a four-cell distributed amplifier on IHP SG13G2 with a voltage gain of 10 dB from 0.1 to 18 GHz, set at start-up by its own calibration, and a second range 6 dB lower. It drives a 50 ohm load from a 50 ohm source through external coupling capacitors of 100 pF.
 
-Every figure on this page comes from one run of `signoff run signoff/kinline.toml` and `signoff run signoff/core.toml` in `bash .ci/run` on a clean clone of revision @REV@, with gain_core (the four gain cells and their bias mirror) extracted from its layout (capacitance only) and every other block simulated from its schematic. Corners: tt (2.5 V, 1.2 V, 27 C), slow_cold (ss, wcs, 2.375 V, 1.08 V, -40 C), slow_hot (ss, wcs, 2.375 V, 1.08 V, 85 C), fast_cold (ff, bcs, 2.625 V, 1.32 V, -40 C). The crossings of these ranges in other directions are in the page on crossings (crossings.rst), run once outside CI.
+Every figure on this page comes from one run of `signoff run signoff/kinline.toml` and `signoff run signoff/core.toml` in `bash .ci/run` on a clean clone of revision 1f81980, with gain_core (the four gain cells and their bias mirror) extracted from its layout (capacitance only) and every other block simulated from its schematic. Corners: tt (2.5 V, 1.2 V, 27 C), slow_cold (ss, wcs, 2.375 V, 1.08 V, -40 C), slow_hot (ss, wcs, 2.375 V, 1.08 V, 85 C), fast_cold (ff, bcs, 2.625 V, 1.32 V, -40 C). The crossings of these ranges in other directions are on the page "Crossings of the operating ranges", run once outside CI.
 
 Operating conditions
 --------------------
@@ -33,7 +33,7 @@ The table is written by doc/characteristics.py from the run folders of that run.
 
 .. include:: characteristics.rst
 
-The sense path error over the fixed-seed 30-sample mismatch run at tt is @DET@ over the 30 samples (same run).
+The sense path error over the fixed-seed 30-sample mismatch run at tt is -2.14% to +2.30% over the 30 samples (same run).
 
 .. figure:: sparam_tt.png
 
