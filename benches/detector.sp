@@ -143,7 +143,8 @@ alterparam ramp = 0
 alterparam step = 1
 reset
 save xsp.dip xsp.din xsp.dop xsp.don
-* 40 ps steps here too: at tt the step figures moved by 1% of their value against 20 ps
+* 40 ps steps here too: at tt with nominal devices, step_peak_pct moved by 1.3%
+* of its value against 20 ps and step_recover_ns not at all
 tran 40p 120n
 let vd = v(xsp.dop) - v(xsp.dip) + v(xsp.don) - v(xsp.din)
 meas tran vd_0 avg vd from=40n to=60n
