@@ -67,7 +67,7 @@ C {lab_pin.sym} 1820 30 0 0 {name=l34 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1780 0 0 0 {name=l35 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1820 -30 0 0 {name=l36 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1820 0 0 0 {name=l37 sig_type=std_logic lab=vcc}
-T {4.13 x, 0.21 mA replica current, 1.2 mA a Q1 at code 8, so the gain before trim is centred at the tone with the 5.25 uA LSB} 1840 40 0 0 0.2 0.2 {}
+T {4.13 x, 0.21 mA replica current, 1.2 mA a Q1 at code 8, so the gain before trim is centred at the tone with the LSB of the reference below, 5.4 uA at tt} 1840 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=Pc w=8u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 30 0 0 {name=l38 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 2080 0 0 0 {name=l39 sig_type=std_logic lab=pd}
@@ -86,10 +86,10 @@ C {lab_pin.sym} 300 230 0 0 {name=l47 sig_type=std_logic lab=vss}
 T {0.15 pF, ncas filter} 340 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=M0 w=1.05u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l48 sig_type=std_logic lab=d0}
-C {lab_pin.sym} 580 200 0 0 {name=l49 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 580 200 0 0 {name=l49 sig_type=std_logic lab=nlsb}
 C {lab_pin.sym} 620 230 0 0 {name=l50 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 200 0 0 {name=l51 sig_type=std_logic lab=vss}
-T {1 x 5.25 uA, never switched} 640 240 0 0 0.2 0.2 {}
+T {1 x I_LSB, never switched} 640 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 200 0 0 {name=M0c w=1.05u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 0 {name=l52 sig_type=std_logic lab=x0}
 C {lab_pin.sym} 880 200 0 0 {name=l53 sig_type=std_logic lab=ncas}
@@ -131,10 +131,10 @@ C {lab_pin.sym} 320 370 0 0 {name=l78 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 320 400 0 0 {name=l79 sig_type=std_logic lab=vddl}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 400 0 0 {name=M1 w=1.05u l=2u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 370 0 0 {name=l80 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 580 400 0 0 {name=l81 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 580 400 0 0 {name=l81 sig_type=std_logic lab=nlsb}
 C {lab_pin.sym} 620 430 0 0 {name=l82 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 400 0 0 {name=l83 sig_type=std_logic lab=vss}
-T {2 x 5.25 uA, never switched} 640 440 0 0 0.2 0.2 {}
+T {2 x I_LSB, never switched} 640 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 400 0 0 {name=M1c w=1.05u l=0.5u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 370 0 0 {name=l84 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 880 400 0 0 {name=l85 sig_type=std_logic lab=ncas}
@@ -176,10 +176,10 @@ C {lab_pin.sym} 320 570 0 0 {name=l110 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 320 600 0 0 {name=l111 sig_type=std_logic lab=vddl}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=M2 w=1.05u l=2u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l112 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 580 600 0 0 {name=l113 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 580 600 0 0 {name=l113 sig_type=std_logic lab=nlsb}
 C {lab_pin.sym} 620 630 0 0 {name=l114 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 600 0 0 {name=l115 sig_type=std_logic lab=vss}
-T {4 x 5.25 uA, never switched} 640 640 0 0 0.2 0.2 {}
+T {4 x I_LSB, never switched} 640 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 600 0 0 {name=M2c w=1.05u l=0.5u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 570 0 0 {name=l116 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 880 600 0 0 {name=l117 sig_type=std_logic lab=ncas}
@@ -221,10 +221,10 @@ C {lab_pin.sym} 320 770 0 0 {name=l142 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 320 800 0 0 {name=l143 sig_type=std_logic lab=vddl}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 800 0 0 {name=M3 w=1.05u l=2u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 770 0 0 {name=l144 sig_type=std_logic lab=d3}
-C {lab_pin.sym} 580 800 0 0 {name=l145 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 580 800 0 0 {name=l145 sig_type=std_logic lab=nlsb}
 C {lab_pin.sym} 620 830 0 0 {name=l146 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 800 0 0 {name=l147 sig_type=std_logic lab=vss}
-T {8 x 5.25 uA, never switched} 640 840 0 0 0.2 0.2 {}
+T {8 x I_LSB, never switched} 640 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 800 0 0 {name=M3c w=1.05u l=0.5u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 770 0 0 {name=l148 sig_type=std_logic lab=x3}
 C {lab_pin.sym} 880 800 0 0 {name=l149 sig_type=std_logic lab=ncas}
@@ -264,3 +264,139 @@ C {lab_pin.sym} 320 1030 0 0 {name=l172 sig_type=std_logic lab=goff3}
 C {lab_pin.sym} 280 1000 0 0 {name=l173 sig_type=std_logic lab=gon3}
 C {lab_pin.sym} 320 970 0 0 {name=l174 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 320 1000 0 0 {name=l175 sig_type=std_logic lab=vddl}
+C {sg13g2_pr/npn13G2.sym} 0 1200 0 0 {name=Qa model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 1170 0 0 {name=l200 sig_type=std_logic lab=na}
+C {lab_pin.sym} -20 1200 0 0 {name=l201 sig_type=std_logic lab=na}
+C {lab_pin.sym} 20 1230 0 0 {name=l202 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1200 0 0 {name=l203 sig_type=std_logic lab=vss}
+T {LSB reference: Qa and the seven Qb take equal currents,} 40 1240 0 0 0.2 0.2 {}
+T {so ne sits VT ln 7 above vss and Rx carries a current that goes as T over rppd} 40 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 300 1200 0 0 {name=Qb1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 320 1170 0 0 {name=l204 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 280 1200 0 0 {name=l205 sig_type=std_logic lab=na}
+C {lab_pin.sym} 320 1230 0 0 {name=l206 sig_type=std_logic lab=ne}
+C {lab_pin.sym} 320 1200 0 0 {name=l207 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 600 1200 0 0 {name=Qb2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 620 1170 0 0 {name=l208 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 580 1200 0 0 {name=l209 sig_type=std_logic lab=na}
+C {lab_pin.sym} 620 1230 0 0 {name=l210 sig_type=std_logic lab=ne}
+C {lab_pin.sym} 620 1200 0 0 {name=l211 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 900 1200 0 0 {name=Qb3 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 920 1170 0 0 {name=l212 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 880 1200 0 0 {name=l213 sig_type=std_logic lab=na}
+C {lab_pin.sym} 920 1230 0 0 {name=l214 sig_type=std_logic lab=ne}
+C {lab_pin.sym} 920 1200 0 0 {name=l215 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1200 1200 0 0 {name=Qb4 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1220 1170 0 0 {name=l216 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1180 1200 0 0 {name=l217 sig_type=std_logic lab=na}
+C {lab_pin.sym} 1220 1230 0 0 {name=l218 sig_type=std_logic lab=ne}
+C {lab_pin.sym} 1220 1200 0 0 {name=l219 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1500 1200 0 0 {name=Qb5 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1520 1170 0 0 {name=l220 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1480 1200 0 0 {name=l221 sig_type=std_logic lab=na}
+C {lab_pin.sym} 1520 1230 0 0 {name=l222 sig_type=std_logic lab=ne}
+C {lab_pin.sym} 1520 1200 0 0 {name=l223 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1800 1200 0 0 {name=Qb6 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1820 1170 0 0 {name=l224 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1780 1200 0 0 {name=l225 sig_type=std_logic lab=na}
+C {lab_pin.sym} 1820 1230 0 0 {name=l226 sig_type=std_logic lab=ne}
+C {lab_pin.sym} 1820 1200 0 0 {name=l227 sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2100 1200 0 0 {name=Qb7 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2120 1170 0 0 {name=l228 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 2080 1200 0 0 {name=l229 sig_type=std_logic lab=na}
+C {lab_pin.sym} 2120 1230 0 0 {name=l230 sig_type=std_logic lab=ne}
+C {lab_pin.sym} 2120 1200 0 0 {name=l231 sig_type=std_logic lab=vss}
+T {seven separate devices, so the area ratio is 7 whatever the mismatch draw} 340 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1400 0 0 {name=Rx1 w=2u l=1.74u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1370 0 0 {name=l236 sig_type=std_logic lab=ne}
+C {lab_pin.sym} 0 1430 0 0 {name=l237 sig_type=std_logic lab=rx1}
+C {sg13g2_pr/rppd.sym} 300 1400 0 0 {name=Rx2 w=2u l=1.74u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 1370 0 0 {name=l238 sig_type=std_logic lab=rx1}
+C {lab_pin.sym} 300 1430 0 0 {name=l239 sig_type=std_logic lab=rx2}
+C {sg13g2_pr/rppd.sym} 600 1400 0 0 {name=Rx3 w=2u l=1.74u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 1370 0 0 {name=l240 sig_type=std_logic lab=rx2}
+C {lab_pin.sym} 600 1430 0 0 {name=l241 sig_type=std_logic lab=rx3}
+C {sg13g2_pr/rppd.sym} 900 1400 0 0 {name=Rx4 w=2u l=1.74u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 1370 0 0 {name=l242 sig_type=std_logic lab=rx3}
+C {lab_pin.sym} 900 1430 0 0 {name=l243 sig_type=std_logic lab=rx4}
+C {sg13g2_pr/rppd.sym} 1200 1400 0 0 {name=Rx5 w=2u l=1.74u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 1370 0 0 {name=l244 sig_type=std_logic lab=rx4}
+C {lab_pin.sym} 1200 1430 0 0 {name=l245 sig_type=std_logic lab=rx5}
+C {sg13g2_pr/rppd.sym} 1500 1400 0 0 {name=Rx6 w=2u l=1.74u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 1370 0 0 {name=l246 sig_type=std_logic lab=rx5}
+C {lab_pin.sym} 1500 1430 0 0 {name=l247 sig_type=std_logic lab=rx6}
+C {sg13g2_pr/rppd.sym} 1800 1400 0 0 {name=Rx7 w=2u l=1.74u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 1370 0 0 {name=l248 sig_type=std_logic lab=rx6}
+C {lab_pin.sym} 1800 1430 0 0 {name=l249 sig_type=std_logic lab=rx7}
+C {sg13g2_pr/rppd.sym} 2100 1400 0 0 {name=Rx8 w=2u l=1.74u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 1370 0 0 {name=l250 sig_type=std_logic lab=rx7}
+C {lab_pin.sym} 2100 1430 0 0 {name=l251 sig_type=std_logic lab=rx8}
+C {sg13g2_pr/rppd.sym} 2400 1400 0 0 {name=Rx9 w=2u l=1.74u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 1370 0 0 {name=l252 sig_type=std_logic lab=rx8}
+C {lab_pin.sym} 2400 1430 0 0 {name=l253 sig_type=std_logic lab=rx9}
+C {sg13g2_pr/rppd.sym} 2700 1400 0 0 {name=Rx10 w=2u l=1.74u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2700 1370 0 0 {name=l254 sig_type=std_logic lab=rx9}
+C {lab_pin.sym} 2700 1430 0 0 {name=l255 sig_type=std_logic lab=rx10}
+C {sg13g2_pr/rppd.sym} 3000 1400 0 0 {name=Rx11 w=2u l=1.74u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3000 1370 0 0 {name=l256 sig_type=std_logic lab=rx10}
+C {lab_pin.sym} 3000 1430 0 0 {name=l257 sig_type=std_logic lab=rx11}
+C {sg13g2_pr/rppd.sym} 3300 1400 0 0 {name=Rx12 w=2u l=1.74u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3300 1370 0 0 {name=l258 sig_type=std_logic lab=rx11}
+C {lab_pin.sym} 3300 1430 0 0 {name=l259 sig_type=std_logic lab=vss}
+T {Rx: twelve segments drawn as Rsh of the bias mirror, so the vbb step, I_LSB Rsh, is VT ln 7 / 36 whatever rppd and its temperature do} 40 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1600 0 0 {name=Pb w=8u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1630 0 0 {name=l260 sig_type=std_logic lab=nb}
+C {lab_pin.sym} -20 1600 0 0 {name=l261 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 20 1570 0 0 {name=l262 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 20 1600 0 0 {name=l263 sig_type=std_logic lab=vcc}
+T {long, so VDS differences move the ratio little} 40 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1600 0 0 {name=Pa w=8u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1630 0 0 {name=l264 sig_type=std_logic lab=na}
+C {lab_pin.sym} 280 1600 0 0 {name=l265 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 320 1570 0 0 {name=l266 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 320 1600 0 0 {name=l267 sig_type=std_logic lab=vcc}
+T {forces Qa to Qb current} 340 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1600 0 0 {name=Pn w=8.1u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1630 0 0 {name=l268 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 580 1600 0 0 {name=l269 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 620 1570 0 0 {name=l270 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 620 1600 0 0 {name=l271 sig_type=std_logic lab=vcc}
+T {copy into the unit diode, 1.25% wider to centre the trim rows over corners and crossings} 640 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1600 0 0 {name=Mn w=1.05u l=2u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1570 0 0 {name=l276 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 1180 1600 0 0 {name=l277 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 1220 1630 0 0 {name=l278 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 1600 0 0 {name=l279 sig_type=std_logic lab=vss}
+T {three units: I_LSB is a third of the core current} 1240 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1600 0 0 {name=Mnc w=1.05u l=0.5u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1570 0 0 {name=l280 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 1480 1600 0 0 {name=l281 sig_type=std_logic lab=ncas}
+C {lab_pin.sym} 1520 1630 0 0 {name=l282 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 1520 1600 0 0 {name=l283 sig_type=std_logic lab=vss}
+T {cascode, the same VDS as every sink} 1540 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 1600 0 0 {name=Rf2 w=1u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 1570 0 0 {name=l284 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 1800 1630 0 0 {name=l285 sig_type=std_logic lab=nlsb}
+T {5 kohm, isolates the diode from gate kicks} 1840 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 1600 0 0 {name=Cf2 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 1570 0 0 {name=l286 sig_type=std_logic lab=nlsb}
+C {lab_pin.sym} 2100 1630 0 0 {name=l287 sig_type=std_logic lab=vss}
+T {0.6 pF, nlsb filter} 2140 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=Pst w=1u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1830 0 0 {name=l300 sig_type=std_logic lab=st}
+C {lab_pin.sym} -20 1800 0 0 {name=l301 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 20 1770 0 0 {name=l302 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 20 1800 0 0 {name=l303 sig_type=std_logic lab=vcc}
+T {start-up: 1.25 uA from the PTAT mirror pulls st up while the core is off} 40 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1800 0 0 {name=Mst w=1.05u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1770 0 0 {name=l304 sig_type=std_logic lab=st}
+C {lab_pin.sym} 280 1800 0 0 {name=l305 sig_type=std_logic lab=nlsb}
+C {lab_pin.sym} 320 1830 0 0 {name=l306 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 1800 0 0 {name=l307 sig_type=std_logic lab=vss}
+T {one unit, about 5 uA once the core runs, holds st near vss} 340 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1800 0 0 {name=Ms w=2u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1770 0 0 {name=l308 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 580 1800 0 0 {name=l309 sig_type=std_logic lab=st}
+C {lab_pin.sym} 620 1830 0 0 {name=l310 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 1800 0 0 {name=l311 sig_type=std_logic lab=vss}
+T {pulls the pmos gates down until the core runs, then is off} 640 1840 0 0 0.2 0.2 {}
