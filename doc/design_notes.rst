@@ -97,3 +97,12 @@ Gain hump near 0.2 GHz, not reduced
 -----------------------------------
 
 abs(S21) rises 1.1 to 1.6 dB above its 1 GHz value between 0.18 and 0.3 GHz at every corner, and S11 reaches -10.4 dB there at slow_hot. The far-end base termination returns to vbb, and above the bias loop's bandwidth vbb is held only by the helper follower and the 20 pF, so the termination looks larger than 50 ohm until the capacitor takes over. Four trials on the schematic at slow_hot (sparam bench, hand-edited copies of one run's netlist, revision 96d9dce; hump in the high range at code 0, 1.40 dB as built): an ideal 1 nF on vbb took it to 0.06 dB, which confirms the cause; 3 ohm and 10 ohm in series with one of the three vbb capacitors gave 1.38 and 1.32 dB; twice the current in R_pd, about 4 mW more, gave 1.06 dB. No trial was free: the fixes that work cost MIM area or supply current, and both change the bias loop, whose code-step row has 2% of margin on the extraction. The hump is left as built and is printed in the datasheet as the ripple figure.
+
+Trim rows missed at the crossings of passives against transistors
+-----------------------------------------------------------------
+
+The first run of the crossings on the extracted core (revision 138d5a0fb1) missed two trim rows: the largest step was 0.37 dB at fast_mos_slow_passives (rppd wcs, -40 C) and the span above the mid code 1.49 dB at slow_mos_fast_passives (rppd bcs, 85 C). The LSB current was a copy of the external PTAT current, and R_SH turned it into the vbb step, so the step followed the rppd corner and rppd's temperature coefficient as well as T: 1.28 mV at -40 C against 1.48 to 1.76 mV at 85 C. A dB step goes nearly as the vbb step over V_T, so cold corners got large steps and hot ones small spans, and no scale of the LSB met both. Normalised as step times T over the vbb step, the eight corners and crossings lay within 7% of each other, so a vbb step proportional to T alone leaves a window of about 3% either side for both rows.
+
+trim_dac now makes its own LSB: Qa and seven separate Qb at equal currents set V_T ln 7 across Rx, twelve rppd segments of R_SH's own 2 um by 1.74 um, and a cascoded diode of three units takes a third of that current as the gate of every branch. The vbb step is then V_T ln 7 / 36 (1.45 mV at tt), independent of the sheet resistance and of its temperature coefficient. With the trim bench at the four CI corners and the four crossings, the largest step is 0.33 dB and the least span 1.57 dB.
+
+The first cut started its core with a constant 0.5 uA from the PTAT input into the pmos gates. At slow_cold the core took 300 to 440 ns to come up, after the calibration had read the gain before trim at code 1000, which came out at 8.62 dB against the 8.8 dB row. A switched start-up replaced it: a 1/40 copy of the 50 uA PTAT mirror, about 1.25 uA, holds a 2 um nmos on, which pulls the gates down until the core runs, and one unit of the new LSB then holds its gate near ground. In a hand-edited copy of the vbb deck at slow_cold the core was up 150 ns after the supply ramp started and settled by 200 ns, and the constant error current of the first cut is gone.
