@@ -3,7 +3,7 @@ kinline-amp datasheet
 
 kinline-amp is a four-cell distributed amplifier on IHP SG13G2 with a voltage gain of 10 dB from 0.1 to 18 GHz, set at start-up by its own calibration, and a second range 6 dB lower. It drives a 50 ohm load from a 50 ohm source through external coupling capacitors of 100 pF.
 
-Every figure on this page comes from one run of `signoff run signoff/kinline.toml` and `signoff run signoff/core.toml` in `bash .ci/run` on a clean clone of revision 1f81980, with gain_core (the four gain cells and their bias mirror) extracted from its layout (capacitance only) and every other block simulated from its schematic. Corners: tt (2.5 V, 1.2 V, 27 C), slow_cold (ss, wcs, 2.375 V, 1.08 V, -40 C), slow_hot (ss, wcs, 2.375 V, 1.08 V, 85 C), fast_cold (ff, bcs, 2.625 V, 1.32 V, -40 C). The crossings of these ranges in other directions are on the page "Crossings of the operating ranges", run once outside CI.
+Every figure on this page comes from one run of `signoff run signoff/kinline.toml` and `signoff run signoff/core.toml` in `bash .ci/run` on a clean clone of revision 307988a, with gain_core (the four gain cells and their bias mirror) extracted from its layout (capacitance only) and every other block simulated from its schematic. Corners: tt (2.5 V, 1.2 V, 27 C), slow_cold (ss, wcs, 2.375 V, 1.08 V, -40 C), slow_hot (ss, wcs, 2.375 V, 1.08 V, 85 C), fast_cold (ff, bcs, 2.625 V, 1.32 V, -40 C). The crossings of these ranges in other directions are on the page "Crossings of the operating ranges", run once outside CI.
 
 Operating conditions
 --------------------
@@ -50,6 +50,6 @@ The sense path error over the fixed-seed 30-sample mismatch run at tt is -2.14% 
 Notes on the curves
 -------------------
 
-The calibrated gain lies between 9.99 and 10.48 dB over the four corners. The flip of the comparator is placed half a trim step above 10 dB by the in-side sense amplifier's 4.1% of extra gain (design review DR18), so the search, which ends on the code below the flip, lands near 10 dB. At slow_cold the search keeps the mid code, 0.48 dB above 10 dB, which is more than half a step; the cause has not been analysed. The search takes 28 cycles at every corner.
+The calibrated gain lies between 9.96 and 10.26 dB over the four corners, and between 10.09 and 10.28 dB at the four crossings. The flip of the comparator is placed half a trim step above 10 dB by the in-side sense amplifier's 4.1% of extra gain (design review DR18), so the search, which ends on the code below the flip, lands near 10 dB. The search takes 28 cycles at every corner.
 
 Between 0.18 and 0.3 GHz abs(S21) rises 1.1 to 1.6 dB above its 1 GHz value (1.6 dB at slow_hot), and S11 reaches -10.4 dB there at slow_hot, below the 0.5 GHz at which its row starts, because the far-end base termination returns to vbb, which above the bias loop's bandwidth is held only by the helper follower and its 20 pF; this hump has not been reduced (design notes). The gain falls from 1 to 20 GHz as the coil loss grows, and the interstage coils lift it again above 30 GHz. At slow_hot the fall reaches 3 dB at 19.9 GHz in the high range at code 0, so the bandwidth there is 19.9 GHz on the extracted core against 42.8 GHz on the schematic (`signoff sim signoff/kinline.toml sparam --corner slow_hot --schematic` at revision 96d9dce): the trough between 20 and 30 GHz sits just below 3 dB on the extraction and just above it on the schematic. The ripple and the largest rise above the 1 GHz value in the table are printed for the datasheet and gate nothing.

@@ -160,7 +160,7 @@ The plan of kinline-amp was reviewed against the specification before design wor
    * - DR18
      - The calibrated gain sat 0.2 to 0.4 dB below 10 dB at every corner (9.75, 9.62, 9.76 and 9.79 dB at tt, slow_cold, slow_hot and fast_cold, schematic, revision 887162d), because the search ends below the flip.
      - minor
-     - The output divider stays at 1/3.162. The in-side sense amplifier (sense_amp_in) has longer load resistors and 4.1% more gain than the out side's, so the balance ratio is 3.29 and the flip sits half a step above 10 dB. On the extracted core (signoff run of revision 96d9dce) the calibrated gain is 10.19, 10.48, 9.99 and 9.99 dB at the same corners (codes 8, 8, 9, 4). slow_cold ends on the mid code, 0.48 dB above 10 dB, more than the half step the change aimed at; its cause has not been analysed.
+     - The output divider stays at 1/3.162. The in-side sense amplifier (sense_amp_in) has longer load resistors and 4.1% more gain than the out side's, so the balance ratio is 3.29 and the flip sits half a step above 10 dB. On the extracted core (signoff run of revision 96d9dce) the calibrated gain is 10.19, 10.48, 9.99 and 9.99 dB at the same corners (codes 8, 8, 9, 4). There slow_cold ended on the mid code, 0.48 dB above 10 dB, more than the half step the change aimed at; that figure was not analysed further. With the LSB reference of DR20 (revision 307988a) the calibrated gain is 10.23, 10.26, 9.96 and 10.02 dB at the same corners (codes 8, 8, 9, 4), and 10.09 to 10.28 dB at the four crossings (revision acbdafa2d6).
      - cal_gain at every corner and at the crossings
    * - DR19
      - Gain flatness was not shown.
@@ -170,7 +170,7 @@ The plan of kinline-amp was reviewed against the specification before design wor
    * - DR20
      - The trim span above the mid code had the least margin of any row (1.58 dB at slow_hot against 1.5 dB, schematic, revision 887162d).
      - major
-     - The DAC branches are 1.05 um wide in place of 1.0 um, a 5% wider step (5.25 uA LSB). On the extracted core (revision 96d9dce) the span above the mid code is 1.72, 1.72, 1.65 and 1.82 dB and the largest step 0.30, 0.33, 0.30 and 0.32 dB at tt, slow_cold, slow_hot and fast_cold.
+     - First, the DAC branches were made 1.05 um wide in place of 1.0 um, a 5% wider step (5.25 uA LSB). On the extracted core (revision 96d9dce) the span above the mid code was then 1.72, 1.72, 1.65 and 1.82 dB and the largest step 0.30, 0.33, 0.30 and 0.32 dB at tt, slow_cold, slow_hot and fast_cold, but the crossings of passives against transistors missed both rows (0.37 dB and 1.49 dB, revision 138d5a0fb1), because the LSB copied the external PTAT current while R_SH followed rppd. trim_dac now makes its LSB from V_T ln 7 across twelve segments of R_SH's own geometry, so the vbb step goes as T alone (design notes). On the extracted core (revision 307988a) the span above the mid code is 1.75, 1.57, 1.63 and 1.87 dB and the largest step 0.31, 0.28, 0.29 and 0.33 dB at the same corners; at the four crossings the least span is 1.67 dB and the largest step 0.33 dB (revision acbdafa2d6).
      - trim_span_up and trim_step at every corner and the crossings
 
 The 2.625 V, 85 C crossing (fast_hot_high) was run on the extracted core at revision 138d5a0fb1 and met every row that its benches print (crossings page). Not run yet: the latch alone under mismatch. A 10-sample scratch run of the latch gave 5.7 mV, above the 5 mV that the plan gives, and the 30-sample detector run includes the latch.

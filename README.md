@@ -18,32 +18,32 @@ kinline-amp is a 0.1 to 18 GHz distributed gain stage for the receive path of an
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of revision 1f81980, with gain_core (the four gain cells and their bias mirror) extracted from its layout and every other block simulated from its schematic. doc/datasheet.rst gives the same run's figures at all four corners, and signoff/kinline.limits.toml and signoff/core.limits.toml hold the specification's limits. The last lines of that run were `SIGNOFF PASS core` and `SIGNOFF OPEN kinline`: every failure of kinline is on the pending list (see Open items), so the whole circuit is not signed off yet.
+Every figure below comes from one run of `bash .ci/run` on a clean clone of revision 307988a, with gain_core (the four gain cells and their bias mirror) extracted from its layout and every other block simulated from its schematic. doc/datasheet.rst gives the same run's figures at all four corners, and signoff/kinline.limits.toml and signoff/core.limits.toml hold the specification's limits. The last lines of that run were `SIGNOFF PASS core` and `SIGNOFF OPEN kinline`: every failure of kinline is on the pending list (see Open items), so the whole circuit is not signed off yet.
 
 | figure | value at tt | worst corner | limit | bench |
 |---|---|---|---|---|
-| calibrated gain at the 1 GHz tone | 10.2 dB | 10.5 dB (slow_cold) | 9 to 11 dB | cal |
+| calibrated gain at the 1 GHz tone | 10.2 dB | 10.3 dB (slow_cold) | 9 to 11 dB | cal |
 | gain at the mid code before trim | 10.2 dB | 10.9 dB (fast_cold) | 8.8 to 11.2 dB | cal |
 | trim code after calibration | 8 | 8 (slow_cold), 9 (slow_hot), 4 (fast_cold) | | cal |
 | cycles from reset release to done | 28 | 28 (tt) | 32 at most | cal |
-| 3-dB bandwidth, both ranges, codes 0 and 15 | 56.1 GHz | 19.9 GHz (slow_hot) | 18 GHz at least | sparam |
+| 3-dB bandwidth, both ranges, codes 0 and 15 | 55.8 GHz | 19.9 GHz (slow_hot) | 18 GHz at least | sparam |
 | worst S11, 0.5 to 15 GHz | -14.4 dB | -14 dB (slow_cold) | -8 dB at most | sparam |
 | worst S22, 0.5 to 15 GHz | -19.4 dB | -15.2 dB (slow_hot) | -8 dB at most | sparam |
-| least Rollett K, 0.1 to 60 GHz | 5.03 | 3.3 (fast_cold) | above 1 | sparam |
-| largest abs(delta), 0.1 to 60 GHz | 0.117 | 0.159 (fast_cold) | below 1 | sparam |
-| abs(S21) ripple, 0.1 to 18 GHz | 2.94 dB | 4.4 dB (slow_hot) | (datasheet) | sparam |
-| total power, code 15, high range | 53.5 mW | tt only | 80 mW at most | power |
+| least Rollett K, 0.1 to 60 GHz | 4.91 | 3.12 (fast_cold) | above 1 | sparam |
+| largest abs(delta), 0.1 to 60 GHz | 0.119 | 0.167 (fast_cold) | below 1 | sparam |
+| abs(S21) ripple, 0.1 to 18 GHz | 2.94 dB | 4.41 dB (slow_hot) | (datasheet) | sparam |
+| total power, code 15, high range | 53.8 mW | tt only | 80 mW at most | power |
 | sense path error at the 50 mV tone, no mismatch | 0.312 % | 1.67 % (fast_cold) | within 4% | detector |
-| trim span above the mid code | 1.72 dB | 1.65 dB (slow_hot) | 1.5 dB at least | trim |
-| trim span below the mid code | 2.28 dB | 2.22 dB (slow_hot) | 1.5 dB at least | trim |
-| largest trim step | 0.303 dB | 0.326 dB (slow_cold) | 0.35 dB at most | trim |
-| gm (Re + re) at the mid code | 0.278 | 0.376 (slow_cold) | 1 at most | trim |
+| trim span above the mid code | 1.75 dB | 1.57 dB (slow_cold) | 1.5 dB at least | trim |
+| trim span below the mid code | 2.33 dB | 2.12 dB (slow_cold) | 1.5 dB at least | trim |
+| largest trim step | 0.311 dB | 0.329 dB (fast_cold) | 0.35 dB at most | trim |
+| gm (Re + re) at the mid code | 0.28 | 0.36 (slow_cold) | 1 at most | trim |
 | low range below high range, least, codes 0, 8, 15 | 5.78 dB | 5.74 dB (slow_hot) | 5.4 dB at least | range |
 | low range below high range, most, codes 0, 8, 15 | 5.86 dB | 5.87 dB (fast_cold) | 6.6 dB at most | range |
-| vbb overshoot on a code step | 7.26 % | 7.85 % (slow_cold) | 10% at most | vbb |
-| noise figure at 10 GHz, estimated from .noise | 4.81 dB | 5.49 dB (slow_hot) | 7 dB (stretch) | noise |
-| largest V_CE of the gain cells over calibration | 1.46 V | 1.55 V (fast_cold) | 1.6 V (goal) | cal |
-| 3-dB bandwidth of the core alone, between lumped lines | 54.8 GHz | 38.5 GHz (slow_hot) | 18 GHz at least | core |
+| vbb overshoot on a code step | 7.25 % | 7.99 % (slow_cold) | 10% at most | vbb |
+| noise figure at 10 GHz, estimated from .noise | 4.8 dB | 5.5 dB (slow_hot) | 7 dB (stretch) | noise |
+| largest V_CE of the gain cells over calibration | 1.46 V | 1.56 V (fast_cold) | 1.6 V (goal) | cal |
+| 3-dB bandwidth of the core alone, between lumped lines | 54.5 GHz | 38.5 GHz (slow_hot) | 18 GHz at least | core |
 
 The detector row of the specification is judged over a fixed-seed 30-sample mismatch run at tt: -2.14% to +2.30% over the 30 samples.
 
@@ -102,8 +102,7 @@ signoff/pending lists every row of the specification that is not met or not buil
 
 These are open outside signoff:
 
-- Crossings (doc/crossings.rst, `make crossings` at revision 138d5a0fb1): at fast_mos_slow_passives the largest trim step is 0.37 dB (limit 0.35) and the gain before trim 11.92 dB (limit 11.2); at slow_mos_fast_passives the span above the mid code is 1.49 dB (limit 1.5) and the gain before trim 8.70 dB (limit 8.8). Calibration ends within 9.85 to 10.05 dB at all four crossings. The trim misses have two causes, named there with the fixes in view; neither fix is built.
-- Calibrated gain at slow_cold ends on the mid code, 0.48 dB above 10 dB, more than the half step that the design aims at; the cause has not been analysed.
+- Crossings (doc/crossings.rst, `make crossings` at revision acbdafa2d6): at fast_mos_slow_passives the gain before trim is 11.67 dB against 8.8 to 11.2 dB; the calibration takes it to 10.09 dB. Every other row that the trim, range, sparam, vbb and cal benches print is met at all four crossings. The cause of that miss has not been analysed.
 - Bandwidth at slow_hot is 19.9 GHz on the extracted core, 1.9 GHz above its limit, against 42.8 GHz on the schematic; the gain's fall from 1 to 20 GHz sits near 3 dB there. The hump of abs(S21) near 0.2 GHz (1.1 to 1.6 dB) has not been reduced; the trials in doc/design_notes.rst show that each fix costs MIM area or supply current.
 - The latch alone has not been shown to keep its offset under 5 mV. One 10-sample run of the latch gave 5.7 mV. The 30-sample detector run includes the latch.
 - The extraction merges the interdigitated Q2 and Q3 fingers of each cell into shared devices, so those fingers share one mismatch draw in the extracted runs.
@@ -111,7 +110,7 @@ These are open outside signoff:
 
 ## CI time
 
-`bash .ci/run` on a clean clone of revision 1f81980 took 600 s of wall time on this machine's 8 cores and 66.6 CPU-min (3971 s user, 24 s system, as /usr/bin/time printed it), with short single-thread simulations of other work running beside it. The largest costs are the detector bench (34 runs: four corners and the 30 mismatch samples at tt, about 50 CPU-s each) and the calibration transient (four corners, about 7 CPU-min each).
+`bash .ci/run` on a clean clone of revision 307988a took 609 s of wall time on this machine's 8 cores and 69.8 CPU-min (4166 s user, 24 s system, as /usr/bin/time printed it). The largest costs are the detector bench (34 runs: four corners and the 30 mismatch samples at tt, about 50 CPU-s each) and the calibration transient (four corners, about 7 CPU-min each).
 
-The CI machine that ran the previous try of this change measured 206 CPU-min for work that takes about 74 CPU-min here by an estimate from per-bench times, 2.8 times as long. By that ratio this revision takes about 186 CPU-min there, inside the 200 CPU-min budget of the design review's DR14 with little to spare, and about 95 minutes on 2 such cores, inside CI's 120 minutes. Neither figure has been measured.
+The CI machine that ran the previous try of this change measured 206 CPU-min for work that takes about 74 CPU-min here by an estimate from per-bench times, 2.8 times as long. By that ratio this revision takes about 196 CPU-min there, inside the 200 CPU-min budget of the design review's DR14 with little to spare, and about 98 minutes on 2 such cores, inside CI's 120 minutes. Neither figure has been measured. A calibration transient at 40 ps steps in place of 25 ps, tried at the four corners, took as long, because the solver's own step control sets the steps there; the detector bench was already shortened (design review DR14).
 
