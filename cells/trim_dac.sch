@@ -343,7 +343,7 @@ C {lab_pin.sym} 3000 1430 0 0 {name=l257 sig_type=std_logic lab=rx11}
 C {sg13g2_pr/rppd.sym} 3300 1400 0 0 {name=Rx12 w=2u l=1.74u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3300 1370 0 0 {name=l258 sig_type=std_logic lab=rx11}
 C {lab_pin.sym} 3300 1430 0 0 {name=l259 sig_type=std_logic lab=vss}
-T {Rx: twelve segments drawn as Rsh of the bias mirror, so the vbb step, I_LSB Rsh, is VT ln 7 / 36 whatever rppd and its temperature do} 40 1440 0 0 0.2 0.2 {}
+T {Rx: twelve segments drawn as Rsh of the bias mirror, so the vbb step, I_LSB Rsh, is about VT ln 7 / 36 whatever rppd and its temperature do} 40 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1600 0 0 {name=Pb w=8u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1630 0 0 {name=l260 sig_type=std_logic lab=nb}
 C {lab_pin.sym} -20 1600 0 0 {name=l261 sig_type=std_logic lab=nb}
@@ -355,7 +355,7 @@ C {lab_pin.sym} 320 1630 0 0 {name=l264 sig_type=std_logic lab=na}
 C {lab_pin.sym} 280 1600 0 0 {name=l265 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 320 1570 0 0 {name=l266 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 320 1600 0 0 {name=l267 sig_type=std_logic lab=vcc}
-T {forces Qa to Qb current} 340 1640 0 0 0.2 0.2 {}
+T {gives Qa the current of the Qb} 340 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 1600 0 0 {name=Pn w=8.1u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1630 0 0 {name=l268 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 580 1600 0 0 {name=l269 sig_type=std_logic lab=nb}
@@ -387,7 +387,7 @@ C {lab_pin.sym} 20 1830 0 0 {name=l300 sig_type=std_logic lab=st}
 C {lab_pin.sym} -20 1800 0 0 {name=l301 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 20 1770 0 0 {name=l302 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 20 1800 0 0 {name=l303 sig_type=std_logic lab=vcc}
-T {start-up: 1.25 uA from the PTAT mirror pulls st up while the core is off} 40 1840 0 0 0.2 0.2 {}
+T {start-up: about 1.25 uA, a 1/40 copy of the PTAT mirror, pulls st up while the core is off} 40 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 1800 0 0 {name=Mst w=1.05u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1770 0 0 {name=l304 sig_type=std_logic lab=st}
 C {lab_pin.sym} 280 1800 0 0 {name=l305 sig_type=std_logic lab=nlsb}
