@@ -11,6 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .DEFAULT_GOAL := all
 include logic/logic.mk
+include flow/flow.mk
 
 .DELETE_ON_ERROR:
 .PHONY: all netlist cosim calibrate test pytest signoff clean layout layout-picture crossings
