@@ -93,3 +93,22 @@ layout-picture: doc/gain_core.png
 
 doc/gain_core.png: layout/picture.py $(LAYOUT)/gain_core.gds
 	$(PYTHON_EXE) layout/picture.py $(LAYOUT)/gain_core.gds $@
+
+# the model at every corner in both ranges, outside CI; a failed run is recorded
+MODEL_CORNERS := tt slow_cold slow_hot fast_cold
+MODEL_JOBS ?= 2
+
+.PHONY: model-sweep
+
+model-sweep: all
+	rm -rf $(BUILD)/model-sweep
+	mkdir -p $(BUILD)/model-sweep
+	git describe --always --dirty --abbrev=10 > $(BUILD)/model-sweep/revision
+	$(MAKE) -j$(MODEL_JOBS) $(MODEL_CORNERS:%=$(BUILD)/model-sweep/%.log)
+	python3 -m kinline.model_sweep --revision $(BUILD)/model-sweep/revision \
+	  --codes doc/model_sweep.csv --curves doc/model_sweep_mid.csv $(MODEL_CORNERS:%=$(BUILD)/model-sweep/%)
+
+$(BUILD)/model-sweep/%.log:
+	MODEL_RANGES="high low" signoff sim signoff/kinline.toml model --corner $* -j 1 \
+	  --out $(BUILD)/model-sweep/$* > $@.part 2>&1; echo "exit $$?" >> $@.part
+	mv $@.part $@

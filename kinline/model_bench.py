@@ -195,17 +195,18 @@ def analyse(folder, range_name, kelvin):
             "c_in_ff": float(cell.y11[at_agreement].imag / omega[at_agreement] * 1e15),
             "c_out_ff": float(cell.y22[at_agreement].imag / omega[at_agreement] * 1e15),
             "reverse_ratio": float(np.max(np.abs(y12 / cell.y21))),
+            "s21_model_curve_db": model.decibels(predicted).tolist(),
         }
         if code == MID_CODE:
             at_noise = index_of(frequency, NOISE_HZ, path)
             nf = model.noise_figure(omega, base, collector, cell, ends, r_tb, r_tc, kelvin)
             result["nf_db"] = float(nf[at_noise])
-            result["frequency_hz"] = frequency.tolist()
             result["s21_model_mid_db"] = model.decibels(predicted).tolist()
             result["s21_sim_mid_db"] = model.decibels(simulated).tolist()
             result["gd_model_mid_ps"] = (delay * 1e12).tolist()
         result["codes"].append(entry)
 
+    result["frequency_hz"] = frequency.tolist()
     gains = [entry["s21_model_db"] for entry in result["codes"]]
     result["trim_error_db"] = model.trim_errors(gains).tolist()
     return result
