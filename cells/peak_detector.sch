@@ -40,7 +40,7 @@ m=1}
 C {lab_pin.sym} 480 -30 0 0 {name=l5 sig_type=std_logic lab=b}
 C {lab_pin.sym} 480 30 0 0 {name=l6 sig_type=std_logic lab=vss}
 T {10 kohm Thevenin, large area for matching} 440 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 720 0 0 0 {name=Q1
+C {sg13g2_pr/npn13G2.sym} 720 0 0 0 {name=Q[1:16]
 model="npn13G2 selft=0"
 spiceprefix=X
 Nx=1}
@@ -48,152 +48,17 @@ C {lab_pin.sym} 740 -30 0 0 {name=l7 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 700 0 0 0 {name=l8 sig_type=std_logic lab=b}
 C {lab_pin.sym} 740 30 0 0 {name=l9 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 740 0 0 0 {name=l10 sig_type=std_logic lab=vss}
-T {separate instances average VBE} 680 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 960 0 0 0 {name=Q2
-model="npn13G2 selft=0"
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 980 -30 0 0 {name=l11 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 940 0 0 0 {name=l12 sig_type=std_logic lab=b}
-C {lab_pin.sym} 980 30 0 0 {name=l13 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 980 0 0 0 {name=l14 sig_type=std_logic lab=vss}
-T {follower 2 of 16} 920 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1200 0 0 0 {name=Q3
-model="npn13G2 selft=0"
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 1220 -30 0 0 {name=l15 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 1180 0 0 0 {name=l16 sig_type=std_logic lab=b}
-C {lab_pin.sym} 1220 30 0 0 {name=l17 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 1220 0 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {follower 3 of 16} 1160 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1440 0 0 0 {name=Q4
-model="npn13G2 selft=0"
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 1460 -30 0 0 {name=l19 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 1420 0 0 0 {name=l20 sig_type=std_logic lab=b}
-C {lab_pin.sym} 1460 30 0 0 {name=l21 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 1460 0 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {follower 4 of 16} 1400 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1680 0 0 0 {name=Q5
-model="npn13G2 selft=0"
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 1700 -30 0 0 {name=l23 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 1660 0 0 0 {name=l24 sig_type=std_logic lab=b}
-C {lab_pin.sym} 1700 30 0 0 {name=l25 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 1700 0 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {follower 5 of 16} 1640 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 260 0 0 {name=Q6
-model="npn13G2 selft=0"
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 20 230 0 0 {name=l27 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} -20 260 0 0 {name=l28 sig_type=std_logic lab=b}
-C {lab_pin.sym} 20 290 0 0 {name=l29 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 20 260 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {follower 6 of 16} -40 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 240 260 0 0 {name=Q7
-model="npn13G2 selft=0"
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 260 230 0 0 {name=l31 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 220 260 0 0 {name=l32 sig_type=std_logic lab=b}
-C {lab_pin.sym} 260 290 0 0 {name=l33 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 260 260 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {follower 7 of 16} 200 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 480 260 0 0 {name=Q8
-model="npn13G2 selft=0"
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 500 230 0 0 {name=l35 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 460 260 0 0 {name=l36 sig_type=std_logic lab=b}
-C {lab_pin.sym} 500 290 0 0 {name=l37 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 500 260 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {follower 8 of 16} 440 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 720 260 0 0 {name=Q9
-model="npn13G2 selft=0"
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 740 230 0 0 {name=l39 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 700 260 0 0 {name=l40 sig_type=std_logic lab=b}
-C {lab_pin.sym} 740 290 0 0 {name=l41 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 740 260 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {follower 9 of 16} 680 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 960 260 0 0 {name=Q10
-model="npn13G2 selft=0"
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 980 230 0 0 {name=l43 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 940 260 0 0 {name=l44 sig_type=std_logic lab=b}
-C {lab_pin.sym} 980 290 0 0 {name=l45 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 980 260 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {follower 10 of 16} 920 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1200 260 0 0 {name=Q11
-model="npn13G2 selft=0"
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 1220 230 0 0 {name=l47 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 1180 260 0 0 {name=l48 sig_type=std_logic lab=b}
-C {lab_pin.sym} 1220 290 0 0 {name=l49 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 1220 260 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {follower 11 of 16} 1160 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1440 260 0 0 {name=Q12
-model="npn13G2 selft=0"
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 1460 230 0 0 {name=l51 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 1420 260 0 0 {name=l52 sig_type=std_logic lab=b}
-C {lab_pin.sym} 1460 290 0 0 {name=l53 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 1460 260 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {follower 12 of 16} 1400 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1680 260 0 0 {name=Q13
-model="npn13G2 selft=0"
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 1700 230 0 0 {name=l55 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 1660 260 0 0 {name=l56 sig_type=std_logic lab=b}
-C {lab_pin.sym} 1700 290 0 0 {name=l57 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 1700 260 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {follower 13 of 16} 1640 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 520 0 0 {name=Q14
-model="npn13G2 selft=0"
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 20 490 0 0 {name=l59 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} -20 520 0 0 {name=l60 sig_type=std_logic lab=b}
-C {lab_pin.sym} 20 550 0 0 {name=l61 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 20 520 0 0 {name=l62 sig_type=std_logic lab=vss}
-T {follower 14 of 16} -40 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 240 520 0 0 {name=Q15
-model="npn13G2 selft=0"
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 260 490 0 0 {name=l63 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 220 520 0 0 {name=l64 sig_type=std_logic lab=b}
-C {lab_pin.sym} 260 550 0 0 {name=l65 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 260 520 0 0 {name=l66 sig_type=std_logic lab=vss}
-T {follower 15 of 16} 200 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 480 520 0 0 {name=Q16
-model="npn13G2 selft=0"
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 500 490 0 0 {name=l67 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 460 520 0 0 {name=l68 sig_type=std_logic lab=b}
-C {lab_pin.sym} 500 550 0 0 {name=l69 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 500 520 0 0 {name=l70 sig_type=std_logic lab=vss}
-T {follower 16 of 16} 440 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 720 520 0 0 {name=C2
+T {followers, separate instances average VBE} 680 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 960 0 0 0 {name=C2
 model=cap_cmim
 w=36.46u
 l=36.46u
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 720 490 0 0 {name=l71 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 720 550 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {2 pF hold, 5 mV ripple} 680 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 960 520 0 0 {name=R3
+C {lab_pin.sym} 960 -30 0 0 {name=l11 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 960 30 0 0 {name=l12 sig_type=std_logic lab=vss}
+T {2 pF hold, 5 mV ripple} 920 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R3
 w=1.000u
 l=618.806u
 model=rppd
@@ -201,10 +66,10 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 960 490 0 0 {name=l73 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 960 550 0 0 {name=l74 sig_type=std_logic lab=vss}
-T {10 uA discharge, resistor for matching} 920 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 520 0 0 {name=R4
+C {lab_pin.sym} 1200 -30 0 0 {name=l13 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1200 30 0 0 {name=l14 sig_type=std_logic lab=vss}
+T {10 uA discharge, resistor for matching} 1160 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1440 0 0 0 {name=R4
 w=2.000u
 l=24.419u
 model=rppd
@@ -212,15 +77,15 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 1200 490 0 0 {name=l75 sig_type=std_logic lab=hold}
-C {lab_pin.sym} 1200 550 0 0 {name=l76 sig_type=std_logic lab=out}
-T {50 MHz filter} 1160 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1440 520 0 0 {name=C3
+C {lab_pin.sym} 1440 -30 0 0 {name=l15 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1440 30 0 0 {name=l16 sig_type=std_logic lab=out}
+T {50 MHz filter} 1400 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1680 0 0 0 {name=C3
 model=cap_cmim
 w=25.77u
 l=25.77u
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 1440 490 0 0 {name=l77 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1440 550 0 0 {name=l78 sig_type=std_logic lab=vss}
-T {filter capacitor} 1400 570 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1680 -30 0 0 {name=l17 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1680 30 0 0 {name=l18 sig_type=std_logic lab=vss}
+T {filter capacitor} 1640 50 0 0 0.2 0.2 {}
