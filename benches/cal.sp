@@ -74,6 +74,11 @@ let gain_pretrim = 10*log10((pre_out_s^2 + pre_out_c^2)/(pre_in_s^2 + pre_in_c^2
 let gain_final = 10*log10((end_out_s^2 + end_out_c^2)/(end_in_s^2 + end_in_c^2))
 let vin_peak = sqrt(end_in_s^2 + end_in_c^2)/20n
 
+* waveforms for the datasheet's calibration curve
+set wr_singlescale
+set wr_vecnames
+wrdata cal_waveform.dat v(in) v(out) v(ctl0) v(ctl1) v(ctl2) v(ctl3) v(done)
+
 * code at the end and cycles from reset release to done
 let half = vlogic/2
 meas tran bit0 find v(ctl0) at=725n
