@@ -104,10 +104,6 @@ while code < 16
   alterparam bit2 = $&bit2
   alterparam bit3 = $&bit3
   reset
-  op
-  let r_tb = 0.1/(-i(vtbp))
-  let r_tc = 0.1/(-i(vtcp))
-  echo "r_tb $&r_tb r_tc $&r_tc" > terminations_range{$range}_code{$&code}.txt
 
   * base driven, collector shorted
   alter @vb[acmag] = 1
@@ -130,19 +126,27 @@ while code < 16
   let ic_c = -i(vc)
   wrdata collector_range{$range}_code{$&code}.dat vb_c vc_c ib_c ic_c
 
-  * vbb driven by 1 A
-  alter @vc[acmag] = 0
-  alter @ivbb[acmag] = 1
-  ac lin 200 0.1e9 20e9
-  let z_vbb = v(vbb)
-  wrdata vbb_range{$range}_code{$&code}.dat z_vbb
+  * terminations, vbb and noise change little with the code, so the mid code stands for all
+  if code = 8
+    op
+    let r_tb = 0.1/(-i(vtbp))
+    let r_tc = 0.1/(-i(vtcp))
+    echo "r_tb $&r_tb r_tc $&r_tc" > terminations_range{$range}.txt
 
-  * collector noise current with the base on 25 ohm, at 10 ghz
-  alter @ivbb[acmag] = 0
-  alter @vb[acmag] = 1
-  noise v(nout) vb lin 1 10e9 10e9
-  let in_out = onoise_spectrum
-  echo "noise $&in_out" >> terminations_range{$range}_code{$&code}.txt
+    * vbb driven by 1 A
+    alter @vc[acmag] = 0
+    alter @ivbb[acmag] = 1
+    ac lin 200 0.1e9 20e9
+    let z_vbb = v(vbb)
+    wrdata vbb_range{$range}.dat z_vbb
+
+    * collector noise current with the base on 25 ohm, at 10 ghz
+    alter @ivbb[acmag] = 0
+    alter @vb[acmag] = 1
+    noise v(nout) vb lin 1 10e9 10e9
+    let in_out = onoise_spectrum
+    echo "noise $&in_out" >> terminations_range{$range}.txt
+  end
   setplot const
   destroy all
   let code = code + 1

@@ -119,17 +119,17 @@ def index_of(frequency, hertz, what):
 
 
 def read_cell(folder, range_value, code):
-    """Cell Y-parameters, terminations and vbb impedance at one code."""
+    """Cell Y-parameters at one code; terminations, vbb impedance and noise at the mid code."""
     stem = f"range{range_value}_code{code}"
     base_path = Path(folder) / f"base_{stem}.dat"
     collector_path = Path(folder) / f"collector_{stem}.dat"
-    vbb_path = Path(folder) / f"vbb_{stem}.dat"
+    vbb_path = Path(folder) / f"vbb_range{range_value}.dat"
     frequency, driven_base = read_table(base_path, ["vb_b", "vc_b", "ib_b", "ic_b"])
     grid, driven_collector = read_table(collector_path, ["vb_c", "vc_c", "ib_c", "ic_c"])
     same_grid(collector_path, grid, frequency)
     grid, vbb = read_table(vbb_path, ["z_vbb"])
     same_grid(vbb_path, grid, frequency)
-    values = read_values(Path(folder) / f"terminations_{stem}.txt", ["r_tb", "r_tc", "noise"])
+    values = read_values(Path(folder) / f"terminations_range{range_value}.txt", ["r_tb", "r_tc", "noise"])
 
     # two excitations give the 2x2 Y at each frequency: I = Y V
     voltages = np.array([[driven_base["vb_b"], driven_collector["vb_c"]], [driven_base["vc_b"], driven_collector["vc_c"]]])
