@@ -2,8 +2,10 @@
 
 Run after `signoff run signoff/kinline.toml` and `signoff run signoff/core.toml`:
     python3 doc/characteristics.py REVISION build/signoff/kinline build/signoff/core > doc/characteristics.rst
+The crossings column is read from doc/crossings_results.rst, which `make crossings` writes.
 """
 
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -12,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from kinline.logs import printed  # noqa: E402
 
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold"]
+CROSSINGS = Path("doc/crossings_results.rst")
 CONFIGS = [Path("signoff/kinline.limits.toml"), Path("signoff/core.limits.toml"), Path("signoff/kinline.toml")]
 
 # bench, figure, text
@@ -42,6 +45,10 @@ FIGURES = [
     ("power", "total_mw", "total power, code 15, high range, tone on (mW)"),
     ("cal", "cell_vce_max_v", "largest V_CE of the gain cells over calibration (V)"),
     ("cal", "cell_vbc_max_v", "largest forward V_BC of the gain cells over calibration (V)"),
+    ("model", "s21_err_db", "model against transistors, S21 at 1 GHz, worst of 16 codes (dB)"),
+    ("model", "gd_var_ps", "group delay variation, 1 to 15 GHz, on the model (ps)"),
+    ("model", "ripple_db", "abs(S21) ripple, 0.1 to 18 GHz, on the model (dB)"),
+    ("model", "nf_model_db", "noise figure at 10 GHz, on the model (dB)"),
 ]
 
 
@@ -56,6 +63,34 @@ def limits():
                 text += " (stretch)"
             found.setdefault(row["figure"], text)
     return found
+
+
+def crossing_figures(path):
+    """(bench, figure) to the values of the four crossings, from the Figures table of the crossings page."""
+    text = path.read_text()
+    if "Figures\n~~~~~~~" not in text:
+        raise SystemExit(f"characteristics: {path} has no Figures table")
+    table = text.split("Figures\n~~~~~~~", 1)[1].split("\n~~~", 1)[0]
+    cells = re.findall(r"^   [* ] - ?(.*)$", table, re.M)
+    width = 8
+    if len(cells) % width:
+        raise SystemExit(f"characteristics: {path}: the Figures table is not {width} columns wide")
+    rows = [cells[index:index + width] for index in range(0, len(cells), width)]
+    return {(row[0], row[1]): row[2:6] for row in rows[1:]}
+
+
+def spread_text(values):
+    """Least to most of the crossings' values; the page marks a row's verdict as '(met)' or '(missed)'."""
+    numbers = []
+    for value in values:
+        try:
+            numbers.append(float(value.split()[0]))
+        except (ValueError, IndexError):
+            return "not run" if not value else value
+    low, high = min(numbers), max(numbers)
+    text = f"{low:.5g}" if low == high else f"{low:.5g} to {high:.5g}"
+    missed = sum("missed" in value for value in values)
+    return text + (f", missed at {missed} of {len(values)}" if missed else "")
 
 
 def run_figures(folders, bench, corner):
@@ -75,8 +110,10 @@ def main(argv):
         raise SystemExit("usage: characteristics.py REVISION RUN_FOLDER [RUN_FOLDER ...]")
     revision, folders = argv[0], [Path(folder) for folder in argv[1:]]
     bounds = limits()
+    crossings = crossing_figures(CROSSINGS)
+    crossing_revision = re.search(r"on revision (\w+)", CROSSINGS.read_text()).group(1)
     lines = [".. list-table::", "   :header-rows: 1", ""]
-    rows = [["figure", *CORNERS, "limit", "bench"]]
+    rows = [["figure", *CORNERS, "crossings", "limit", "bench"]]
     for bench, name, text in FIGURES:
         cells = []
         for corner in CORNERS:
@@ -84,11 +121,15 @@ def main(argv):
             cells.append("not run" if figures is None else figures.get(name, "not printed"))
         if all(cell == "not run" for cell in cells):
             raise SystemExit(f"characteristics: no run of bench {bench} in {', '.join(map(str, folders))}")
-        rows.append([text, *cells, bounds.get(f"{bench}.{name}", ""), bench])
+        crossing = crossings.get((bench, name))
+        rows.append([text, *cells, "not run" if crossing is None else spread_text(crossing),
+                     bounds.get(f"{bench}.{name}", ""), bench])
     for row in rows:
         for index, cell in enumerate(row):
             lines.append(f"   {'*' if index == 0 else ' '} - {cell}".rstrip())
-    lines += ["", f"Written by doc/characteristics.py from the signoff run folders of revision {revision}.", ""]
+    lines += ["", f"Written by doc/characteristics.py from the signoff run folders of revision {revision}, "
+              f"and for the crossings column (least to most over the four) from doc/crossings_results.rst, "
+              f"`make crossings` at revision {crossing_revision}.", ""]
     sys.stdout.write("\n".join(lines))
 
 

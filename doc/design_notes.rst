@@ -106,3 +106,18 @@ The first run of the crossings on the extracted core (revision 138d5a0fb1) misse
 trim_dac now makes its own LSB: Qa and seven separate Qb at equal currents set V_T ln 7 across Rx, twelve rppd segments of R_SH's own 2 um by 1.74 um, and a cascoded diode of three units takes a third of that current as the gate of every branch. The vbb step is then V_T ln 7 / 36 (1.45 mV at tt), independent of the sheet resistance and of its temperature coefficient. With the trim bench at the four CI corners and the four crossings, the largest step is 0.33 dB and the least span 1.57 dB.
 
 The first cut started its core with a constant 0.5 uA from the PTAT input into the pmos gates. At slow_cold the core took 300 to 440 ns to come up, after the calibration had read the gain before trim at code 1000, which came out at 8.62 dB against the 8.8 dB row. A switched start-up replaced it: a 1/40 copy of the 50 uA PTAT mirror, about 1.25 uA, holds a 2 um nmos on, which pulls the gates down until the core runs, and one unit of the new LSB then holds its gate near ground. In a hand-edited copy of the vbb deck at slow_cold the core was up 150 ns after the supply ramp started and settled by 200 ns, and the constant error current of the first cut is gone.
+
+Model of the lines: coil loss and the sense path's load
+-------------------------------------------------------
+
+The first cut of kinline/model.py took the loss of a line section as R/(2 Z_i) + G Z_i/2 beside the lossless image impedance and phase. At tt it read 0.36 to 0.37 dB below the transistors at every code. The tap voltages along the base line showed why: the coil model keeps its series resistance constant (Q = 12 at 20 GHz), so below about 5 GHz R is larger than omega L and the low-loss forms do not hold. The model now takes the image impedances and the propagation of each section from its complex series impedance and shunt admittance, which reduce to the textbook forms without loss. It then read 0.27 dB above the transistors, and its input impedance was 57.5 ohm at 1 GHz against 55.8 ohm. The sense path hangs on both pins (R_s to the input sense amplifier, the coupled divider on out), so the cell benches now include a run of the sense path alone, whose admittance on each pin the model puts beside the line, with the half coils' end capacitance on the pins and the far ends. The model then agreed with the transistors to 0.02 to 0.16 dB over the 16 codes at the four corners (model bench, one run each by `signoff sim`, revision 48d9eaf).
+
+Group delay variation at slow_hot
+---------------------------------
+
+On the model the group delay varies by 8.28 ps from 1 to 15 GHz at slow_hot, over the 8 ps of the stretch row group_delay, and by 7.3 to 7.7 ps at the other three corners (same runs). The row is a stretch row and gates nothing. No change was tried, because the interstage coils that shape the delay also hold the bandwidth at slow_hot, which has 1.9 GHz of margin on the extraction.
+
+Controller flow: slack at each corner and the density rules
+-----------------------------------------------------------
+
+The stock flow's metrics give the worst slack over all corners, and in the OpenROAD build of this machine report_worst_slack no longer takes -corner (STA-0562). A hook after the final report writes the setup and hold slack of each corner into the finish metrics with sta::worst_slack_scene, and the flow bench reads those. The flow's own DRC target runs the kit deck with its whole-die density rules, which a 140 um block without fill fails 15 times; the bench runs the same deck with the density rules off, and density is left to the chip's fill. KLayout and the flow's image step wrote into the user's home and /tmp, so the flow script points HOME and XDG_RUNTIME_DIR into its run folder.
