@@ -1,9 +1,9 @@
 kinline-amp datasheet
 =====================
 
-kinline-amp is a four-cell distributed amplifier on IHP SG13G2 with a voltage gain of 10 dB from 0.1 to 18 GHz, set at start-up by its own calibration, and a second range 6 dB lower. It drives a 50 ohm load from a 50 ohm source through external coupling capacitors of 100 pF.
+kinline-amp is a four-cell distributed amplifier on IHP SG13G2 for the receive path of an optical link. Its voltage gain is 10 dB from 0.1 to 18 GHz, set at start-up by its own calibration, and a pin selects a second range 6 dB lower. It drives a 50 ohm load from a 50 ohm source through external coupling capacitors of 100 pF.
 
-Every figure on this page comes from one run of `signoff run signoff/kinline.toml` and `signoff run signoff/core.toml` in `bash .ci/run` on a clean clone of revision 307988a, with gain_core (the four gain cells and their bias mirror) extracted from its layout (capacitance only) and every other block simulated from its schematic. Corners: tt (2.5 V, 1.2 V, 27 C), slow_cold (ss, wcs, 2.375 V, 1.08 V, -40 C), slow_hot (ss, wcs, 2.375 V, 1.08 V, 85 C), fast_cold (ff, bcs, 2.625 V, 1.32 V, -40 C). The crossings of these ranges in other directions are on the page "Crossings of the operating ranges", run once outside CI.
+Four emitter-degenerated npn13G2 cascode cells are tapped along lumped 50 ohm base and collector lines of four sections each. Each cell carries an interstage coil between its common-emitter and common-base devices, which extends the bandwidth of the cascode ("Evolution of Broadband Amplifier Design", section on the cascode distributed amplifier), and cap_cmim padding on each collector tap equalises the delay of the two lines ("Distributed Amplifiers: A quick review", synthetic lines). The bias current of the cells follows a 4-bit trim code through a DAC and a mirror whose replica sets the base line's DC level. A matched pair of peak-to-peak detectors compares the output with the input scaled by 10 dB, and a StrongARM latch hands the result to a successive-approximation search, which sets the code once after reset.
 
 Operating conditions
 --------------------
@@ -25,23 +25,129 @@ Operating conditions
      - 100 MHz at vddl
    * - reset release after both supplies are valid
      - 300 ns or more
+   * - source and load
+     - 50 ohm, each through 100 pF
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - domain
+     - direction
+     - description
+   * - in
+     - RF
+     - input
+     - 50 ohm input, DC at vbb (about 0.83 V), to be AC-coupled
+   * - out
+     - RF
+     - output
+     - 50 ohm output, DC near vcc less 0.3 V, to be AC-coupled
+   * - vcc
+     - 2.375 to 2.625 V
+     - supply
+     - analog supply
+   * - vddl
+     - 1.08 to 1.32 V
+     - supply
+     - latch and logic supply
+   * - gnd
+     -
+     - ground
+     - common ground and substrate
+   * - iptat
+     - vcc
+     - input
+     - PTAT bias current, 20 uA at 27 C, into the pin
+   * - clk
+     - vddl
+     - input
+     - 100 MHz clock for the latch and the search
+   * - rst_n
+     - vddl
+     - input
+     - low resets the search, and its release starts calibration
+   * - range_lo
+     - vddl
+     - input
+     - high selects the low range once calibration is done
+   * - done
+     - vddl
+     - output
+     - calibration finished
+   * - code[3:0]
+     - vddl
+     - output
+     - trim code
+
+Calibration
+-----------
+
+Reset must be released no earlier than 300 ns after both supplies are valid, so that the bias loop, the cascode bias and the detectors have settled. On release the search sets code 1000. Each bit gets six clock cycles of settling and is decided on the seventh from the latch output of the previous edge: a decision of 1 means the output-side amplitude is the larger, so the bit under test is cleared, and the next bit is set. Four bits take 28 cycles, and done rises 28 cycles after reset release at every corner. The code then holds until the next reset.
+
+Calibration always runs in the high range, so range_lo is ignored until done. The tone that the search trims against must be present at in during the 28 cycles: 50 mV peak at 1 GHz gives a calibrated gain of 10 dB. The comparator's flip sits half a trim step above 10 dB (design review DR18), so the search, which ends on the code below the flip, lands near 10 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - time
+   * - supplies valid
+     - 0
+   * - reset release
+     - 300 ns or later
+   * - decision of code[3], [2], [1], [0]
+     - cycles 7, 14, 21, 28 after release
+   * - done
+     - cycle 28 after release
+   * - trim step
+     - 0.3 dB a code, 16 codes
 
 Characteristics
 ---------------
 
-The table is written by doc/characteristics.py from the run folders of that run. Total power is specified and run at tt alone.
+Every figure in this section comes from one run of `signoff run signoff/kinline.toml` and `signoff run signoff/core.toml` in `bash .ci/run` on a clean clone of revision REVISION, with gain_core (the four gain cells and their bias mirror) extracted from its layout (capacitance only) and every other block simulated from its schematic. Corners: tt (2.5 V, 1.2 V, 27 C), slow_cold (ss, wcs, 2.375 V, 1.08 V, -40 C), slow_hot (ss, wcs, 2.375 V, 1.08 V, 85 C), fast_cold (ff, bcs, 2.625 V, 1.32 V, -40 C). The crossings column gives the least and most over the four crossings of the page "Crossings of the operating ranges" (fast and hot at each end of the supply, slow transistors against fast passives and the reverse), run once outside CI at an earlier revision whose circuits are those of this one. Total power is specified and run at tt alone.
 
 .. include:: characteristics.rst
 
-The sense path error over the fixed-seed 30-sample mismatch run at tt is -2.14% to +2.30% over the 30 samples (same run).
+Sense path error over mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-.. figure:: sparam_tt.png
+The detector row of the specification is judged over a fixed-seed 30-sample mismatch run at tt, in which every npn13G2 and resistor of the sense path draws its own mismatch: DETECTOR_RANGE over the 30 samples (same run), against the limit of 4% either way.
 
-   S21, S11 and S22 at tt in both ranges at codes 0 and 15, on the extracted core (sparam bench, same run). doc/plot_sparam.py draws it from the bench's Touchstone files.
+Model
+~~~~~
 
-.. figure:: sparam_slow_hot.png
+kinline/model.py computes the amplifier from the synthetic-line equations. Each section of the base line is a coil with its series loss and a shunt of the coil ends and the cell's Y11, each section of the collector line the same with the cell's Y22, and both are chains of constant-k T-sections whose image impedances and propagation follow from those elements. The forward gain is the sum over the four cells of the cell's Y21 times the base-line voltage at its tap times the collector-line transfer from that tap, into the measured terminations, the bench's ports and the sense path's load on both pins. The cell's Y-parameters come from a bench of one cell inside the extracted core at each of the 16 codes, at the same corner and in the same run.
 
-   The same at slow_hot, the corner of least bandwidth (same run, extracted core).
+MODEL_SENTENCE
+
+Controller
+~~~~~~~~~~
+
+FLOW_SENTENCE
+
+Curves
+------
+
+.. figure:: sparam_corners.png
+
+   SPARAM_CAPTION
+
+.. figure:: gain_code.png
+
+   GAIN_CODE_CAPTION
+
+.. figure:: calibration_tt.png
+
+   CALIBRATION_CAPTION
+
+.. figure:: model_vs_transistors.png
+
+   MODEL_CAPTION
 
 .. figure:: gain_core.png
 
@@ -50,6 +156,6 @@ The sense path error over the fixed-seed 30-sample mismatch run at tt is -2.14% 
 Notes on the curves
 -------------------
 
-The calibrated gain lies between 9.96 and 10.26 dB over the four corners, and between 10.09 and 10.28 dB at the four crossings. The flip of the comparator is placed half a trim step above 10 dB by the in-side sense amplifier's 4.1% of extra gain (design review DR18), so the search, which ends on the code below the flip, lands near 10 dB. The search takes 28 cycles at every corner.
+Between 0.18 and 0.3 GHz abs(S21) rises 1.1 to 1.6 dB above its 1 GHz value, and S11 reaches -10.4 dB there at slow_hot, below the 0.5 GHz at which its row starts, because the far-end base termination returns to vbb, which above the bias loop's bandwidth is held only by the helper follower and its 20 pF. This hump has not been reduced (design notes). The gain falls from 1 to 20 GHz as the coil loss grows, and the interstage coils lift it again above 30 GHz. At slow_hot the fall reaches 3 dB near 20 GHz in the high range at code 0, so the bandwidth there is about 20 GHz on the extracted core against 42.8 GHz on the schematic (`signoff sim signoff/kinline.toml sparam --corner slow_hot --schematic` at revision 96d9dce): the trough between 20 and 30 GHz sits just below 3 dB on the extraction and just above it on the schematic. The ripple and the largest rise above the 1 GHz value in the table are printed for the datasheet and gate nothing.
 
-Between 0.18 and 0.3 GHz abs(S21) rises 1.1 to 1.6 dB above its 1 GHz value (1.6 dB at slow_hot), and S11 reaches -10.4 dB there at slow_hot, below the 0.5 GHz at which its row starts, because the far-end base termination returns to vbb, which above the bias loop's bandwidth is held only by the helper follower and its 20 pF; this hump has not been reduced (design notes). The gain falls from 1 to 20 GHz as the coil loss grows, and the interstage coils lift it again above 30 GHz. At slow_hot the fall reaches 3 dB at 19.9 GHz in the high range at code 0, so the bandwidth there is 19.9 GHz on the extracted core against 42.8 GHz on the schematic (`signoff sim signoff/kinline.toml sparam --corner slow_hot --schematic` at revision 96d9dce): the trough between 20 and 30 GHz sits just below 3 dB on the extraction and just above it on the schematic. The ripple and the largest rise above the 1 GHz value in the table are printed for the datasheet and gate nothing.
+The group delay on the model varies by 7.3 to 8.3 ps from 1 to 15 GHz over the four corners, over the 8 ps of its stretch row at slow_hot. The row gates nothing.
