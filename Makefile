@@ -12,6 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 .DEFAULT_GOAL := all
 include logic/logic.mk
 include flow/flow.mk
+include doc/plots.mk
 
 .DELETE_ON_ERROR:
 .PHONY: all netlist cosim calibrate test pytest signoff clean layout layout-picture crossings
