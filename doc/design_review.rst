@@ -140,7 +140,7 @@ The plan of kinline-amp was reviewed against the specification before design wor
    * - DR14
      - The CPU budget did not add up once the core was extracted.
      - major
-     - Each bench priced from measured runs. The calibration transient took 28 CPU-min a corner on the first extraction, because each finger of the vbb pull-down became its own MOS, so the pull-down is drawn in three wide fingers. A detector sample at 8% each way and 20 ps steps was the largest single cost. Its ramp now spans 7% each way (the row's 4%, the 2.5% of the flips' hysteresis and a margin; 5% lost 3 of 30 samples) at 40 ps steps, which over the 30 samples of one tt run gave the same error_pct as 20 ps to one clock decision (0.25%) for 35% less CPU time; its code-step case also runs at 40 ps. The vbb bench makes its code steps at 0.45 and 0.675 us in place of 1 and 1.5 us and ends at 0.9 us in place of 2 us, with the same figures to four digits at all four corners.
+     - Each bench priced from measured runs. The calibration transient took 28 CPU-min a corner on the first extraction, because each finger of the vbb pull-down became its own MOS, so the pull-down is drawn in three wide fingers. A detector sample at 8% each way and 20 ps steps was the largest single cost. Its ramp now spans 7% each way (the row's 4%, the 2.5% of the flips' hysteresis and a margin; 5% lost 3 of 30 samples) at 40 ps steps, which over the 30 samples of one tt run gave the same error_pct as 20 ps to one clock decision (0.25%) for 35% less CPU time; its code-step case also runs at 40 ps. The vbb bench makes its code steps at 0.45 and 0.675 us in place of 1 and 1.5 us and ends at 0.9 us in place of 2 us, with the same figures to four digits at all four corners. The model bench measures the terminations, the impedance of vbb and the cell's noise at the mid code alone, because they move by about 1% over the codes, which took its run from 52 to 36 CPU-s a corner at tt.
      - CI wall and CPU time in the README
    * - DR15
      - The extraction drops the helper's selft = 0, and self-heating can stall a cold start from zero current.

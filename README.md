@@ -78,6 +78,9 @@ The project needs the machine's tools on PATH: ngspice 45 with Verilator d_cosim
 | `make layout-picture` | redraws doc/gain_core.png from the GDS |
 | `make calibrate` | runs the start-up calibration at tt and prints the trimmed code and gain |
 | `make test` | runs the Python tests, then `signoff run` on each configuration in signoff/ |
+| `make flow` | takes the controller through the stock OpenROAD flow into build/flow and prints its violations and the slack at the slow and fast corners |
+| `make model-sweep` | runs the model bench at the four corners in both ranges, outside CI (MODEL_JOBS runs at a time, 2 by default), and writes doc/model_sweep.csv and doc/model_sweep_mid.csv |
+| `make plots RUN=FOLDER REVISION=REV` | redraws the datasheet's curves from a finished run of signoff/kinline.toml and the model sweep's tables |
 | `make crossings` | runs the trim, range, sparam, vbb and cal benches at the four crossings of crossings/crossings.toml, outside CI (CROSSING_JOBS runs at a time, 2 by default), and writes doc/crossings_results.rst |
 | `bash .ci/run` | installs what the tests use and runs `make test` |
 
@@ -89,12 +92,13 @@ The project needs the machine's tools on PATH: ngspice 45 with Verilator d_cosim
 | netlist/ | hand-written SPICE: coil model, gain array, bias, sense path, top level |
 | layout/ | the Magic script of the drawn core, the PCell step and the picture's generator |
 | logic/ | the SystemVerilog search, its d_cosim wrapper and its make fragment |
+| flow/ | the script, settings and constraints that take the search through the stock OpenROAD flow |
 | benches/ | ngspice decks run by signoff; fixture.spice is the supply, reference and controller fixture that five of them share |
-| kinline/ | measurement code run after the benches (S-parameters, junction voltages, log reading) |
+| kinline/ | the model of the synthetic lines and its bench, and measurement code run after the benches (S-parameters, junction voltages, log reading) |
 | crossings/ | the crossing corners and the writer of their results page |
 | signoff/ | the configurations, the locked limits files and the pending list |
-| tests/ | pytest tests of the measurement code; tests/cases holds the inputs the project writes, tests/faults the planted faults, each a patch that signoff applies to a copy |
-| doc/ | datasheet and its generators, crossings, design review and design notes |
+| tests/ | pytest tests of the model and the measurement code; tests/cases holds the inputs the project writes, tests/faults the planted faults, each a patch that signoff applies to a copy |
+| doc/ | datasheet and its generators, the model sweep's tables, crossings, design review and design notes |
 
 ## Open items
 
