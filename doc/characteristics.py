@@ -98,7 +98,7 @@ def run_figures(folders, bench, corner):
         run = folder / "spec" / bench / corner
         if run.is_dir():
             figures = {}
-            for name in ("run.log", "post.log"):
+            for name in ("run.log", "post.log", "command.log"):
                 if (run / name).is_file():
                     figures |= printed((run / name).read_text(errors="replace"))
             return figures

@@ -109,45 +109,45 @@ Calibration always runs in the high range, so range_lo is ignored until done. Th
 Characteristics
 ---------------
 
-Every figure in this section comes from one run of `signoff run signoff/kinline.toml` and `signoff run signoff/core.toml` in `bash .ci/run` on a clean clone of revision REVISION, with gain_core (the four gain cells and their bias mirror) extracted from its layout (capacitance only) and every other block simulated from its schematic. Corners: tt (2.5 V, 1.2 V, 27 C), slow_cold (ss, wcs, 2.375 V, 1.08 V, -40 C), slow_hot (ss, wcs, 2.375 V, 1.08 V, 85 C), fast_cold (ff, bcs, 2.625 V, 1.32 V, -40 C). The crossings column gives the least and most over the four crossings of the page "Crossings of the operating ranges" (fast and hot at each end of the supply, slow transistors against fast passives and the reverse), run once outside CI at an earlier revision whose circuits are those of this one. Total power is specified and run at tt alone.
+Every figure in this section comes from one run of `signoff run signoff/kinline.toml` and `signoff run signoff/core.toml` in `bash .ci/run` on a clean clone of revision cb374e4, with gain_core (the four gain cells and their bias mirror) extracted from its layout (capacitance only) and every other block simulated from its schematic. Corners: tt (2.5 V, 1.2 V, 27 C), slow_cold (ss, wcs, 2.375 V, 1.08 V, -40 C), slow_hot (ss, wcs, 2.375 V, 1.08 V, 85 C), fast_cold (ff, bcs, 2.625 V, 1.32 V, -40 C). The crossings column gives the least and most over the four crossings of the page "Crossings of the operating ranges" (fast and hot at each end of the supply, slow transistors against fast passives and the reverse), run once outside CI at an earlier revision whose circuits are those of this one. Total power is specified and run at tt alone.
 
 .. include:: characteristics.rst
 
 Sense path error over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The detector row of the specification is judged over a fixed-seed 30-sample mismatch run at tt, in which every npn13G2 and resistor of the sense path draws its own mismatch: DETECTOR_RANGE over the 30 samples (same run), against the limit of 4% either way.
+The detector row of the specification is judged over a fixed-seed 30-sample mismatch run at tt, in which every npn13G2 and resistor of the sense path draws its own mismatch: -2.14% to +2.30% over the 30 samples (same run), against the limit of 4% either way.
 
 Model
 ~~~~~
 
 kinline/model.py computes the amplifier from the synthetic-line equations. Each section of the base line is a coil with its series loss and a shunt of the coil ends and the cell's Y11, each section of the collector line the same with the cell's Y22, and both are chains of constant-k T-sections whose image impedances and propagation follow from those elements. The forward gain is the sum over the four cells of the cell's Y21 times the base-line voltage at its tap times the collector-line transfer from that tap, into the measured terminations, the bench's ports and the sense path's load on both pins. The cell's Y-parameters come from a bench of one cell inside the extracted core at each of the 16 codes, at the same corner and in the same run.
 
-MODEL_SENTENCE
+The model bench compares the model's S21 at 1 GHz with a simulation of the whole amplifier at each of the 16 codes in the high range: the worst difference is 0.069 dB at tt, 0.061 dB at slow_cold, 0.164 dB at slow_hot and 0.022 dB at fast_cold (same run; limit 0.5 dB). `make model-sweep` runs the same bench in both ranges (doc/model_sweep.csv, revision 76f9f1b31a): in the low range the difference is 0.14 dB or less at every corner. The model's noise figure at 10 GHz counts the two terminations and each cell's collector noise with its base on 25 ohm, and leaves out the coils' loss. It reads 0.26 to 0.35 dB below the noise bench's .noise of the whole amplifier at the four corners (4.46 against 4.80 dB at tt, 5.16 against 5.50 dB at slow_hot, same run). The noise bench includes the coils' loss and the sense path, which the model leaves out.
 
 Controller
 ~~~~~~~~~~
 
-FLOW_SENTENCE
+The search, kinline_cal, is placed and routed by the stock OpenROAD flow (flow/run.sh) in a 140 um by 140 um block with a 100 um core, timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners of the kit's cells with a 10 ns clock and a derate of 5% early and late. It holds 61 cells of 1014 um2: 10 flip-flops, 34 gates, one inverter, 13 timing repair buffers and 3 clock buffers. The worst slack is 5.42 ns for setup and 0.36 ns for hold at the slow corner, and 5.64 ns for setup and 0.13 ns for hold at the fast corner. The routed block has no routing DRC or antenna violation and passes the kit's minimal DRC deck with the density rules left to the chip's fill (same run).
 
 Curves
 ------
 
 .. figure:: sparam_corners.png
 
-   SPARAM_CAPTION
+   abs(S21) in both ranges at codes 15 (solid) and 0 (dashed), with abs(S11) and abs(S22) at code 15, at the four corners from 0.1 to 60 GHz, on the extracted core (sparam bench, same run). Drawn by doc/plots.py through `make plots`.
 
 .. figure:: gain_code.png
 
-   GAIN_CODE_CAPTION
+   abs(S21) at 1 GHz against code at the four corners in both ranges: the line model (lines) beside the whole amplifier on transistors (circles), extracted core, from doc/model_sweep.csv (`make model-sweep` at revision 76f9f1b31a). Drawn by doc/plots.py.
 
 .. figure:: calibration_tt.png
 
-   CALIBRATION_CAPTION
+   Start-up calibration at tt in the high range: the code and done against time, and the gain at the 50 mV, 1 GHz tone demodulated over 10 ns windows, from the supply ramp through reset release at 350 ns to done (cal bench, same run, extracted core). Drawn by doc/plots.py.
 
 .. figure:: model_vs_transistors.png
 
-   MODEL_CAPTION
+   abs(S21) at code 8 in both ranges at the four corners, the line model (solid) against the whole amplifier on transistors (dashed), with their difference below, extracted core, from doc/model_sweep_mid.csv (`make model-sweep` at revision 76f9f1b31a). Drawn by doc/plots.py.
 
 .. figure:: gain_core.png
 

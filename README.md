@@ -18,7 +18,7 @@ kinline-amp is a 0.1 to 18 GHz distributed gain stage for the receive path of an
 
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of revision 307988a, with gain_core (the four gain cells and their bias mirror) extracted from its layout and every other block simulated from its schematic. doc/datasheet.rst gives the same run's figures at all four corners, and signoff/kinline.limits.toml and signoff/core.limits.toml hold the specification's limits. The last lines of that run were `SIGNOFF PASS core` and `SIGNOFF OPEN kinline`: every failure of kinline is on the pending list (see Open items), so the whole circuit is not signed off yet.
+Every figure below comes from one run of `bash .ci/run` on a clean clone of revision cb374e4, with gain_core (the four gain cells and their bias mirror) extracted from its layout and every other block simulated from its schematic; the model's figures come from the same run, with its cell parameters taken from the extracted core. doc/datasheet.rst gives the same run's figures at all four corners, and signoff/kinline.limits.toml and signoff/core.limits.toml hold the specification's limits. The last lines of that run were `SIGNOFF PASS core` and `SIGNOFF PASS kinline`, with signoff/pending empty, and its four planted faults were each caught.
 
 | figure | value at tt | worst corner | limit | bench |
 |---|---|---|---|---|
@@ -44,6 +44,11 @@ Every figure below comes from one run of `bash .ci/run` on a clean clone of revi
 | noise figure at 10 GHz, estimated from .noise | 4.8 dB | 5.5 dB (slow_hot) | 7 dB (stretch) | noise |
 | largest V_CE of the gain cells over calibration | 1.46 V | 1.56 V (fast_cold) | 1.6 V (goal) | cal |
 | 3-dB bandwidth of the core alone, between lumped lines | 54.5 GHz | 38.5 GHz (slow_hot) | 18 GHz at least | core |
+| model against transistors, S21 at 1 GHz, worst of 16 codes | 0.069 dB | 0.164 dB (slow_hot) | 0.5 dB at most | model |
+| group delay variation, 1 to 15 GHz, on the model | 7.29 ps | 8.29 ps (slow_hot) | 8 ps (stretch) | model |
+| noise figure at 10 GHz, on the model | 4.46 dB | 5.16 dB (slow_hot) | (beside the noise bench) | model |
+| controller: routing and DRC violations | 0 | once | 0 | flow |
+| controller: worst setup or hold slack, slow and fast corners | | 0.36 ns (slow), 0.13 ns (fast) | 0 ns at least | flow |
 
 The detector row of the specification is judged over a fixed-seed 30-sample mismatch run at tt: -2.14% to +2.30% over the 30 samples.
 
@@ -102,19 +107,18 @@ The project needs the machine's tools on PATH: ngspice 45 with Verilator d_cosim
 
 ## Open items
 
-signoff/pending lists every row of the specification that is not met or not built yet, with its reason: the model with its agreement row and the stretch row on group delay, the OpenROAD flow of the controller, and the planted faults of the model and of the logic. CI prints it at the end.
+signoff/pending is empty: every row of the specification is built, and every row that gates is met at every corner. These are open:
 
-These are open outside signoff:
-
-- Crossings (doc/crossings.rst, `make crossings` at revision acbdafa2d6): at fast_mos_slow_passives the gain before trim is 11.67 dB against 8.8 to 11.2 dB; the calibration takes it to 10.09 dB. Every other row that the trim, range, sparam, vbb and cal benches print is met at all four crossings. The cause of that miss has not been analysed.
+- The stretch row group_delay is missed at slow_hot: 8.29 ps against 8 ps, on the model. It gates nothing (design notes).
+- Crossings (doc/crossings.rst, `make crossings` at revision acbdafa2d6, whose circuits are those of cb374e4): at fast_mos_slow_passives the gain before trim is 11.67 dB against 8.8 to 11.2 dB; the calibration takes it to 10.09 dB. Every other row that the trim, range, sparam, vbb and cal benches print is met at all four crossings. The cause of that miss has not been analysed, and the model and flow benches have not been run at the crossings.
 - Bandwidth at slow_hot is 19.9 GHz on the extracted core, 1.9 GHz above its limit, against 42.8 GHz on the schematic; the gain's fall from 1 to 20 GHz sits near 3 dB there. The hump of abs(S21) near 0.2 GHz (1.1 to 1.6 dB) has not been reduced; the trials in doc/design_notes.rst show that each fix costs MIM area or supply current.
 - The latch alone has not been shown to keep its offset under 5 mV. One 10-sample run of the latch gave 5.7 mV. The 30-sample detector run includes the latch.
 - The extraction merges the interdigitated Q2 and Q3 fingers of each cell into shared devices, so those fingers share one mismatch draw in the extracted runs.
 - ngspice's `show` tables cut device names to 24 characters, so the device that kinline/soa.py names beside each largest V_CE or V_BC is cut short (q.xdut.xarr.xcore.xmi, say). The figures are still the largest over every device, because devices that print alike are pooled, not dropped.
+- The CI time estimated for the slower CI machine is over the 200 CPU-min budget (next section); it has not been measured there.
 
 ## CI time
 
-`bash .ci/run` on a clean clone of revision 307988a took 609 s of wall time on this machine's 8 cores and 69.8 CPU-min (4166 s user, 24 s system, as /usr/bin/time printed it). The largest costs are the detector bench (34 runs: four corners and the 30 mismatch samples at tt, about 50 CPU-s each) and the calibration transient (four corners, about 7 CPU-min each).
+`bash .ci/run` on a clean clone of revision cb374e4 took 697 s of wall time on this machine's 8 cores and 76.9 CPU-min (4568 s user, 44 s system, as /usr/bin/time printed it). The largest costs, from the run folders' times, are the calibration transient (four corners, about 7.6 CPU-min each, 31 CPU-min in all) and the detector bench (34 runs: four corners and the 30 mismatch samples at tt, about 49 CPU-s each, 28 CPU-min in all). The vbb bench takes 4.5 CPU-min, the model bench 2.5 (four corners, 36 CPU-s each), the planted faults about 5 (each reruns its row at every corner), the trim bench 2, the flow 1 and the rest under 1 each.
 
-The CI machine that ran the previous try of this change measured 206 CPU-min for work that takes about 74 CPU-min here by an estimate from per-bench times, 2.8 times as long. By that ratio this revision takes about 196 CPU-min there, inside the 200 CPU-min budget of the design review's DR14 with little to spare, and about 98 minutes on 2 such cores, inside CI's 120 minutes. Neither figure has been measured. A calibration transient at 40 ps steps in place of 25 ps, tried at the four corners, took as long, because the solver's own step control sets the steps there; the detector bench was already shortened (design review DR14).
-
+The CI machine that ran an earlier try of the drawn core measured 206 CPU-min for work that took about 74 CPU-min here by an estimate from per-bench times, 2.8 times as long. By that ratio this revision takes about 215 CPU-min there, over the 200 CPU-min budget of the design review's DR14 by 8%, and about 108 minutes on 2 such cores, inside CI's 120 minutes. Neither figure has been measured on that machine. Of the 7 CPU-min added since the drawn core landed, the model bench and its fault take 5 and the flow 1. The calibration transient and the detector's mismatch run make up three quarters of the whole and have been shortened as far as their rows allow (DR14); a calibration at 40 ps steps in place of 25 ps took as long.
