@@ -253,7 +253,10 @@ def main():
         if unknown or not range_names:
             raise ModelInputError(f"MODEL_RANGES {' '.join(range_names)!r}: give high, low or both")
         prepare(folder)
-        kelvin = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+        temperature = os.environ.get("SIGNOFF_TEMP")
+        if temperature is None:
+            raise ModelInputError("$SIGNOFF_TEMP is not set")
+        kelvin = float(temperature) + 273.15
         results = {}
         for name in range_names:
             run_deck("model_cells.sp", folder, RANGES[name], folder / f"model_cells_{name}.log")
