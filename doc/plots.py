@@ -13,13 +13,11 @@ import numpy as np
 from PIL import Image
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from kinline.model_bench import MID_CODE  # noqa: E402
+from kinline.model_bench import CODES, MID_CODE, RANGES  # noqa: E402
 from kinline.sparam import TouchstoneError, read_network  # noqa: E402
 
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold"]
 COLOURS = {"tt": "tab:green", "slow_cold": "tab:blue", "slow_hot": "tab:red", "fast_cold": "tab:purple"}
-RANGES = {"high": 0, "low": 1}
-CODES = range(16)
 TARGET_DB = {"high": 10.0, "low": 4.0}
 
 FIGURE_SIZE = (8, 5)
