@@ -31,8 +31,8 @@ XBUFR range_sel ctlr vddl 0 sg13g2_buf_2
 
 * bias blocks and the gain array around the core
 .nodeset v(vbb)=0.83 v(iref)=1.7
-XBIAS iptat code0 code1 code2 code3 range_sel iref idac vbb vcas vsw nbias ncas vcc vddl 0 bias
-XARR in out vbb iref idac nbias ncas vcas vsw vcc 0 gain_array
+XBIAS iptat code0 code1 code2 code3 range_sel iref idac vbb vcas vsw nbias ncas vcc vddl 0 vq bias
+XARR in out vbb iref idac nbias ncas vcas vsw vcc 0 vq gain_array
 
 * ports behind the bench coupling capacitors
 V1 p1 0 dc 0 ac 1 portnum 1 z0 50

@@ -32,13 +32,17 @@ XBUFR range_sel ctlr vddl 0 sg13g2_buf_2
 
 * bias blocks, the core and its interstage coils, as in the gain array
 .nodeset v(vbb)=0.83 v(iref)=1.7
-XBIAS iptat code0 code1 code2 code3 range_sel iref idac vbb vcas vsw nbias ncas vcc vddl 0 bias
+XBIAS iptat code0 code1 code2 code3 range_sel iref idac vbb vcas vsw nbias ncas vcc vddl 0 vq bias
 XCORE b1 b2 b3 b4 c1 c2 c3 c4 m1a m2a m3a m4a m1b m2b m3b m4b
-+ vbb iref idac nbias ncas vcas vsw vcc 0 gain_core
++ vbb iref idac nbias ncas vcas vsw vcc 0 vq gain_core
 XLM1 m1a m1b coil l={l_m}
 XLM2 m2a m2b coil l={l_m}
 XLM3 m3a m3b coil l={l_m}
 XLM4 m4a m4b coil l={l_m}
+XRM1 m1a m1b 0 rsil w=1e-6 l=3e-6 m=1 b=0
+XRM2 m2a m2b 0 rsil w=1e-6 l=3e-6 m=1 b=0
+XRM3 m3a m3b 0 rsil w=1e-6 l=3e-6 m=1 b=0
+XRM4 m4a m4b 0 rsil w=1e-6 l=3e-6 m=1 b=0
 
 * tap bias through 1 H from vbb and from a copy of the reverse termination,
 * so the cells sit at the gain array's operating point
@@ -52,21 +56,23 @@ Lc2 ct c2 1
 Lc3 ct c3 1
 Lc4 ct c4 1
 
-* cell 2 between two ports; the base port has a noiseless 25 ohm, the line seen both ways
-Cpb b2 pb 1
+* cell 2 between two ports; the base port has a noiseless 25 ohm, the line seen both ways.
+* The ports are coupled by 1 mF: 1 F rounded every tap capacitance to about 0.2 fF
+* and scattered the group delay between codes
+Cpb b2 pb 1m
 Rpb pb pbs 25 noisy=0
 Vb pbs 0 dc 0 ac 1
-Cpc c2 pc 1
+Cpc c2 pc 1m
 Vc pc 0 dc 0 ac 0
 Hout nout 0 Vc 1
 
 * the other cells' taps end in 50 ohm
-Ctb1 b1 tb1 1
-Ctb3 b3 tb3 1
-Ctb4 b4 tb4 1
-Ctc1 c1 tc1 1
-Ctc3 c3 tc3 1
-Ctc4 c4 tc4 1
+Ctb1 b1 tb1 1m
+Ctb3 b3 tb3 1m
+Ctb4 b4 tb4 1m
+Ctc1 c1 tc1 1m
+Ctc3 c3 tc3 1m
+Ctc4 c4 tc4 1m
 Rtb1 tb1 0 50 noisy=0
 Rtb3 tb3 0 50 noisy=0
 Rtb4 tb4 0 50 noisy=0
@@ -74,8 +80,10 @@ Rtc1 tc1 0 50 noisy=0
 Rtc3 tc3 0 50 noisy=0
 Rtc4 tc4 0 50 noisy=0
 
-* impedance of vbb behind the base termination
-Ivbb 0 vbb dc 0 ac 0
+* the base termination's return as in the gain array, and its impedance
+XRISO vt vbb 0 rppd w=10e-6 l=0.885e-6 m=1 b=0
+XCT 0 vt 0 0 sg13_lv_nmos w=100u l=10u ng=10 m=16 as=34p ad=34p ps=212u pd=212u
+Ivbb 0 vt dc 0 ac 0
 
 * the two terminations' own geometry, for their resistance at this corner
 XRTBP tbp 0 0 rppd w=10e-6 l=1.65e-6 m=1 b=0
@@ -133,11 +141,11 @@ while code < 16
     let r_tc = 0.1/(-i(vtcp))
     echo "r_tb $&r_tb r_tc $&r_tc" > terminations_range{$range}.txt
 
-    * vbb driven by 1 A
+    * termination return driven by 1 A
     alter @vc[acmag] = 0
     alter @ivbb[acmag] = 1
     ac lin 200 0.1e9 20e9
-    let z_vbb = v(vbb)
+    let z_vbb = v(vt)
     wrdata vbb_range{$range}.dat z_vbb
 
     * collector noise current with the base on 25 ohm, at 10 ghz

@@ -16,10 +16,10 @@ Bptat vcc iptat I=20u*(temper+273.15)/300.15*min(max((v(vcc)-v(iptat))/0.2, 0), 
 * code 1000, clock stopped; the core sets vbb, its taps biased through 1 H
 .param low_range=0
 .nodeset v(vbb)=0.83 v(iref)=1.7
-XBIAS iptat 0 0 0 vddl range_sel iref idac vbb vcas vsw nbias ncas vcc vddl 0 bias
+XBIAS iptat 0 0 0 vddl range_sel iref idac vbb vcas vsw nbias ncas vcc vddl 0 vq bias
 Vrg range_sel 0 {low_range*vddl}
 XCORE b1 b2 b3 b4 c1 c2 c3 c4 m1a m2a m3a m4a m1b m2b m3b m4b
-+ vbb iref idac nbias ncas vcas vsw vcc 0 gain_core
++ vbb iref idac nbias ncas vcas vsw vcc 0 vq gain_core
 XLM1 m1a m1b coil l={l_m}
 XLM2 m2a m2b coil l={l_m}
 XLM3 m3a m3b coil l={l_m}
@@ -35,11 +35,11 @@ Lc4 vcc c4 1
 Vclk clk 0 0
 XSENSE pin pout clk cmp vcc vddl 0 nbias ncas sense_path
 
-* pins at their line's bias through 1 H, driven through 1 F
+* pins at their line's bias through 1 H, driven through 1 mF
 Lin vbb pin 1
 Lout vcc pout 1
-Cin pin pdrive 1
-Cout pout podrive 1
+Cin pin pdrive 1m
+Cout pout podrive 1m
 Vin pdrive 0 dc 0 ac 1
 Vout podrive 0 dc 0 ac 1
 

@@ -28,8 +28,8 @@ XU3 code3 a3 vddl 0 sg13g2_buf_2
 XUR range_sel ar vddl 0 sg13g2_buf_2
 
 * bias and its load
-XBIAS iptat code0 code1 code2 code3 range_sel iref idac vbb vcas vsw nbias ncas vcc vddl 0 bias
-XARR in out vbb iref idac nbias ncas vcas vsw vcc 0 gain_array
+XBIAS iptat code0 code1 code2 code3 range_sel iref idac vbb vcas vsw nbias ncas vcc vddl 0 vq bias
+XARR in out vbb iref idac nbias ncas vcas vsw vcc 0 vq gain_array
 
 * 50 ohm source and load, ac-coupled
 Cin in src 100p

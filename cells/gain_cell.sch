@@ -53,13 +53,9 @@ C {lab_pin.sym} 500 -480 0 0 {name=l29 lab=b3}
 C {lab_pin.sym} 500 -420 0 0 {name=l30 lab=vss}
 T {local base bypass, 1 pF} 520 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 -450 0 0 {name=RC3 w=2e-6 l=2.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 -480 0 0 {name=l31 lab=vcc}
+C {lab_pin.sym} 900 -480 0 0 {name=l31 lab=vq}
 C {lab_pin.sym} 900 -420 0 0 {name=l32 lab=c3}
-T {300 ohm keeps Q3 V_CE near 1.4 V in the low range} 920 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 -450 0 0 {name=RBL w=1e-6 l=8.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 -480 0 0 {name=l90 lab=c3}
-C {lab_pin.sym} 1000 -420 0 0 {name=l91 lab=vss}
-T {bleed, 2.2 kohm: holds Q3 under 1.6 V V_CE while it is off} 1020 -460 0 0 0.2 0.2 {}
+T {300 ohm keeps Q3 V_CE near 1.4 V in the low range. vq is vcc in the low range and 0.85 vcc in the high range, which holds Q3 under 1.6 V while it is off} 920 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 -550 0 0 {name=CPAD model=cap_cmim w=5.7e-6 l=5.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -580 0 0 {name=l33 lab=coll}
 C {lab_pin.sym} 300 -520 0 0 {name=l34 lab=vss}
@@ -70,5 +66,5 @@ C {iopin.sym} -600 -540 0 0 {name=p2 lab=lm_a}
 C {iopin.sym} -600 -510 0 0 {name=p3 lab=lm_b}
 C {iopin.sym} -600 -480 0 0 {name=p4 lab=vcas}
 C {iopin.sym} -600 -450 0 0 {name=p5 lab=vsw}
-C {iopin.sym} -600 -420 0 0 {name=p6 lab=vcc}
+C {iopin.sym} -600 -420 0 0 {name=p6 lab=vq}
 C {iopin.sym} -600 -390 0 0 {name=p7 lab=vss}

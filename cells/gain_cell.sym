@@ -29,9 +29,9 @@ T {vcas} -75 74 0 0 0.15 0.15 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=vsw dir=inout}
 L 4 -100 100 -80 100 {}
 T {vsw} -75 94 0 0 0.15 0.15 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=vcc dir=inout}
+B 5 -102.5 117.5 -97.5 122.5 {name=vq dir=inout}
 L 4 -100 120 -80 120 {}
-T {vcc} -75 114 0 0 0.15 0.15 {}
+T {vq} -75 114 0 0 0.15 0.15 {}
 B 5 -102.5 137.5 -97.5 142.5 {name=vss dir=inout}
 L 4 -100 140 -80 140 {}
 T {vss} -75 134 0 0 0.15 0.15 {}

@@ -29,6 +29,7 @@ C {iopin.sym} -600 630 0 0 {name=p21 lab=vcas}
 C {iopin.sym} -600 660 0 0 {name=p22 lab=vsw}
 C {iopin.sym} -600 690 0 0 {name=p23 lab=vcc}
 C {iopin.sym} -600 720 0 0 {name=p24 lab=vss}
+C {iopin.sym} -600 750 0 0 {name=p25 lab=vq}
 C {gain_cell.sym} 0 0 0 0 {name=x1}
 C {lab_pin.sym} -100 0 0 0 {name=l10 lab=b1}
 C {lab_pin.sym} -100 20 0 0 {name=l11 lab=c1}
@@ -36,7 +37,7 @@ C {lab_pin.sym} -100 40 0 0 {name=l12 lab=m1a}
 C {lab_pin.sym} -100 60 0 0 {name=l13 lab=m1b}
 C {lab_pin.sym} -100 80 0 0 {name=l14 lab=vcas}
 C {lab_pin.sym} -100 100 0 0 {name=l15 lab=vsw}
-C {lab_pin.sym} -100 120 0 0 {name=l16 lab=vcc}
+C {lab_pin.sym} -100 120 0 0 {name=l16 lab=vq}
 C {lab_pin.sym} -100 140 0 0 {name=l17 lab=vss}
 C {gain_cell.sym} 400 0 0 0 {name=x2}
 C {lab_pin.sym} 300 0 0 0 {name=l20 lab=b2}
@@ -45,7 +46,7 @@ C {lab_pin.sym} 300 40 0 0 {name=l22 lab=m2a}
 C {lab_pin.sym} 300 60 0 0 {name=l23 lab=m2b}
 C {lab_pin.sym} 300 80 0 0 {name=l24 lab=vcas}
 C {lab_pin.sym} 300 100 0 0 {name=l25 lab=vsw}
-C {lab_pin.sym} 300 120 0 0 {name=l26 lab=vcc}
+C {lab_pin.sym} 300 120 0 0 {name=l26 lab=vq}
 C {lab_pin.sym} 300 140 0 0 {name=l27 lab=vss}
 C {gain_cell.sym} 800 0 0 0 {name=x3}
 C {lab_pin.sym} 700 0 0 0 {name=l30 lab=b3}
@@ -54,7 +55,7 @@ C {lab_pin.sym} 700 40 0 0 {name=l32 lab=m3a}
 C {lab_pin.sym} 700 60 0 0 {name=l33 lab=m3b}
 C {lab_pin.sym} 700 80 0 0 {name=l34 lab=vcas}
 C {lab_pin.sym} 700 100 0 0 {name=l35 lab=vsw}
-C {lab_pin.sym} 700 120 0 0 {name=l36 lab=vcc}
+C {lab_pin.sym} 700 120 0 0 {name=l36 lab=vq}
 C {lab_pin.sym} 700 140 0 0 {name=l37 lab=vss}
 C {gain_cell.sym} 1200 0 0 0 {name=x4}
 C {lab_pin.sym} 1100 0 0 0 {name=l40 lab=b4}
@@ -63,7 +64,7 @@ C {lab_pin.sym} 1100 40 0 0 {name=l42 lab=m4a}
 C {lab_pin.sym} 1100 60 0 0 {name=l43 lab=m4b}
 C {lab_pin.sym} 1100 80 0 0 {name=l44 lab=vcas}
 C {lab_pin.sym} 1100 100 0 0 {name=l45 lab=vsw}
-C {lab_pin.sym} 1100 120 0 0 {name=l46 lab=vcc}
+C {lab_pin.sym} 1100 120 0 0 {name=l46 lab=vq}
 C {lab_pin.sym} 1100 140 0 0 {name=l47 lab=vss}
 T {four cells at one pitch, each with its coil bay} 0 -60 0 0 0.2 0.2 {}
 C {bias_mirror.sym} 0 300 0 0 {name=xmir}

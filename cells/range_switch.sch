@@ -17,6 +17,7 @@ C {lab_pin.sym} -340 160 0 0 {name=l5 sig_type=std_logic lab=vcc}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=vddl}
 C {lab_pin.sym} -340 200 0 0 {name=l6 sig_type=std_logic lab=vddl}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=vss}
+C {opin.sym} -400 280 0 0 {name=p8 lab=vq}
 C {lab_pin.sym} -340 240 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=In w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l8 sig_type=std_logic lab=selb}
@@ -63,3 +64,19 @@ C {lab_pin.sym} 2080 0 0 0 {name=l37 sig_type=std_logic lab=hi}
 C {lab_pin.sym} 2120 -30 0 0 {name=l38 sig_type=std_logic lab=voff}
 C {lab_pin.sym} 2120 0 0 0 {name=l39 sig_type=std_logic lab=vsw}
 T {voff to vsw in the high range, own well on vsw, because a well on vcc leaves it too weak} 2140 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 0 0 0 {name=Sq w=300u l=0.45u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 30 0 0 {name=l40 sig_type=std_logic lab=vq}
+C {lab_pin.sym} 2380 0 0 0 {name=l41 sig_type=std_logic lab=lo}
+C {lab_pin.sym} 2420 -30 0 0 {name=l42 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 2420 0 0 0 {name=l43 sig_type=std_logic lab=vcc}
+T {vq to vcc in the low range, where the four Q3 draw up to 7 mA: 300 um for about 30 ohm at 2.375 V} 2440 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2700 0 0 0 {name=Rqt w=1e-6 l=11.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2700 -30 0 0 {name=l44 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 2700 30 0 0 {name=l45 sig_type=std_logic lab=vq}
+C {sg13g2_pr/rppd.sym} 2800 0 0 0 {name=Rqb w=1e-6 l=65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 -30 0 0 {name=l46 sig_type=std_logic lab=vq}
+C {lab_pin.sym} 2800 30 0 0 {name=l47 sig_type=std_logic lab=vss}
+T {3 k over 17 k: vq at 0.85 vcc in the high range for 0.13 mA, where the four bleeds of 2.2 k to ground took 4 mA} 2840 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2900 0 0 0 {name=Cq model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2900 -30 0 0 {name=l48 sig_type=std_logic lab=vq}
+C {lab_pin.sym} 2900 30 0 0 {name=l49 sig_type=std_logic lab=vss}

@@ -21,7 +21,7 @@ CODES = range(16)
 RANGES = {"high": 0, "low": 1}
 
 # line sections of netlist/gain_array.spice, coils of netlist/coil.spice
-SECTION_INDUCTANCE = 172e-12
+SECTION_INDUCTANCE = 240e-12
 COIL_Q = 12.0
 COIL_Q_HZ = 20e9
 COIL_END_FARAD = 2e-15
@@ -148,16 +148,15 @@ def read_amplifier(folder, range_value, code):
 # the model at one code
 
 
-def predict(frequency, cell, r_tb, r_tc, z_vbb, sense):
-    """Lines and terminations at one code; each pin and far end also carries the end capacitance of its half coil."""
-    omega = 2 * np.pi * frequency
-    end_capacitance = 2 * coil_end_capacitance(SECTION_INDUCTANCE)
+def terminations(omega, r_tb, r_tc, z_vbb, sense, coupling_farad=COUPLING_FARAD):
+    """The bench's ports and the far ends; each pin and far end also carries the end capacitance
+    of its half coil. With coupling_farad None the 50 ohm ports sit on the pins."""
     half_end = 1j * omega * coil_end_capacitance(SECTION_INDUCTANCE / 2)
-    base, collector = model.lines_with_cell(
-        SECTION_INDUCTANCE, coil_resistance(SECTION_INDUCTANCE), end_capacitance, cell, omega
-    )
-    coupling = 1 / (1j * omega * COUPLING_FARAD)
-    ends = model.Terminations(
+    if coupling_farad is None:
+        coupling = np.zeros_like(omega, dtype=complex)
+    else:
+        coupling = 1 / (1j * omega * coupling_farad)
+    return model.Terminations(
         source=PORT_OHM + coupling,
         base_far=1 / (1 / (r_tb + z_vbb) + half_end),
         collector_far=1 / (1 / r_tc + half_end),
@@ -166,6 +165,16 @@ def predict(frequency, cell, r_tb, r_tc, z_vbb, sense):
         input_shunt=sense["y_in"] + half_end,
         output_shunt=sense["y_out"] + half_end,
     )
+
+
+def predict(frequency, cell, r_tb, r_tc, z_vbb, sense, coupling_farad=COUPLING_FARAD):
+    """Lines and terminations at one code."""
+    omega = 2 * np.pi * frequency
+    end_capacitance = 2 * coil_end_capacitance(SECTION_INDUCTANCE)
+    base, collector = model.lines_with_cell(
+        SECTION_INDUCTANCE, coil_resistance(SECTION_INDUCTANCE), end_capacitance, cell, omega
+    )
+    ends = terminations(omega, r_tb, r_tc, z_vbb, sense, coupling_farad)
     return omega, base, collector, ends
 
 
@@ -184,11 +193,14 @@ def analyse(folder, range_name, kelvin):
 
         at_agreement = index_of(frequency, AGREEMENT_HZ, path)
         delay = model.group_delay(frequency, predicted)
+        pins = terminations(omega, r_tb, r_tc, z_vbb, sense, coupling_farad=None)
+        own_delay = model.group_delay(frequency, model.s21(omega, base, collector, cell, pins))
         entry = {
             "code": code,
             "s21_model_db": float(model.decibels(predicted[at_agreement])),
             "s21_sim_db": float(model.decibels(simulated[at_agreement])),
             "gd_var_ps": model.spread(frequency, delay, *GROUP_DELAY_BAND_HZ) * 1e12,
+            "gd_var_amp_ps": model.spread(frequency, own_delay, *GROUP_DELAY_BAND_HZ) * 1e12,
             "ripple_db": model.spread(frequency, model.decibels(predicted), *RIPPLE_BAND_HZ),
             "ripple_sim_db": model.spread(frequency, model.decibels(simulated), *RIPPLE_BAND_HZ),
             "gm_ms": float(cell.y21[at_agreement].real * 1e3),
@@ -204,6 +216,7 @@ def analyse(folder, range_name, kelvin):
             result["s21_model_mid_db"] = model.decibels(predicted).tolist()
             result["s21_sim_mid_db"] = model.decibels(simulated).tolist()
             result["gd_model_mid_ps"] = (delay * 1e12).tolist()
+            result["gd_amp_mid_ps"] = (own_delay * 1e12).tolist()
         result["codes"].append(entry)
 
     result["frequency_hz"] = frequency.tolist()
@@ -281,6 +294,7 @@ def main():
     print(f"s21_err_db = {errors[worst]:.4g}")
     print(f"s21_err_code = {codes[worst]['code']}")
     print(f"gd_var_ps = {max(entry['gd_var_ps'] for entry in codes):.4g}")
+    print(f"gd_var_amp_ps = {max(entry['gd_var_amp_ps'] for entry in codes):.4g}")
     print(f"ripple_db = {max(entry['ripple_db'] for entry in codes):.4g}")
     print(f"ripple_sim_db = {max(entry['ripple_sim_db'] for entry in codes):.4g}")
     print(f"trim_err_db = {max(abs(value) for value in high['trim_error_db']):.4g}")

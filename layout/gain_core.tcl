@@ -3,7 +3,7 @@ set output [lindex $argv end]
 
 gds readonly true
 gds rescale false
-foreach cell {npn_8 npn_4 npn_2 rppd_re rppd_rer rppd_rb rppd_rc3 rppd_rbl rppd_rsh rppd_rc
+foreach cell {npn_8 npn_4 npn_2 rppd_re rppd_rer rppd_rb rppd_rc3 rppd_rsh rppd_rc
               rppd_rhc rppd_rpd cmim_cb cmim_pad cmim_chc cmim_cbr cmim_cv nmoshv_md nmoshv_mdc ptap} {
     gds read $devices/$cell.gds
 }
@@ -170,19 +170,14 @@ for {set k 0} {$k < 4} {incr k} {
         rect m1 [expr {$origin + 0.625}] 28.46 [expr {$origin + 1.225}] 33.8
         stack m1 m2 [expr {$origin + 0.625}] 33.3 [expr {$origin + 1.225}] 33.8
     }
-    rect m2 [expr {$x + 69.9}] 31.8 [expr {$x + 91}] 32.3
+    rect m2 [expr {$x + 69.9}] 31.8 [expr {$x + 89.3}] 32.3
     rect m2 [expr {$x + 60.5}] 33.3 [expr {$x + 80.4}] 33.8
 
     place rppd_rc3 [expr {$x + 84}] 36
-    place rppd_rbl [expr {$x + 90}] 36
     rect m1 [expr {$x + 84.5}] 31.8 [expr {$x + 85.5}] 35.87
     stack m1 m2 [expr {$x + 84.5}] 31.8 [expr {$x + 85.5}] 32.3
-    rect m1 [expr {$x + 90.2}] 31.8 [expr {$x + 90.8}] 35.87
-    stack m1 m2 [expr {$x + 90.2}] 31.8 [expr {$x + 90.8}] 32.3
-    rect m1 [expr {$x + 84.5}] 38.33 [expr {$x + 85.5}] 63.5
-    stack m1 m3 [expr {$x + 84.5}] 62.0 [expr {$x + 85.5}] 63.5
-    rect m1 [expr {$x + 90.2}] 44.43 [expr {$x + 90.8}] 66.5
-    stack m1 m5 [expr {$x + 89.8}] 65.0 [expr {$x + 91.2}] 66.5
+    rect m1 [expr {$x + 84.5}] 38.33 [expr {$x + 85.5}] 57.0
+    stack m1 m3 [expr {$x + 84.5}] 55.5 [expr {$x + 85.5}] 57.0
 
     # collector tap and its padding capacitor
     place cmim_pad [expr {$x + 66}] 40
@@ -305,6 +300,7 @@ rect m5 -30 60 -20 65
 set east [expr {4 * $pitch}]
 pin vcas m3 0 58 $east 59
 pin vsw m3 0 60 $east 61
+pin vq m3 0 55.5 $east 57.0
 pin vcc m3 -53 62 $east 63.5
 stack m4 m5 -355 65 $east 70
 pin vss m5 -355 65 $east 70

@@ -16,7 +16,6 @@ DEVICES = [
     ("rppd_rer", "rppd", {"w": "17.25u", "l": "0.5u", "b": 0}),
     ("rppd_rb", "rppd", {"w": "1u", "l": "0.5u", "b": 0}),
     ("rppd_rc3", "rppd", {"w": "2u", "l": "2.2u", "b": 0}),
-    ("rppd_rbl", "rppd", {"w": "1u", "l": "8.3u", "b": 0}),
     ("rppd_rsh", "rppd", {"w": "2u", "l": "1.74u", "b": 0}),
     ("rppd_rc", "rppd", {"w": "1u", "l": "7.4u", "b": 0}),
     ("rppd_rhc", "rppd", {"w": "4u", "l": "2.94u", "b": 0}),

@@ -10,7 +10,7 @@ XBUF3 code3 ctl_code3 vddl gnd sg13g2_buf_2
 XBUFR range_sel ctl_range vddl gnd sg13g2_buf_2
 XBUFK clk_latch clk vddl gnd sg13g2_buf_2
 
-XBIAS iptat code0 code1 code2 code3 range_sel iref idac vbb vcas vsw nbias ncas vcc vddl gnd bias
-XARR in out vbb iref idac nbias ncas vcas vsw vcc gnd gain_array
+XBIAS iptat code0 code1 code2 code3 range_sel iref idac vbb vcas vsw nbias ncas vcc vddl gnd vq bias
+XARR in out vbb iref idac nbias ncas vcas vsw vcc gnd vq gain_array
 XSENSE in out clk_latch cmp vcc vddl gnd nbias ncas sense_path
 .ends kinline_amp
