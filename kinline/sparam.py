@@ -14,8 +14,8 @@ FLAT_BAND_HZ = (0.1e9, 1e9)
 MATCH_BAND_HZ = (0.5e9, 15e9)
 STABILITY_BAND_HZ = (0.1e9, 60e9)
 RIPPLE_BAND_HZ = (0.1e9, 18e9)
-PEAK_BAND_HZ = (0.1e9, 60e9)
-COVERED_BAND_HZ = (0.1e9, 60e9)
+PEAK_BAND_HZ = (0.1e9, 67e9)
+COVERED_BAND_HZ = (0.1e9, 67e9)
 
 FREQUENCY_UNITS = {"hz": 1.0, "khz": 1e3, "mhz": 1e6, "ghz": 1e9}
 OTHER_PARAMETERS = ("y", "z", "g", "h")

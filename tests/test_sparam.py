@@ -48,7 +48,7 @@ def expected_figures(sections):
         return 20 * np.log10(abs(ladder_s(sections, f)[1, 0]))
 
     reference = s21_db(1e9)
-    bandwidth = brentq(lambda f: s21_db(f) - reference + 3.0, 1e9, 60e9, xtol=1e3)
+    bandwidth = brentq(lambda f: s21_db(f) - reference + 3.0, 1e9, 67e9, xtol=1e3)
     ripple_band = FREQUENCIES_HZ <= 18e9 * (1 + 1e-9)
     return {
         "bw_min_ghz": bandwidth / 1e9,
@@ -172,7 +172,7 @@ def test_departure_below_reference(capsys):
 
 def test_no_departure(capsys):
     figures = sparam.worst_figures([CASES / "rc_ladder_flat.s2p"])
-    assert figures["bw_min_ghz"] == pytest.approx(60.0)
+    assert figures["bw_min_ghz"] == pytest.approx(67.0)
     assert "last point" in capsys.readouterr().err
 
 
@@ -204,12 +204,12 @@ NO_S21 = " ".join(DATA_LINES[300].split()[:3] + ["0.0", "0.0"] + DATA_LINES[300]
 
 @pytest.mark.parametrize("name, text, message", [
     ("cut_in_line.s2p", GOOD[:-40], "last line cut short"),
-    ("cut_at_line.s2p", "\n".join(GOOD.splitlines()[:-100]) + "\n", r"covers 0\.1 to 50 GHz"),
+    ("cut_at_line.s2p", "\n".join(GOOD.splitlines()[:-100]) + "\n", r"covers 0\.1 to 57 GHz"),
     ("promised.s2p", "[Number of Frequencies] 700\n" + GOOD, "header promises 700"),
     ("garbled.s2p", GOOD.replace(DATA_LINES[300].split()[3], "0.2x5", 1), "not a number"),
     ("columns.s2p", GOOD.replace(DATA_LINES[300], DATA_LINES[300] + " 0.0", 1), "10 fields"),
     ("narrow.s2p", "\n".join(GOOD.splitlines()[:5] + GOOD.splitlines()[14:]) + "\n",
-     r"covers 1 to 60 GHz"),
+     r"covers 1 to 67 GHz"),
     ("empty.s2p", "", "no option line"),
     ("ripple_band.s2p", "\n".join(GOOD.splitlines()[:185]) + "\n", r"covers 0\.1 to 18 GHz"),
     ("no_s21.s2p", GOOD.replace(DATA_LINES[300], NO_S21, 1), "S21 is zero at 30.1 GHz"),

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 Z0 = 50.0
-FREQUENCIES_HZ = np.linspace(0.1e9, 60e9, 600)
+FREQUENCIES_HZ = np.linspace(0.1e9, 67e9, 670)
 
 # series resistance (ohm), shunt capacitance (F) and shunt resistance (ohm)
 # of each section, from port 1 to port 2, and where given a capacitance (F)
