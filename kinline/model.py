@@ -98,7 +98,10 @@ def propagation(omega, line):
     """Per section, 2 asinh(sqrt(ZY)/2): j 2 arcsin(w/wc) without loss."""
     z = series_impedance(omega, line)
     y = shunt_admittance(omega, line)
-    return 2.0 * np.arcsinh(np.sqrt(z * y) / 2.0)
+    gamma = 2.0 * np.arcsinh(np.sqrt(z * y) / 2.0)
+    # a tap conductance below -RC/L (a cell with negative output conductance on a coil without
+    # loss) turns the principal root into the backward wave, so the root with positive phase is kept
+    return np.where(gamma.imag < 0, -gamma, gamma)
 
 
 def phase(omega, line):

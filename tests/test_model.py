@@ -60,6 +60,14 @@ def test_small_loss_matches_textbook():
     assert model.loss(omega, line)[0] == pytest.approx(0.5 / (2 * 43.3013) + 1e-4 * 57.7350 / 2, rel=0.02)
 
 
+def test_negative_tap_conductance_keeps_the_forward_wave():
+    # -0.1 mS at the tap of a coil without loss: the same phase as without it, and gain in place of loss
+    line = model.Line(L_SECTION, 0.0, np.array([C_SECTION]), np.array([-1e-4]))
+    omega = np.array([0.5e11])
+    assert model.phase(omega, line)[0] == pytest.approx(math.pi / 3, rel=1e-4)
+    assert model.loss(omega, line)[0] == pytest.approx(-1e-4 * 57.7350 / 2, rel=0.02)
+
+
 # the whole sum
 
 
@@ -113,8 +121,67 @@ def test_group_delay_of_a_pure_delay():
     frequency = np.linspace(1e9, 15e9, 141)
     response = np.exp(-2j * math.pi * frequency * 40e-12)
     delay = model.group_delay(frequency, response)
-    assert np.allclose(delay, 40e-12, rtol=1e-6)
+    assert np.allclose(delay, 40e-12, rtol=1e-6, atol=0)
     assert model.spread(frequency, delay, 1e9, 15e9) < 1e-15
+
+
+def test_group_delay_of_matched_lossless_lines():
+    # every path crosses four sections, so the delay is 4 sqrt(LC) / sqrt(1 - (w/wc)^2), 80 ps at low frequency
+    frequency = np.linspace(0.5e9, 10e9, 96)
+    omega = 2 * np.pi * frequency
+    base = lossless(points=len(frequency))
+    collector = lossless(points=len(frequency))
+    cell = model.Cell(y11=np.zeros(len(frequency), complex), y21=np.full(len(frequency), 0.03 + 0j),
+                      y22=np.zeros(len(frequency), complex))
+    response = model.s21(omega, base, collector, cell, matched(omega, base, collector))
+    expected = model.CELLS * math.sqrt(L_SECTION * C_SECTION) / np.sqrt(1 - (omega / 1e11) ** 2)
+    assert expected[0] == pytest.approx(80e-12, rel=2e-3)
+    delay = model.group_delay(frequency, response)
+    assert np.allclose(delay[1:-1], expected[1:-1], rtol=1e-3, atol=0)
+
+
+def bench_lines(frequency):
+    """Short 50 ohm lines (cutoff 1e12 rad/s), so that the image impedance stays at 50 ohm."""
+    points = len(frequency)
+    sense = {"y_in": np.zeros(points, complex), "y_out": np.zeros(points, complex)}
+    cell = model.Cell(y11=np.zeros(points, complex), y21=np.full(points, 0.03 + 0j), y22=np.zeros(points, complex))
+    line = lossless(L_SECTION / 10, C_SECTION / 10, points)
+    return line, line, cell, sense
+
+
+def test_coupling_capacitors_add_their_own_delay():
+    # each 100 pF between 50 ohm and a 50 ohm pin adds tau/(1 + (w tau)^2), tau = 10 ns
+    frequency = np.linspace(0.1e9, 3e9, 291)
+    omega = 2 * np.pi * frequency
+    base, collector, cell, sense = bench_lines(frequency)
+    far = np.zeros(len(frequency), complex)
+    coupled = model_bench.terminations(omega, 50.0, 50.0, far, sense)
+    pins = model_bench.terminations(omega, 50.0, 50.0, far, sense, coupling_farad=None)
+    delay_coupled = model.group_delay(frequency, model.s21(omega, base, collector, cell, coupled))
+    delay_pins = model.group_delay(frequency, model.s21(omega, base, collector, cell, pins))
+
+    tau = 10e-9
+    expected = 2 * tau / (1 + (omega * tau) ** 2)
+    assert frequency[90] == pytest.approx(1e9)
+    assert expected[90] == pytest.approx(5.06e-12, rel=1e-3)
+    # np.gradient is one-sided at the ends of the grid
+    inner = slice(1, -1)
+    assert np.allclose(delay_coupled[inner] - delay_pins[inner], expected[inner], rtol=0.01, atol=0)
+
+    # on the pins: four sections of 2 ps, and 25 ohm times the half coil's end capacitance at each of the four ends
+    ends = 4 * 25.0 * model_bench.coil_end_capacitance(model_bench.SECTION_INDUCTANCE / 2)
+    assert np.allclose(delay_pins[inner], 8e-12 + ends, rtol=1e-3, atol=0)
+
+
+def test_pins_have_no_coupling():
+    frequency = np.array([1e9, 2e9])
+    omega = 2 * np.pi * frequency
+    _, _, _, sense = bench_lines(frequency)
+    pins = model_bench.terminations(omega, 50.0, 50.0, np.zeros(2, complex), sense, coupling_farad=None)
+    assert np.allclose(pins.source, model_bench.PORT_OHM)
+    assert np.allclose(pins.load_coupling, 0.0)
+    coupled = model_bench.terminations(omega, 50.0, 50.0, np.zeros(2, complex), sense)
+    assert coupled.source[0].imag == pytest.approx(-1 / (omega[0] * model_bench.COUPLING_FARAD))
 
 
 def test_trim_errors_of_a_straight_line_are_zero():
