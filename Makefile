@@ -13,6 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 include logic/logic.mk
 include flow/flow.mk
 include doc/plots.mk
+include doc/tone.mk
 
 .DELETE_ON_ERROR:
 .PHONY: all netlist cosim calibrate test pytest signoff clean layout layout-picture crossings

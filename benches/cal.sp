@@ -14,8 +14,9 @@ Vddl vddl 0 pwl(0 0 50n {vddl})
 * the ptat source loses its current within 0.2 V of vcc, as a real one does
 Bptat vcc iptat I=20u*(temper+273.15)/300.15*min(max((v(vcc)-v(iptat))/0.2, 0), 1)
 
-* 50 mV peak at the matched in pin, 1 GHz, from 50 ohm
-Vsrc src 0 dc 0 sin(0 0.1 1e9)
+* 1 GHz tone from 50 ohm, tone_peak at a matched in pin, so the source is twice that
+.param tone_peak=0.05
+Vsrc src 0 dc 0 sin(0 {2*tone_peak} 1e9)
 Rsrc src pin_src 50
 Cin pin_src in 100p
 Cout out pout 100p

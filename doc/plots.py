@@ -13,6 +13,7 @@ import numpy as np
 from PIL import Image
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from kinline import tone_sweep  # noqa: E402
 from kinline.model_bench import CODES, MID_CODE, RANGES  # noqa: E402
 from kinline.sparam import TouchstoneError, read_network  # noqa: E402
 
@@ -398,6 +399,54 @@ def plot_calibration(arguments):
     ])
 
 
+def plot_tone_sweep(arguments):
+    runs, revision, view = tone_sweep.read_table(arguments.table)
+    found = tone_sweep.window(runs)
+    tones = sorted({run.tone_mv for run in runs})
+
+    figure, axes = plt.subplots(figsize=FIGURE_SIZE)
+    axes.axhspan(*tone_sweep.BAND_DB, color="tab:green", alpha=0.15, lw=0)
+    if found:
+        axes.axvspan(found.lower.tone_mv, found.upper.tone_mv, color="tab:gray", alpha=0.15, lw=0)
+
+    # a failed run leaves a gap in its corner's line, so no gain is drawn across it
+    plotted = []
+    for corner in dict.fromkeys(run.corner for run in runs):
+        points = sorted((run.tone_mv, np.nan if run.failure else run.figures["gain_db"],
+                         np.nan if run.failure else run.figures["gain_pretrim_db"])
+                        for run in runs if run.corner == corner)
+        tone, gain, pretrim = np.array(points).T
+        axes.semilogx(tone, gain, "o-", color=colour_of(corner), lw=1.2, ms=4, label=corner)
+        axes.semilogx(tone, pretrim, "--", color=colour_of(corner), lw=0.8)
+        plotted += [value for value in [*gain, *pretrim] if np.isfinite(value)]
+
+    low, high = tone_sweep.BAND_DB
+    bottom = min([low - 1, *plotted]) - 0.2
+    top = max([high + 1, *plotted]) + 0.2
+    axes.set_xscale("log")
+    axes.set_xticks(tones, [f"{tone:g}" for tone in tones])
+    axes.minorticks_off()
+    if found:
+        title = f"window {found.lower.tone_mv:.3g} to {found.upper.tone_mv:.3g} mV (gray)"
+    else:
+        title = "no window"
+    axes.set(xlabel="tone at a matched in pin, peak (mV)", ylabel="gain at 1 GHz (dB)", ylim=(bottom, top),
+             xlim=(tones[0] / 1.1, tones[-1] * 1.1), title=f"calibrated gain against tone amplitude, {title}")
+    axes.text(tones[-1], low + 0.05, f"{low:g} to {high:g} dB", fontsize=7, ha="right", va="bottom")
+    axes.axvline(tone_sweep.NOMINAL_MV, color="black", lw=0.6, ls=":")
+    axes.text(tone_sweep.NOMINAL_MV * 1.02, bottom + 0.1, f"nominal {tone_sweep.NOMINAL_MV} mV", fontsize=7)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7, loc="lower right")
+
+    failed = [f"{run.corner} at {run.tone_mv} mV ({run.failure})" for run in runs if run.failure]
+    save(figure, arguments.output, [
+        f"Data: {Path(arguments.table).name}, written by `make tone-sweep` at revision {revision}, cal bench, "
+        f"{view}. Calibrated gain solid, gain before trim at code 1000 dashed.",
+        tone_sweep.window_text(found),
+        *([f"Not plotted: {'; '.join(failed)}."] if failed else []),
+    ])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="plots.py")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -428,10 +477,15 @@ def main(argv=None):
     command.add_argument("--run", required=True, help='the run, e.g. "CI run of 65d5ad0"')
     command.set_defaults(plot=plot_calibration)
 
+    command = commands.add_parser("tone-sweep", help="calibrated gain against tone amplitude at every corner")
+    command.add_argument("table", help="doc/tone_sweep.csv")
+    command.add_argument("output")
+    command.set_defaults(plot=plot_tone_sweep)
+
     arguments = parser.parse_args(argv)
     try:
         arguments.plot(arguments)
-    except (PlotError, TouchstoneError, OSError) as error:
+    except (PlotError, TouchstoneError, tone_sweep.SweepError, OSError) as error:
         print(f"plots.py {arguments.command}: error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,2 @@
+* The cells of bench cal
+* gain_core, extracted by Magic
