@@ -96,7 +96,7 @@ On the first extraction of gain_core the code step of the bias loop overshot 10.
 Gain hump near 0.2 GHz, not reduced
 -----------------------------------
 
-abs(S21) rises 1.1 to 1.6 dB above its 1 GHz value between 0.18 and 0.3 GHz at every corner, and S11 reaches -10.4 dB there at slow_hot. The far-end base termination returns to vbb, and above the bias loop's bandwidth vbb is held only by the helper follower and the 20 pF, so the termination looks larger than 50 ohm until the capacitor takes over. Four trials on the schematic at slow_hot (sparam bench, hand-edited copies of one run's netlist, revision 96d9dce; hump in the high range at code 0, 1.40 dB as built): an ideal 1 nF on vbb took it to 0.06 dB, which confirms the cause; 3 ohm and 10 ohm in series with one of the three vbb capacitors gave 1.38 and 1.32 dB; twice the current in R_pd, about 4 mW more, gave 1.06 dB. No trial was free: the fixes that work cost MIM area or supply current, and both change the bias loop, whose code-step row has 2% of margin on the extraction. The hump is left as built and is printed in the datasheet as the ripple figure.
+abs(S21) rises 1.1 to 1.6 dB above its 1 GHz value between 0.18 and 0.3 GHz at every corner, and S11 reaches -10.4 dB there at slow_hot. The far-end base termination returns to vbb, and above the bias loop's bandwidth vbb is held only by the helper follower and the 20 pF, so the termination looks larger than 50 ohm until the capacitor takes over. Four trials on the schematic at slow_hot (sparam bench, hand-edited copies of one run's netlist, revision 96d9dce; hump in the high range at code 0, 1.40 dB as built): an ideal 1 nF on vbb took it to 0.06 dB, which confirms the cause; 3 ohm and 10 ohm in series with one of the three vbb capacitors gave 1.38 and 1.32 dB; twice the current in R_pd, about 4 mW more, gave 1.06 dB. No trial was free: the fixes that work cost MIM area or supply current, and both change the bias loop, whose code-step row has 2% of margin on the extraction. The hump was left as built at that revision. It is cured by a termination return of its own ("Slope and hump of the response at the corners" below).
 
 Trim rows missed at the crossings of passives against transistors
 -----------------------------------------------------------------
@@ -115,9 +115,63 @@ The first cut of kinline/model.py took the loss of a line section as R/(2 Z_i) +
 Group delay variation at slow_hot
 ---------------------------------
 
-On the model the group delay varies by 8.28 ps from 1 to 15 GHz at slow_hot, over the 8 ps of the stretch row group_delay, and by 7.3 to 7.7 ps at the other three corners (same runs). The row is a stretch row and gates nothing. No change was tried, because the interstage coils that shape the delay also hold the bandwidth at slow_hot, which has 1.9 GHz of margin on the extraction.
+On the model the group delay varies by 8.28 ps from 1 to 15 GHz at slow_hot, over the 8 ps of the stretch row group_delay, and by 7.3 to 7.7 ps at the other three corners (same runs). The row is a stretch row and gates nothing. No change was tried, because the interstage coils that shape the delay also hold the bandwidth at slow_hot, which has 1.9 GHz of margin on the extraction. Most of the figure turned out to be numerical ("Group delay scattered by the model bench's 1 F ports" below).
 
 Controller flow: slack at each corner and the density rules
 -----------------------------------------------------------
 
 The stock flow's metrics give the worst slack over all corners, and in the OpenROAD build of this machine report_worst_slack no longer takes -corner (STA-0562). A hook after the final report writes the setup and hold slack of each corner into the finish metrics with sta::worst_slack_scene, and the flow bench reads those. The flow's own DRC target runs the kit deck with its whole-die density rules, which a 140 um block without fill fails 15 times; the bench runs the same deck with the density rules off, and density is left to the chip's fill. KLayout and the flow's image step wrote into the user's home and /tmp, so the flow script points HOME and XDG_RUNTIME_DIR into its run folder.
+
+Slope and hump of the response at the corners
+---------------------------------------------
+
+On the extracted core of revision 20e8e5d abs(S21) fell 2.8 dB from 1 to 18 GHz at slow_hot, code 0, and rose 0.1 dB at fast_cold, code 15, besides a hump of 1.1 to 1.6 dB near 0.2 GHz at every corner. The ripple from 0.1 to 18 GHz was 4.4 dB at slow_hot, and the largest rise above the 1 GHz value up to 67 GHz was 7.3 dB at fast_cold (low range, code 15, near 60 GHz).
+
+The model, with one term removed at a time (kinline.model_terms on model bench runs of that revision at slow_hot and fast_cold), split the fall at 18 GHz, code 0, as follows.
+
+================================================ ========== ===========
+term                                             slow_hot   fast_cold
+================================================ ========== ===========
+collector termination against the line           -0.90 dB   +0.29 dB
+base termination against the line                -0.52 dB   +0.47 dB
+cells' input conductance                         -0.39 dB   -0.12 dB
+delay mismatch of the two lines                  -0.32 dB   -0.30 dB
+coil loss, both lines                            -0.34 dB   -0.39 dB
+sense path load on the pins                      -0.26 dB   -0.42 dB
+cells' own roll-off of Y21                       -0.08 dB   +0.08 dB
+whole, model (transistors)                       -2.73 dB   -0.23 dB
+                                                 (-2.81 dB) (-0.28 dB)
+================================================ ========== ===========
+
+The cells' roll-off moves only 0.16 dB between the corners. The terminations move 2.2 dB. rppd is 10% high at the slow corners (R_TB 54.3 ohm and R_TC 55.3 ohm at slow_hot) while the taps' capacitance grows with hbt and cap at wcs, so the lines fall to 47.5 ohm (base) and 45.1 ohm (collector). Terminations above their lines add reflections that sum in phase at low frequency and not at 18 GHz. At fast_cold the terminations (45.6 ohm) sit below lines of 53 and 49 ohm and tilt the gain up. Every kit resistor moves with the res corner in the same direction, so no choice of material tracks the lines.
+
+The remedy sets the lines' impedance above the terminations at the typical corner, so the slow and the fast corners tilt by about the same amount either way. Trials on hand-edited copies of the sparam deck with the extracted core (high and low range, codes 0 and 15) gave the following, each with an ideal 1 nF on vbb in place of the real return.
+
+- Damping across L_M alone (25, 40, 60 ohm) took the 60 GHz peak at fast_cold down to 0.5 to 1.6 dB and left slow_hot within 0.2 dB of where it was, so the interstage coil is not the slope's cause.
+- A capacitor across each Re (1 to 3 pF) lifted fast_cold, code 15, twice as much as slow_hot, code 0 (DR23).
+- L_M of 150 to 250 pH moved slow_hot at 18 GHz by less than 0.2 dB.
+- Terminations lowered to 46, 43 and 40 ohm balanced the corners, but cost 0.7 to 1.4 dB of gain at 1 GHz at slow_hot.
+- Line sections of 190, 205, 220, 240 and 250 pH in place of 172 pH gave the same balance with the gain unchanged. With 240 pH and rsil of 30 ohm (tt) across each L_M, the ripple is 1.47 to 1.72 dB and the peak at most 1.87 dB over the four corners.
+
+The hump comes from vbb's impedance behind R_TB (13 to 33 ohm near 0.2 GHz). R_TB now returns to a node vt of its own, bypassed by 200 pF of sg13_lv_nmos gate (16 devices of 100 um by 10 um, 12.3 fF/um2, eight times cap_cmim) and fed from vbb through 30 ohm of rppd. 100 pF left 0.5 to 0.7 dB at 0.1 GHz and 200 pF 0.1 dB. Behind 20 ohm the code step of the bias loop overshot 9.9% at slow_cold against the 10% row, behind 30 ohm 6.3%, behind 40 ohm 4.8%. The price is that the in pin follows a code step in 35 to 39 ns to 10% (vbb bench, settle_ns) against 18 to 21 ns before, still inside the 60 ns of a bit. The gain array and the capacitor bank stay schematic with the lines, as the terminations do.
+
+rsil for the damping resistors gives 21 ohm at fast_cold and 38 ohm at slow_hot, so the damping is strongest where the coil peaks. With all of this (revision de1e048, signoff sim of the sparam bench on the extracted core) the four corners read as follows.
+
+========== ========== ========= ============ =========
+corner     ripple     peak      bandwidth    least K
+========== ========== ========= ============ =========
+tt         0.58 dB    0.47 dB   48.9 GHz     16.8
+slow_cold  1.47 dB    0.07 dB   36.1 GHz     20.7
+slow_hot   1.64 dB    0.07 dB   35.2 GHz     18.5
+fast_cold  1.72 dB    1.87 dB   62.5 GHz     14.9
+========== ========== ========= ============ =========
+
+Q3 held off without bleeds
+--------------------------
+
+The four 2.2 kohm bleeds that held each Q3 collector at 0.88 vcc in the high range drew about 1 mA a cell. The Q3 collector resistors now return to vq, which range_switch ties to vcc through a 300 um sg13_hv_pmos in the low range and holds at 0.85 vcc with a 3 k over 17 k rppd divider (0.13 mA) in the high range. The power bench at tt reads 44.0 mW against 53.8 mW, 9.8 mW less. Q3 keeps under 1.6 V of V_CE in both ranges: the range bench gives 1.51 V at fast_cold and the cal bench 1.42 V for every device at the end of the run (revision de1e048).
+
+Group delay scattered by the model bench's 1 F ports
+----------------------------------------------------
+
+gd_var_ps moved by up to 1.9 ps from one code to the next (6.5 to 8.3 ps over the 16 codes at slow_hot, revision 20e8e5d), while the transistors' own S21 gave 3.5 to 3.6 ps. The cell and sense decks held their ports with 1 F capacitors, so the tap's diagonal in the AC matrix was about omega times 1 F, and every capacitance added to it was rounded to about 0.2 fF. The extracted C_in, C_out and the sense path's admittances carried that jitter from point to point, which the derivative of the phase turns into picoseconds. With 1 mF ports the roughness of Y11 fell about 700 times and adjacent codes agree within 0.03 ps. A finer grid changed nothing on clean data (10 MHz against 100 MHz, 0.01 ps).

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of kinline-amp was reviewed against the specification before design work, by working concrete cases through it at the worst corner. Each finding below was fixed in the plan or in the circuits, or stays open for the reason given. Findings DR1 to DR11 come from that review, SR1 to SR4 from a second reading of the plan, D1 onward from simulations of the first circuits, and DR12 to DR20 from a review of the drawn core and of the landed circuit.
+The plan of kinline-amp was reviewed against the specification before design work, by working concrete cases through it at the worst corner. Each finding below was fixed in the plan or in the circuits, or stays open for the reason given. Findings DR1 to DR11 come from that review, SR1 to SR4 from a second reading of the plan, D1 onward from simulations of the first circuits, DR12 to DR20 from a review of the drawn core and of the landed circuit, and DR21 to DR25 from a review of the signed-off circuit and of the work beyond the specification.
 
 .. list-table::
    :header-rows: 1
@@ -172,5 +172,30 @@ The plan of kinline-amp was reviewed against the specification before design wor
      - major
      - First, the DAC branches were made 1.05 um wide in place of 1.0 um, a 5% wider step (5.25 uA LSB). On the extracted core (revision 96d9dce) the span above the mid code was then 1.72, 1.72, 1.65 and 1.82 dB and the largest step 0.30, 0.33, 0.30 and 0.32 dB at tt, slow_cold, slow_hot and fast_cold, but the crossings of passives against transistors missed both rows (0.37 dB and 1.49 dB, revision 138d5a0fb1), because the LSB copied the external PTAT current while R_SH followed rppd. trim_dac now makes its LSB from V_T ln 7 across twelve segments of R_SH's own geometry, so the vbb step goes as T alone (design notes). On the extracted core (revision 307988a) the span above the mid code is 1.75, 1.57, 1.63 and 1.87 dB and the largest step 0.31, 0.28, 0.29 and 0.33 dB at the same corners; at the four crossings the least span is 1.67 dB and the largest step 0.33 dB (revision acbdafa2d6).
      - trim_span_up and trim_step at every corner and the crossings
+   * - DR21
+     - Magic merges parallel devices, so an extracted sense path would draw one mismatch for each group of matched devices (about 3.7% sigma in place of 0.6%), restart its small devices with self-heating, and leave its matched paths' wire resistance unseen.
+     - blocking, for the drawn sense path
+     - The sense path is signed off on the project's own extracted netlist, with parallel devices kept apart and selft = 0 restored, and with hand-computed resistance of every matched path. The sense path is not drawn yet, so nothing carries this finding now.
+     - the drawn sense path's configuration and its instance-count test, when it lands
+   * - DR22
+     - The hump of 1.1 to 1.6 dB near 0.2 GHz spent most of a 2 dB flatness budget, and its cures cost area, power or loop margin.
+     - major
+     - R_TB returns to a node of its own, bypassed by 200 pF of thin-oxide gate and fed from vbb through 30 ohm, so the bias loop sees a resistor. The hump is 0.1 dB at 0.1 GHz. The code step overshoots 6.3% at slow_cold (9.9% behind 20 ohm), and power at tt fell to 44.0 mW with the change to Q3's hold (design notes).
+     - vbb_overshoot, power, flatness and no_peaking at every corner
+   * - DR23
+     - A high-frequency lift that is the same at every corner over-lifts the fast corners.
+     - major
+     - The model split the fall term by term: the terminations against the lines' impedance move 2.2 dB between slow_hot and fast_cold, the cells' roll-off 0.16 dB. The lines were raised to 240 pH sections, so their impedance sits above the terminations at tt and the corners tilt by the same amount in opposite directions, and rsil damping across L_M is strongest at fast_cold. The set was tried on hand-edited transistor decks at four corners before it was committed, and the model bench then reproduces the transistors' ripple within 0.07 dB at every corner (revision de1e048). Trim rows, untrimmed gain, K to 67 GHz and the code step stay met.
+     - sparam, model, trim, cal and vbb at every corner on the extraction
+   * - DR24
+     - The new benches were not priced, and a whole-circuit recalibration at tt tests the easiest corner.
+     - major
+     - No whole-circuit recalibration bench. The response work added no bench; its CPU time is in the README from a clean-clone run. The low-power mode's wake row goes to the detector bench at every corner when the mode lands.
+     - CI time in the README
+   * - DR25
+     - Most of the group delay variation was the bench's coupling capacitors, and the figure scattered between codes.
+     - minor
+     - The scatter was numerical: the model bench's 1 F port capacitors rounded every tap capacitance to about 0.2 fF. They are 1 mF now, and adjacent codes agree within 0.03 ps. The model also prints gd_var_amp_ps between the pins. The capacitors fill the dip in the amplifier's own delay near 1 GHz, so the variation with them is not always the larger one.
+     - model bench, gd_var_ps and gd_var_amp_ps at every corner; tests of a known delay in tests/test_model.py
 
 The 2.625 V, 85 C crossing (fast_hot_high) was run on the extracted core at revision 138d5a0fb1 and met every row that its benches print (crossings page). Not run yet: the latch alone under mismatch. A 10-sample scratch run of the latch gave 5.7 mV, above the 5 mV that the plan gives, and the 30-sample detector run includes the latch.

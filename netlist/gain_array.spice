@@ -44,9 +44,9 @@ XLM2 m2a m2b coil l={l_m}
 XLM3 m3a m3b coil l={l_m}
 XLM4 m4a m4b coil l={l_m}
 
-* damping across each interstage coil, in rsil for its 3100 ppm/K: about 24 ohm at
-* fast_cold, where the coil and the cascode node peak, and 40 ohm at slow_hot,
-* where they lift little
+* damping across each interstage coil, in rsil for its 3100 ppm/K: 21 ohm at
+* fast_cold, where the coil and the cascode node peak, 30 ohm at tt and 38 ohm at
+* slow_hot, where they lift little
 XRM1 m1a m1b vss rsil w=1e-6 l=3e-6 m=1 b=0
 XRM2 m2a m2b vss rsil w=1e-6 l=3e-6 m=1 b=0
 XRM3 m3a m3b vss rsil w=1e-6 l=3e-6 m=1 b=0
