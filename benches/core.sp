@@ -56,7 +56,7 @@ foreach range 0 1
     alterparam bit3 = $&bit
     alterparam low_range = $range
     reset
-    sp dec 40 0.1e9 70e9
+    sp dec 40 0.1e9 71e9
     wrs2p core_range{$range}_code{$code}.s2p
     destroy
   end

@@ -1,4 +1,4 @@
-kinline-amp S-parameters, 0.1 to 60 GHz, both ranges, codes 0 and 15
+kinline-amp S-parameters, 0.1 to 70.8 GHz, both ranges, codes 0 and 15
 .include benches/fixture.spice
 
 * ports behind the bench coupling capacitors
@@ -25,7 +25,7 @@ foreach range 0 1
     alterparam bit3 = $&bit
     alterparam low_range = $range
     reset
-    sp dec 40 0.1e9 70e9
+    sp dec 40 0.1e9 71e9
     wrs2p sparam_range{$range}_code{$code}.s2p
     destroy
   end

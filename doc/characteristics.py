@@ -37,7 +37,7 @@ FIGURES = [
     ("sparam", "k_min", "least Rollett K, 0.1 to 60 GHz"),
     ("sparam", "delta_max", "largest abs(delta), 0.1 to 60 GHz"),
     ("sparam", "ripple_db", "abs(S21) ripple, 0.1 to 18 GHz (dB)"),
-    ("sparam", "peak_db", "largest rise of abs(S21) above 1 GHz, up to 60 GHz (dB)"),
+    ("sparam", "peak_db", "largest rise of abs(S21) above 1 GHz, up to 67 GHz (dB)"),
     ("vbb", "overshoot_pct", "vbb overshoot, code steps 0111 to 1000 and 1000 to 0100 (%)"),
     ("vbb", "settle_ns", "in-pin settling to 10% of a code step (ns)"),
     ("detector", "error_pct", "sense path error at the 50 mV tone, nominal devices (%)"),
@@ -47,6 +47,7 @@ FIGURES = [
     ("cal", "cell_vbc_max_v", "largest forward V_BC of the gain cells over calibration (V)"),
     ("model", "s21_err_db", "model against transistors, S21 at 1 GHz, worst of 16 codes (dB)"),
     ("model", "gd_var_ps", "group delay variation, 1 to 15 GHz, on the model (ps)"),
+    ("model", "gd_var_amp_ps", "the same between the pins, without the coupling capacitors (ps)"),
     ("model", "ripple_db", "abs(S21) ripple, 0.1 to 18 GHz, on the model (dB)"),
     ("model", "nf_model_db", "noise figure at 10 GHz, on the model (dB)"),
 ]
