@@ -62,12 +62,12 @@ C {lab_pin.sym} 1480 0 0 0 {name=l31 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1520 -30 0 0 {name=l32 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1520 0 0 0 {name=l33 sig_type=std_logic lab=vcc}
 T {wide for low VSG, iref headroom at 2.375 V} 1540 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=Pi w=33.05u l=1u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=Pi w=6u l=1u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 30 0 0 {name=l34 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1780 0 0 0 {name=l35 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1820 -30 0 0 {name=l36 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1820 0 0 0 {name=l37 sig_type=std_logic lab=vcc}
-T {4.13 x, 0.21 mA replica current, 1.2 mA a Q1 at code 8, so the gain before trim is centred at the tone with the LSB of the reference below, 5.4 uA at tt} 1840 40 0 0 0.2 0.2 {}
+T {0.75 x, 40 uA at tt, the PTAT part of the replica current} 1840 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=Pc w=8u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 30 0 0 {name=l38 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 2080 0 0 0 {name=l39 sig_type=std_logic lab=pd}
@@ -400,3 +400,27 @@ C {lab_pin.sym} 580 1800 0 0 {name=l309 sig_type=std_logic lab=st}
 C {lab_pin.sym} 620 1830 0 0 {name=l310 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 1800 0 0 {name=l311 sig_type=std_logic lab=vss}
 T {pulls the pmos gates down until the core runs, then is off} 640 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2000 0 0 {name=Mq w=1.05u l=2u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1970 0 0 {name=l312 sig_type=std_logic lab=dq}
+C {lab_pin.sym} -20 2000 0 0 {name=l313 sig_type=std_logic lab=nlsb}
+C {lab_pin.sym} 20 2030 0 0 {name=l314 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2000 0 0 {name=l315 sig_type=std_logic lab=vss}
+T {eight units of the reference, never switched} 40 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 2000 0 0 {name=Mqc w=1.05u l=0.5u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1970 0 0 {name=l316 sig_type=std_logic lab=pq}
+C {lab_pin.sym} 280 2000 0 0 {name=l317 sig_type=std_logic lab=ncas}
+C {lab_pin.sym} 320 2030 0 0 {name=l318 sig_type=std_logic lab=dq}
+C {lab_pin.sym} 320 2000 0 0 {name=l319 sig_type=std_logic lab=vss}
+T {cascode} 340 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 2000 0 0 {name=Pq w=8u l=1u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 2030 0 0 {name=l320 sig_type=std_logic lab=pq}
+C {lab_pin.sym} 580 2000 0 0 {name=l321 sig_type=std_logic lab=pq}
+C {lab_pin.sym} 620 1970 0 0 {name=l322 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 620 2000 0 0 {name=l323 sig_type=std_logic lab=vcc}
+T {diode of the copy, fed from nlsb: ten copies hung on nb slowed the reference's settling past 300 ns, where the gain before trim is read} 640 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 2000 0 0 {name=Pr w=8u l=1u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 2030 0 0 {name=l324 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 880 2000 0 0 {name=l325 sig_type=std_logic lab=pq}
+C {lab_pin.sym} 920 1970 0 0 {name=l326 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 920 2000 0 0 {name=l327 sig_type=std_logic lab=vcc}
+T {4 x, 0.17 mA of the 0.22 mA replica current at tt. It goes as T over rppd, so the cells' current falls where rppd, and with it R_TC and the gain, rises} 940 2040 0 0 0.2 0.2 {}
