@@ -17,14 +17,17 @@ fast_mos_slow_passives runs at 2.625 V, 1.32 V and -40 C. Cold bcs bipolars at t
 Benches run
 -----------
 
-trim, range, sparam, vbb and cal are run at every crossing, with gain_core extracted from its layout as in CI. The cal bench took 7.0 to 8.6 CPU-min a run in the last run.
+trim, range, sparam, vbb and cal are run at every crossing, with gain_core extracted from its layout as in CI. The cal bench took 6.5 to 8.3 CPU-min a run in the last run.
 
 Open after the last run
 -----------------------
 
-The calibration ends within 10.09 to 10.28 dB at every crossing, in 28 cycles, and every trim, range, sparam and vbb row is met. One row is missed: the gain before trim, at code 1000, is 11.67 dB at fast_mos_slow_passives against 8.8 to 11.2 dB, and the calibration takes it to 10.09 dB. Its cause at this crossing (fast bcs bipolars at -40 C and 2.625 V with wcs passives) has not been analysed, and it stays listed here and in the README.
+Nothing is open. At revision 52f83953b4 every row that the trim, range, sparam, vbb and cal benches print is met at the four crossings, the project's rows flatness, no_peaking and bandwidth_margin among them. The calibration ends within 9.80 to 10.37 dB in 28 cycles, and the gain before trim lies within 9.12 to 10.95 dB (results below). The model and flow benches have not been run at the crossings.
 
-The first run on the extracted core (revision 138d5a0fb1) also missed two trim rows at the crossings of passives against transistors: a largest step of 0.37 dB at fast_mos_slow_passives and a span above the mid code of 1.49 dB at slow_mos_fast_passives, with the gain before trim at 11.92 and 8.70 dB. The LSB current was a copy of the external PTAT current, so the vbb step followed the rppd corner and rppd's temperature coefficient. trim_dac now makes its LSB from V_T ln 7 across segments of R_SH's own geometry (the design notes give the analysis), and the rerun above meets both trim rows: the largest step is 0.33 dB and the least span 1.67 dB over the four crossings.
+Earlier runs missed two rows, each mended since.
+
+- The first run on the extracted core (revision 138d5a0fb1) missed two trim rows at the crossings of passives against transistors: a largest step of 0.37 dB at fast_mos_slow_passives and a span above the mid code of 1.49 dB at slow_mos_fast_passives. The LSB current was a copy of the external PTAT current, so the vbb step followed the rppd corner and rppd's temperature coefficient. trim_dac now makes its LSB from V_T ln 7 across segments of R_SH's own geometry (design notes).
+- The gain before trim was 11.67 dB at fast_mos_slow_passives (revision acbdafa2d6) against 8.8 to 11.2 dB. The bias was free of rppd, but R_TC, in parallel with the load, carries rppd's corner into the gain, and these crossings add it to the transistors' spread where CI's corners partly cancel the two. After the line changes of revision de1e048 the two crossings missed the row on either side (11.42 and 8.60 dB). Four fifths of the replica current now come from trim_dac's LSB reference, which goes as T over rppd, so the cells' current falls where R_TC rises (design notes, "Gain before trim at the crossings of passives against transistors").
 
 Results
 -------

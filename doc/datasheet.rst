@@ -5,6 +5,8 @@ kinline-amp is a four-cell distributed amplifier on IHP SG13G2 for the receive p
 
 Four emitter-degenerated npn13G2 cascode cells are tapped along lumped 50 ohm base and collector lines of four sections each. Each cell carries an interstage coil between its common-emitter and common-base devices, which extends the bandwidth of the cascode ("Evolution of Broadband Amplifier Design", section on the cascode distributed amplifier), and cap_cmim padding on each collector tap equalises the delay of the two lines ("Distributed Amplifiers: A quick review", synthetic lines). The bias current of the cells follows a 4-bit trim code through a DAC and a mirror whose replica sets the base line's DC level. A matched pair of peak-to-peak detectors compares the output with the input scaled by 10 dB, and a StrongARM latch hands the result to a successive-approximation search, which sets the code once after reset.
 
+The response is shaped at its causes. The terminations are rppd, which sits 10% high at the slow corners while the taps' capacitance grows there, so terminations above the lines' impedance would tilt the gain down at the slow corners and up at the fast ones. The lines' sections are 240 pH, which puts their impedance above the 50 ohm terminations at the typical corner, so both tilts are about equal and opposite. Each interstage coil is damped by an rsil resistor, 21 ohm at fast_cold and 38 ohm at slow_hot, which holds down the coil's resonance with the cascode node where the transistors are fastest. The far-end base termination returns to a node of its own, bypassed by 200 pF of thin-oxide gate and fed from vbb through 30 ohm, so vbb's impedance above the bias loop's bandwidth no longer lifts the gain near 0.2 GHz. In the high range each Q3 collector returns to vq, which range_switch holds at 0.85 vcc for 0.13 mA in place of four bleeds of 1 mA each, and ties to vcc in the low range.
+
 Operating conditions
 --------------------
 
@@ -106,6 +108,11 @@ Calibration always runs in the high range, so range_lo is ignored until done. Th
    * - trim step
      - 0.3 dB a code, 16 codes
 
+Calibration against tone amplitude
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The search trims against whatever tone is present at in during its 28 cycles, and the calibrated gain depends on the amplitude of that tone, because the tone raises the cells' mean current and the sense path compresses at large amplitudes. ``make tone-sweep`` runs the calibration at 25, 35, 50, 70 and 100 mV peak at a matched in pin at the four corners, on the extracted core (revision 52f83953b4, doc/tone_sweep.rst). The calibrated gain stays within 9.5 to 10.5 dB at every corner from 26.6 to 55.9 mV peak at the in pin. Below 26.6 mV slow_hot rises above 10.5 dB, and above 55.9 mV slow_cold does. At 100 mV the calibration ends at 10.9 to 12.0 dB and misses the specification's 11 dB at slow_cold and fast_cold. Calibration should therefore be run with a tone between 30 and 55 mV peak at the pin. The edges are interpolated between the swept tones, with the gain taken as linear in the logarithm of the amplitude.
+
 Characteristics
 ---------------
 
@@ -135,7 +142,11 @@ Curves
 
 .. figure:: sparam_corners.png
 
-   abs(S21) in both ranges at codes 15 (solid) and 0 (dashed), with abs(S11) and abs(S22) at code 15, at the four corners from 0.1 to 60 GHz, on the extracted core (sparam bench, same run). Drawn by doc/plots.py through `make plots`.
+   abs(S21) in both ranges at codes 15 (solid) and 0 (dashed), with abs(S11) and abs(S22) at code 15, at the four corners from 0.1 to 67 GHz, on the extracted core (sparam bench, same run). Drawn by doc/plots.py through `make plots`.
+
+.. figure:: tone_sweep.png
+
+   Calibrated gain (solid) and gain before trim at code 1000 (dashed) against the tone amplitude at a matched in pin, at the four corners, with the 9.5 to 10.5 dB band shaded green and the window gray. Extracted core, from doc/tone_sweep.csv (`make tone-sweep` at revision 52f83953b4). Drawn by doc/plots.py.
 
 .. figure:: gain_code.png
 
@@ -156,6 +167,6 @@ Curves
 Notes on the curves
 -------------------
 
-Between 0.18 and 0.3 GHz abs(S21) rises 1.1 to 1.6 dB above its 1 GHz value, and S11 reaches -10.4 dB there at slow_hot, below the 0.5 GHz at which its row starts, because the far-end base termination returns to vbb, which above the bias loop's bandwidth is held only by the helper follower and its 20 pF. This hump has not been reduced (design notes). The gain falls from 1 to 20 GHz as the coil loss grows, and the interstage coils lift it again above 30 GHz. At slow_hot the fall reaches 3 dB near 20 GHz in the high range at code 0, so the bandwidth there is about 20 GHz on the extracted core against 42.8 GHz on the schematic (`signoff sim signoff/kinline.toml sparam --corner slow_hot --schematic` at revision 96d9dce): the trough between 20 and 30 GHz sits just below 3 dB on the extraction and just above it on the schematic. The ripple and the largest rise above the 1 GHz value in the table are printed for the datasheet and gate nothing.
+abs(S21) stays within 0.1 dB of its 1 GHz value from 0.1 to 1 GHz at every corner. From 1 to 18 GHz it falls at the slow corners and rises at the fast ones, because the terminations move against the lines' impedance with the corner. Above 20 GHz the interstage coils lift the fast corners, and the rsil damping keeps that lift under 2 dB up to 67 GHz. The 3-dB bandwidth is set by the slow, hot corner in the high range at code 0. The flatness, no_peaking and bandwidth_margin rows are the project's own, beyond the specification, and gate like its rows.
 
-The group delay on the model varies by 7.3 to 8.3 ps from 1 to 15 GHz over the four corners, over the 8 ps of its stretch row at slow_hot. The row gates nothing.
+The group delay on the model varies by less than the 8 ps of its stretch row at every corner, both with the bench's two 100 pF coupling capacitors (gd_var_ps) and between the pins (gd_var_amp_ps). The capacitors fill the dip of the amplifier's own delay near 1 GHz, so the figure with them is not always the larger one.

@@ -23,7 +23,7 @@ TARGET_DB = {"high": 10.0, "low": 4.0}
 
 FIGURE_SIZE = (8, 5)
 DPI = 100
-SPARAM_BAND_GHZ = (0.1, 60)
+SPARAM_BAND_GHZ = (0.1, 67)
 SPARAM_LABEL_GHZ = 1.0
 
 TONE_HZ = 1e9

@@ -161,7 +161,7 @@ for {set k 0} {$k < 4} {incr k} {
     rect m1 [expr {$x + 48.2}] 53.63 [expr {$x + 48.8}] 61.0
     stack m1 m3 [expr {$x + 48.0}] 60.0 [expr {$x + 49.0}] 61.0
 
-    # collectors: c3 on a lower M2 bar to RC3 and RBL, coll on an upper one
+    # collectors: c3 on a lower M2 bar to RC3, coll on an upper one
     foreach origin $q3 {
         rect m1 [expr {$origin + 0.625}] 28.46 [expr {$origin + 1.225}] 32.3
         stack m1 m2 [expr {$origin + 0.625}] 31.8 [expr {$origin + 1.225}] 32.3

@@ -1,21 +1,20 @@
 # kinline-amp
 
-kinline-amp is a 0.1 to 18 GHz distributed gain stage for the receive path of an optical link, on IHP SG13G2. Four emitter-degenerated npn13G2 cascode cells are tapped along lumped 50 ohm base and collector lines. Each cell has an interstage coil L_M between its common-emitter and common-base devices (the bandwidth-enhanced cascode of "Evolution of Broadband Amplifier Design", section on the cascode distributed amplifier), and cap_cmim padding on the collector tap equalises the delay of the two lines ("Distributed Amplifiers: A quick review", synthetic lines). At reset release a successive-approximation search trims the bias current until the voltage gain at a 50 mV, 1 GHz tone is 10 dB. A pin selects a second range 6 dB lower, in which a common-base pair in each cell steers half of the signal current to the supply.
+kinline-amp is a 0.1 to 18 GHz distributed gain stage for the receive path of an optical link, on IHP SG13G2. Four emitter-degenerated npn13G2 cascode cells are tapped along lumped 50 ohm base and collector lines. Each cell has an interstage coil L_M between its common-emitter and common-base devices (the bandwidth-enhanced cascode of "Evolution of Broadband Amplifier Design", section on the cascode distributed amplifier), and cap_cmim padding on the collector tap equalises the delay of the two lines ("Distributed Amplifiers: A quick review", synthetic lines). At reset release a successive-approximation search trims the bias current until the voltage gain at a 50 mV, 1 GHz tone is 10 dB. A pin selects a second range 6 dB lower, in which a common-base pair in each cell steers half of the signal current to the supply. The lines' sections are 240 pH, so their impedance sits above the 50 ohm terminations at the typical corner, and the slow and fast corners tilt the response by about the same amount in opposite directions. The far-end base termination returns to 200 pF of thin-oxide gate, fed from vbb through 30 ohm, and rsil damping across each L_M is strongest at the cold, fast corner. abs(S21) stays within 2 dB from 0.1 to 18 GHz and rises at most 2 dB above its 1 GHz value up to 67 GHz at every corner.
 
 ```
-              base line, 4 sections of 172 pH, R_TB 50 ohm to vbb
- in ──┬── L/2 ──●── L ──●── L ──●── L ──●── L/2 ── R_TB ── vbb ◄── bias_mirror ◄── trim_dac ◄── iptat
-      │         │       │       │       │                                            ▲ code[3:0]
-      │       gain_cell x4: Q1 (CE, Re) ─ L_M ─ Q2 to the line, Q3 to vcc            │
-      │         │       │       │       │                                            │
- vcc ── R_TC ── L/2 ──●── L ──●── L ──●── L ──●── L/2 ──┬── out                      │
-      │         collector line, padded to the base line │                            │
-  sense_network: R_s from in, 1/3.162 divider from out ─┘                            │
+              base line, 4 sections of 240 pH, R_TB to vt: 200 pF of gate, 30 ohm to vbb
+ in ──┬── L/2 ──●── L ──●── L ──●── L ──●── L/2 ── R_TB ── vt ── vbb ◄── bias_mirror ◄── trim_dac ◄── iptat
+      │         │       │       │       │                                                  ▲ code[3:0]
+      │       gain_cell x4: Q1 (CE, Re) ─ L_M ∥ R_M ─ Q2 to the line, Q3 to vq             │
+      │         │       │       │       │                                                  │
+ vcc ── R_TC ── L/2 ──●── L ──●── L ──●── L ──●── L/2 ──┬── out                            │
+      │         collector line, padded to the base line │                                  │
+  sense_network: R_s from in, 1/3.162 divider from out ─┘                                  │
       └─► sense_amp x2 ─► peak_detector x4 ─► preamp ─► strongarm ─► cmp ─► kinline_cal
-                                                        range_lo, done ─► range_switch ─► Q3 bases
+                                                        range_lo, done ─► range_switch ─► Q3 bases, vq
  vcc ─► casc_bias ─► vcas, voff
 ```
-
 ## Results
 
 Every figure below comes from one run of `bash .ci/run` on a clean clone of revision cb374e4, with gain_core (the four gain cells and their bias mirror) extracted from its layout and every other block simulated from its schematic; the model's figures come from the same run, with its cell parameters taken from the extracted core. doc/datasheet.rst gives the same run's figures at all four corners, and signoff/kinline.limits.toml and signoff/core.limits.toml hold the specification's limits. The last lines of that run were `SIGNOFF PASS core` and `SIGNOFF PASS kinline`, with signoff/pending empty, and its four planted faults were each caught.
@@ -87,6 +86,7 @@ The project needs the machine's tools on PATH: ngspice 45 with Verilator d_cosim
 | `make model-sweep` | runs the model bench at the four corners in both ranges, outside CI (MODEL_JOBS runs at a time, 2 by default), and writes doc/model_sweep.csv and doc/model_sweep_mid.csv |
 | `make plots RUN=FOLDER REVISION=REV` | redraws the datasheet's curves from a finished run of signoff/kinline.toml and the model sweep's tables |
 | `make crossings` | runs the trim, range, sparam, vbb and cal benches at the four crossings of crossings/crossings.toml, outside CI (CROSSING_JOBS runs at a time, 2 by default), and writes doc/crossings_results.rst |
+| `make tone-sweep` | runs the calibration at the four corners with the tone at 25, 35, 50, 70 and 100 mV peak at the pin, outside CI (TONE_JOBS runs at a time, 2 by default), and writes doc/tone_sweep.rst, doc/tone_sweep.csv and doc/tone_sweep.png |
 | `bash .ci/run` | installs what the tests use and runs `make test` |
 
 ## Layout of the sources
@@ -94,16 +94,16 @@ The project needs the machine's tools on PATH: ngspice 45 with Verilator d_cosim
 | folder | contents |
 |---|---|
 | cells/ | xschem schematics of the leaf cells and of gain_core, with the symbols that gain_core uses |
-| netlist/ | hand-written SPICE: coil model, gain array, bias, sense path, top level |
+| netlist/ | hand-written SPICE: coil model, gain array with its terminations, damping resistors and termination return, bias, sense path, top level |
 | layout/ | the Magic script of the drawn core, the PCell step and the picture's generator |
 | logic/ | the SystemVerilog search, its d_cosim wrapper and its make fragment |
 | flow/ | the script, settings and constraints that take the search through the stock OpenROAD flow |
 | benches/ | ngspice decks run by signoff; fixture.spice is the supply, reference and controller fixture that five of them share |
-| kinline/ | the model of the synthetic lines and its bench, and measurement code run after the benches (S-parameters, junction voltages, log reading) |
+| kinline/ | the model of the synthetic lines, its bench and its term-by-term split, and measurement code run after the benches (S-parameters, junction voltages, log reading, the tone sweep's table) |
 | crossings/ | the crossing corners and the writer of their results page |
 | signoff/ | the configurations, the locked limits files and the pending list |
 | tests/ | pytest tests of the model and the measurement code; tests/cases holds the inputs the project writes, tests/faults the planted faults, each a patch that signoff applies to a copy |
-| doc/ | datasheet and its generators, the model sweep's tables, crossings, design review and design notes |
+| doc/ | datasheet and its generators, the model sweep's and the tone sweep's tables, crossings, design review and design notes |
 
 ## Open items
 
