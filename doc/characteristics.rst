@@ -10,27 +10,27 @@
      - limit
      - bench
    * - calibrated gain at the 1 GHz, 50 mV tone (dB)
-     - 10.234
-     - 10.257
-     - 9.9565
-     - 10.019
-     - 10.088 to 10.282
+     - 9.9573
+     - 10.322
+     - 9.999
+     - 10.417
+     - 9.7997 to 10.37
      - 9 to 11
      - cal
    * - gain before trim, code 1000 (dB)
-     - 10.235
-     - 10.256
-     - 9.7077
-     - 10.944
-     - 8.9536 to 11.674, missed at 1 of 4
+     - 9.9567
+     - 9.5474
+     - 9.138
+     - 10.864
+     - 9.1213 to 10.953
      - 8.8 to 11.2
      - cal
    * - code after calibration
      - 8
-     - 8
-     - 9
-     - 4
-     - 1 to 14
+     - 12
+     - 12
+     - 6
+     - 3 to 14
      -
      - cal
    * - cycles from reset release to done
@@ -42,139 +42,139 @@
      - 32 or less
      - cal
    * - small-signal gain at 1 GHz, code 1000 (dB)
-     - 9.9556
-     - 9.9477
-     - 9.625
-     - 10.282
-     - 8.8873 to 10.969
+     - 9.6606
+     - 9.1008
+     - 9.0088
+     - 10.207
+     - 9.0861 to 10.257
      -
      - trim
    * - trim span above the mid code (dB)
-     - 1.7484
-     - 1.5656
-     - 1.6262
-     - 1.8715
-     - 1.6695 to 1.9101
+     - 1.7408
+     - 1.648
+     - 1.6559
+     - 1.8356
+     - 1.5754 to 1.8999
      - 1.5 or more
      - trim
    * - trim span below the mid code (dB)
-     - 2.3329
-     - 2.1208
-     - 2.1833
-     - 2.4773
-     - 2.2306 to 2.5093
+     - 2.3236
+     - 2.2173
+     - 2.2164
+     - 2.4373
+     - 2.1197 to 2.5078
      - 1.5 or more
      - trim
    * - largest trim step (dB)
-     - 0.31087
-     - 0.28475
-     - 0.29193
-     - 0.32874
-     - 0.29757 to 0.33193
+     - 0.3097
+     - 0.29669
+     - 0.29595
+     - 0.3239
+     - 0.28382 to 0.33234
      - 0.35 or less
      - trim
    * - gm (Re + re) of Q1 at the mid code
-     - 0.27981
-     - 0.35982
-     - 0.29267
-     - 0.26361
-     - 0.21623 to 0.28087
+     - 0.27893
+     - 0.32811
+     - 0.27718
+     - 0.27255
+     - 0.23507 to 0.29754
      - 1 or less
      - trim
    * - high range less low range, least over codes 0, 8, 15 (dB)
-     - 5.7789
-     - 5.7943
-     - 5.7428
-     - 5.7892
-     - 5.7473 to 5.7795
+     - 5.7329
+     - 5.7542
+     - 5.6632
+     - 5.7896
+     - 5.6253 to 5.8008
      - 5.4 or more
      - range
    * - high range less low range, most over codes 0, 8, 15 (dB)
-     - 5.8604
-     - 5.8642
-     - 5.8325
-     - 5.8717
-     - 5.8342 to 5.8665
+     - 5.8484
+     - 5.8547
+     - 5.7982
+     - 5.8885
+     - 5.7684 to 5.8971
      - 6.6 or less
      - range
    * - 3-dB bandwidth, both ranges, codes 0 and 15 (GHz)
-     - 55.793
-     - 40.506
-     - 19.89
-     - 42.298
-     - 45.723 to 55.148
+     - 48.947
+     - 34.803
+     - 34.477
+     - 63.077
+     - 45.076 to 61.92
      - 18 or more
      - sparam
    * - 3-dB bandwidth of the core between the lumped lines (GHz)
-     - 54.527
-     - 43.893
-     - 38.541
-     - 39.482
+     - 51.714
+     - 37.126
+     - 36.773
+     - 66.142
      - not run
      - 18 or more
      - core
    * - worst S11, 0.5 to 15 GHz (dB)
-     - -14.383
-     - -13.964
-     - -14.178
-     - -15.19
-     - -14.637 to -13.982
+     - -20.473
+     - -17.96
+     - -18.207
+     - -15.911
+     - -22.723 to -16.463
      - -8 or less
      - sparam
    * - worst S22, 0.5 to 15 GHz (dB)
-     - -19.391
-     - -15.54
-     - -15.164
-     - -27.034
-     - -26.238 to -16.078
+     - -21.126
+     - -18.327
+     - -17.987
+     - -17.648
+     - -18.805 to -17.97
      - -8 or less
      - sparam
    * - least Rollett K, 0.1 to 60 GHz
-     - 4.9054
-     - 6.9584
-     - 8.3351
-     - 3.1227
-     - 2.5769 to 9.1409
+     - 16.778
+     - 22.215
+     - 19.184
+     - 14.412
+     - 12.751 to 18.812
      - 1 or more
      - sparam
    * - largest abs(delta), 0.1 to 60 GHz
-     - 0.11903
-     - 0.10057
-     - 0.095686
-     - 0.16691
-     - 0.083701 to 0.16239
+     - 0.094023
+     - 0.093037
+     - 0.10328
+     - 0.078543
+     - 0.084985 to 0.08818
      - 1 or less
      - sparam
    * - abs(S21) ripple, 0.1 to 18 GHz (dB)
-     - 2.9401
-     - 3.9592
-     - 4.4057
-     - 1.7137
-     - 2.0533 to 2.9311
-     -
+     - 0.57712
+     - 1.5496
+     - 1.6764
+     - 1.7421
+     - 0.71085 to 1.7139
+     - 2 or less
      - sparam
-   * - largest rise of abs(S21) above 1 GHz, up to 60 GHz (dB)
-     - 3.5761
-     - 1.4257
-     - 1.598
-     - 7.3087
-     - 1.7142 to 6.8945
-     -
+   * - largest rise of abs(S21) above 1 GHz, up to 67 GHz (dB)
+     - 0.4754
+     - 0.075149
+     - 0.065493
+     - 1.8917
+     - 0.24027 to 1.8762
+     - 2 or less
      - sparam
    * - vbb overshoot, code steps 0111 to 1000 and 1000 to 0100 (%)
-     - 7.254
-     - 7.9871
-     - 7.5291
-     - 6.6171
-     - 6.1722 to 8.0602
+     - 6.6494
+     - 6.4673
+     - 6.9661
+     - 5.726
+     - 5.882 to 6.866
      - 10 or less
      - vbb
    * - in-pin settling to 10% of a code step (ns)
-     - 19.194
-     - 20.751
-     - 20.496
-     - 18.046
-     - 17.903 to 20.404
+     - 36.031
+     - 38.859
+     - 37.682
+     - 34.508
+     - 32.999 to 39.463
      -
      - vbb
    * - sense path error at the 50 mV tone, nominal devices (%)
@@ -186,15 +186,15 @@
      - -4 to 4
      - detector
    * - noise figure at 10 GHz, estimated from .noise (dB)
-     - 4.8019
-     - 4.1899
-     - 5.4951
-     - 3.9957
+     - 4.645
+     - 4.1345
+     - 5.3907
+     - 3.8235
      - not run
      - 7 or less (stretch)
      - noise
    * - total power, code 15, high range, tone on (mW)
-     - 53.82
+     - 44.161
      - not run
      - not run
      - not run
@@ -202,52 +202,60 @@
      - 80 or less
      - power
    * - largest V_CE of the gain cells over calibration (V)
-     - 1.4636
-     - 1.4992
-     - 1.3862
-     - 1.5551
-     - 1.353 to 1.5572
+     - 1.4538
+     - 1.4917
+     - 1.3681
+     - 1.5512
+     - 1.3564 to 1.5501
      - 1.6 or less (stretch)
      - cal
    * - largest forward V_BC of the gain cells over calibration (V)
-     - 0.03956
-     - 0.17878
-     - 0.040661
-     - 0.038663
-     - 0.03841 to 0.040769
+     - 0.039924
+     - 0.17816
+     - 0.040938
+     - 0.038817
+     - 0.038175 to 0.041405
      - 0.3 or less (stretch)
      - cal
    * - model against transistors, S21 at 1 GHz, worst of 16 codes (dB)
-     - 0.06861
-     - 0.06072
-     - 0.1635
-     - 0.02163
+     - 0.1125
+     - 0.09452
+     - 0.2536
+     - 0.04731
      - not run
      - 0.5 or less
      - model
    * - group delay variation, 1 to 15 GHz, on the model (ps)
-     - 7.292
-     - 7.468
-     - 8.285
-     - 7.734
+     - 4.46
+     - 5.64
+     - 6.052
+     - 4.464
      - not run
      - 8 or less (stretch)
      - model
+   * - the same between the pins, without the coupling capacitors (ps)
+     - 1.892
+     - 1.155
+     - 1.585
+     - 4.194
+     - not run
+     -
+     - model
    * - abs(S21) ripple, 0.1 to 18 GHz, on the model (dB)
-     - 2.821
-     - 3.883
-     - 4.3
-     - 1.703
+     - 0.2631
+     - 1.498
+     - 1.609
+     - 1.467
      - not run
      -
      - model
    * - noise figure at 10 GHz, on the model (dB)
-     - 4.455
-     - 3.925
-     - 5.163
-     - 3.654
+     - 4.203
+     - 3.768
+     - 4.935
+     - 3.41
      - not run
      -
      - model
 
-Written by doc/characteristics.py from the signoff run folders of revision cb374e4, and for the crossings column (least to most over the four) from doc/crossings_results.rst, `make crossings` at revision acbdafa2d6.
+Written by doc/characteristics.py from the signoff run folders of revision 3d18b8b, and for the crossings column (least to most over the four) from doc/crossings_results.rst, `make crossings` at revision 52f83953b4.

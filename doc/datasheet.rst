@@ -167,6 +167,6 @@ Curves
 Notes on the curves
 -------------------
 
-abs(S21) stays within 0.1 dB of its 1 GHz value from 0.1 to 1 GHz at every corner. From 1 to 18 GHz it falls at the slow corners and rises at the fast ones, because the terminations move against the lines' impedance with the corner. Above 20 GHz the interstage coils lift the fast corners, and the rsil damping keeps that lift under 2 dB up to 67 GHz. The 3-dB bandwidth is set by the slow, hot corner in the high range at code 0. The flatness, no_peaking and bandwidth_margin rows are the project's own, beyond the specification, and gate like its rows.
+abs(S21) stays within 0.2 dB of its 1 GHz value from 0.1 to 1 GHz at every corner. From 1 to 18 GHz it falls at the slow corners and rises at the fast ones, because the terminations move against the lines' impedance with the corner. Above 20 GHz the interstage coils lift the fast corners, and the rsil damping keeps that lift under 2 dB up to 67 GHz. The 3-dB bandwidth is set by the slow, hot corner in the high range at code 0. The flatness, no_peaking and bandwidth_margin rows are the project's own, beyond the specification, and gate like its rows.
 
 The group delay on the model varies by less than the 8 ps of its stretch row at every corner, both with the bench's two 100 pF coupling capacitors (gd_var_ps) and between the pins (gd_var_amp_ps). The capacitors fill the dip of the amplifier's own delay near 1 GHz, so the figure with them is not always the larger one.

@@ -17,41 +17,48 @@ kinline-amp is a 0.1 to 18 GHz distributed gain stage for the receive path of an
 ```
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of revision cb374e4, with gain_core (the four gain cells and their bias mirror) extracted from its layout and every other block simulated from its schematic; the model's figures come from the same run, with its cell parameters taken from the extracted core. doc/datasheet.rst gives the same run's figures at all four corners, and signoff/kinline.limits.toml and signoff/core.limits.toml hold the specification's limits. The last lines of that run were `SIGNOFF PASS core` and `SIGNOFF PASS kinline`, with signoff/pending empty, and its four planted faults were each caught.
+Every figure below comes from one run of `bash .ci/run` on a clean clone of revision 3d18b8b, with gain_core (the four gain cells and their bias mirror) extracted from its layout and every other block simulated from its schematic; the model's figures come from the same run, with its cell parameters taken from the extracted core. doc/datasheet.rst gives the same run's figures at all four corners, and signoff/kinline.limits.toml and signoff/core.limits.toml hold the specification's limits. Rows marked (project) are the project's own, beyond the specification, in signoff/kinline.toml, and gate like the specification's. The last lines of that run were `SIGNOFF PASS core` and `SIGNOFF PASS kinline`, with signoff/pending empty, and its four planted faults were each caught.
 
 | figure | value at tt | worst corner | limit | bench |
 |---|---|---|---|---|
-| calibrated gain at the 1 GHz tone | 10.2 dB | 10.3 dB (slow_cold) | 9 to 11 dB | cal |
-| gain at the mid code before trim | 10.2 dB | 10.9 dB (fast_cold) | 8.8 to 11.2 dB | cal |
-| trim code after calibration | 8 | 8 (slow_cold), 9 (slow_hot), 4 (fast_cold) | | cal |
+| calibrated gain at the 1 GHz tone | 9.96 dB | 10.42 dB (fast_cold) | 9 to 11 dB | cal |
+| gain at the mid code before trim | 9.96 dB | 10.86 dB (fast_cold) | 8.8 to 11.2 dB | cal |
+| trim code after calibration | 8 | 12 (slow_cold), 12 (slow_hot), 6 (fast_cold) |  | cal |
 | cycles from reset release to done | 28 | 28 (tt) | 32 at most | cal |
-| 3-dB bandwidth, both ranges, codes 0 and 15 | 55.8 GHz | 19.9 GHz (slow_hot) | 18 GHz at least | sparam |
-| worst S11, 0.5 to 15 GHz | -14.4 dB | -14 dB (slow_cold) | -8 dB at most | sparam |
-| worst S22, 0.5 to 15 GHz | -19.4 dB | -15.2 dB (slow_hot) | -8 dB at most | sparam |
-| least Rollett K, 0.1 to 60 GHz | 4.91 | 3.12 (fast_cold) | above 1 | sparam |
-| largest abs(delta), 0.1 to 60 GHz | 0.119 | 0.167 (fast_cold) | below 1 | sparam |
-| abs(S21) ripple, 0.1 to 18 GHz | 2.94 dB | 4.41 dB (slow_hot) | (datasheet) | sparam |
-| total power, code 15, high range | 53.8 mW | tt only | 80 mW at most | power |
-| sense path error at the 50 mV tone, no mismatch | 0.312 % | 1.67 % (fast_cold) | within 4% | detector |
-| trim span above the mid code | 1.75 dB | 1.57 dB (slow_cold) | 1.5 dB at least | trim |
-| trim span below the mid code | 2.33 dB | 2.12 dB (slow_cold) | 1.5 dB at least | trim |
-| largest trim step | 0.311 dB | 0.329 dB (fast_cold) | 0.35 dB at most | trim |
-| gm (Re + re) at the mid code | 0.28 | 0.36 (slow_cold) | 1 at most | trim |
-| low range below high range, least, codes 0, 8, 15 | 5.78 dB | 5.74 dB (slow_hot) | 5.4 dB at least | range |
-| low range below high range, most, codes 0, 8, 15 | 5.86 dB | 5.87 dB (fast_cold) | 6.6 dB at most | range |
-| vbb overshoot on a code step | 7.25 % | 7.99 % (slow_cold) | 10% at most | vbb |
-| noise figure at 10 GHz, estimated from .noise | 4.8 dB | 5.5 dB (slow_hot) | 7 dB (stretch) | noise |
-| largest V_CE of the gain cells over calibration | 1.46 V | 1.56 V (fast_cold) | 1.6 V (goal) | cal |
-| 3-dB bandwidth of the core alone, between lumped lines | 54.5 GHz | 38.5 GHz (slow_hot) | 18 GHz at least | core |
-| model against transistors, S21 at 1 GHz, worst of 16 codes | 0.069 dB | 0.164 dB (slow_hot) | 0.5 dB at most | model |
-| group delay variation, 1 to 15 GHz, on the model | 7.29 ps | 8.29 ps (slow_hot) | 8 ps (stretch) | model |
-| noise figure at 10 GHz, on the model | 4.46 dB | 5.16 dB (slow_hot) | (beside the noise bench) | model |
+| 3-dB bandwidth, both ranges, codes 0 and 15 (bandwidth, bandwidth_margin) | 48.9 GHz | 34.5 GHz (slow_hot) | 18 GHz at least, 25 GHz at least (project) | sparam |
+| worst S11, 0.5 to 15 GHz | -20.5 dB | -15.9 dB (fast_cold) | -8 dB at most | sparam |
+| worst S22, 0.5 to 15 GHz | -21.1 dB | -17.6 dB (fast_cold) | -8 dB at most | sparam |
+| least Rollett K, 0.1 to 60 GHz | 16.78 | 14.41 (fast_cold) | above 1 | sparam |
+| largest abs(delta), 0.1 to 60 GHz | 0.094 | 0.103 (slow_hot) | below 1 | sparam |
+| abs(S21) ripple, 0.1 to 18 GHz (flatness) | 0.58 dB | 1.74 dB (fast_cold) | 2 dB at most (project) | sparam |
+| largest rise above the 1 GHz value, to 67 GHz (no_peaking) | 0.48 dB | 1.89 dB (fast_cold) | 2 dB at most (project) | sparam |
+| total power, code 15, high range | 44.2 mW | tt only | 80 mW at most | power |
+| sense path error at the 50 mV tone, no mismatch | 0.31% | 1.67% (fast_cold) | within 4% | detector |
+| trim span above the mid code | 1.74 dB | 1.65 dB (slow_cold) | 1.5 dB at least | trim |
+| trim span below the mid code | 2.32 dB | 2.22 dB (slow_hot) | 1.5 dB at least | trim |
+| largest trim step | 0.310 dB | 0.324 dB (fast_cold) | 0.35 dB at most | trim |
+| gm (Re + re) at the mid code | 0.28 | 0.33 (slow_cold) | 1 at most | trim |
+| low range below high range, least, codes 0, 8, 15 | 5.73 dB | 5.66 dB (slow_hot) | 5.4 dB at least | range |
+| low range below high range, most, codes 0, 8, 15 | 5.85 dB | 5.89 dB (fast_cold) | 6.6 dB at most | range |
+| vbb overshoot on a code step | 6.65% | 6.97% (slow_hot) | 10% at most | vbb |
+| in-pin settling to 10% of a code step | 36.0 ns | 38.9 ns (slow_cold) |  | vbb |
+| noise figure at 10 GHz, estimated from .noise | 4.64 dB | 5.39 dB (slow_hot) | 7 dB (stretch) | noise |
+| largest V_CE of the gain cells over calibration | 1.45 V | 1.55 V (fast_cold) | 1.6 V (goal) | cal |
+| 3-dB bandwidth of the core alone, between lumped lines | 51.7 GHz | 36.8 GHz (slow_hot) | 18 GHz at least | core |
+| model against transistors, S21 at 1 GHz, worst of 16 codes | 0.113 dB | 0.254 dB (slow_hot) | 0.5 dB at most | model |
+| group delay variation, 1 to 15 GHz, on the model | 4.46 ps | 6.05 ps (slow_hot) | 8 ps (stretch) | model |
+| the same between the pins, without the coupling capacitors | 1.89 ps | 4.19 ps (fast_cold) |  | model |
+| noise figure at 10 GHz, on the model | 4.20 dB | 4.93 dB (slow_hot) | (beside the noise bench) | model |
 | controller: routing and DRC violations | 0 | once | 0 | flow |
 | controller: worst setup or hold slack, slow and fast corners | | 0.36 ns (slow), 0.13 ns (fast) | 0 ns at least | flow |
 
 The detector row of the specification is judged over a fixed-seed 30-sample mismatch run at tt: -2.14% to +2.30% over the 30 samples.
 
-The drawn core (doc/gain_core.png) is 979 um by 72 um. `signoff run signoff/core.toml` finds no DRC error and an LVS match, and the core alone between lumped lines has a bandwidth of 38.5 GHz at its worst corner, slow_hot. The resistance of the emitter paths is computed by hand in layout/gain_core.tcl, because the extraction is capacitance only: 0.22 ohm of wiring in series with Re in each Q1 emitter path, and 0.91 ohm in the replica's, 4.1 times Q1's for a device of a quarter of its size.
+Total power at tt, code 15, is 44.2 mW against 53.8 mW in the run of revision cb374e4. The four Q3 bleeds of 2.2 kohm, about 10 mW, are gone: vq holds each Q3 collector at 0.85 vcc in the high range for 0.13 mA (0.3 mW), and no npn13G2 exceeds 1.50 V of V_CE in either range (range bench, fast_cold).
+
+The drawn core (doc/gain_core.png) is 979 um by 72 um. `signoff run signoff/core.toml` finds no DRC error and an LVS match, and the core alone between lumped lines has a bandwidth of 36.8 GHz at its worst corner, slow_hot. The resistance of the emitter paths is computed by hand in layout/gain_core.tcl, because the extraction is capacitance only: 0.22 ohm of wiring in series with Re in each Q1 emitter path, and 0.91 ohm in the replica's, 4.1 times Q1's for a device of a quarter of its size.
+
+The crossings (doc/crossings.rst, `make crossings` at revision 52f83953b4, whose circuits are those of 3d18b8b) meet every row that the trim, range, sparam, vbb and cal benches print, the project's rows among them. The calibration against tone amplitude (doc/tone_sweep.rst, `make tone-sweep` at the same revision) stays within 9.5 to 10.5 dB at every corner for tones from 26.6 to 55.9 mV peak at the pin.
 
 ## Ports
 
@@ -107,18 +114,20 @@ The project needs the machine's tools on PATH: ngspice 45 with Verilator d_cosim
 
 ## Open items
 
-signoff/pending is empty: every row of the specification is built, and every row that gates is met at every corner. These are open:
+signoff/pending is empty: every row of the specification and every row of the project's own is built and met at every corner, on the extracted core where the row asks for it. These are open:
 
-- The stretch row group_delay is missed at slow_hot: 8.29 ps against 8 ps, on the model. It gates nothing (design notes).
-- Crossings (doc/crossings.rst, `make crossings` at revision acbdafa2d6, whose circuits are those of cb374e4): at fast_mos_slow_passives the gain before trim is 11.67 dB against 8.8 to 11.2 dB; the calibration takes it to 10.09 dB. Every other row that the trim, range, sparam, vbb and cal benches print is met at all four crossings. The cause of that miss has not been analysed, and the model and flow benches have not been run at the crossings.
-- Bandwidth at slow_hot is 19.9 GHz on the extracted core, 1.9 GHz above its limit, against 42.8 GHz on the schematic; the gain's fall from 1 to 20 GHz sits near 3 dB there. The hump of abs(S21) near 0.2 GHz (1.1 to 1.6 dB) has not been reduced; the trials in doc/design_notes.rst show that each fix costs MIM area or supply current.
+- The gain array's termination return (200 pF of sg13_lv_nmos gate and 30 ohm), the rsil damping resistors across the interstage coils and the terminations stay schematic with the lumped lines, outside the drawn core. The capacitor bank is about 16,000 um2 of gate.
+- The in pin follows a code step to within 10% in 34 to 39 ns (vbb bench, settle_ns), against 18 to 21 ns before the termination return was added, because vt settles through 30 ohm into 200 pF. That is inside the 60 ns of a bit, and the calibration meets its rows at every corner and crossing, but the plan's 10 ns time constant for the in pin is no longer held.
+- The calibration lands within 9.5 to 10.5 dB only for tones between 26.6 and 55.9 mV peak at the pin (doc/tone_sweep.rst). At 100 mV it ends 10.9 to 12.0 dB and misses the specification's 11 dB at slow_cold and fast_cold.
+- The LSB reference of trim_dac now sets four fifths of the replica current, so its own mismatch reaches the gain before trim. The mismatch run covers the sense path alone, so that share is not simulated; calibration removes it.
 - The latch alone has not been shown to keep its offset under 5 mV. One 10-sample run of the latch gave 5.7 mV. The 30-sample detector run includes the latch.
 - The extraction merges the interdigitated Q2 and Q3 fingers of each cell into shared devices, so those fingers share one mismatch draw in the extracted runs.
 - ngspice's `show` tables cut device names to 24 characters, so the device that kinline/soa.py names beside each largest V_CE or V_BC is cut short (q.xdut.xarr.xcore.xmi, say). The figures are still the largest over every device, because devices that print alike are pooled, not dropped.
+- The model and flow benches have not been run at the crossings.
 - The CI time estimated for the slower CI machine is over the 200 CPU-min budget (next section); it has not been measured there.
 
 ## CI time
 
-`bash .ci/run` on a clean clone of revision cb374e4 took 697 s of wall time on this machine's 8 cores and 76.9 CPU-min (4568 s user, 44 s system, as /usr/bin/time printed it). The largest costs, from the run folders' times, are the calibration transient (four corners, about 7.6 CPU-min each, 31 CPU-min in all) and the detector bench (34 runs: four corners and the 30 mismatch samples at tt, about 49 CPU-s each, 28 CPU-min in all). The vbb bench takes 4.5 CPU-min, the model bench 2.5 (four corners, 36 CPU-s each), the planted faults about 5 (each reruns its row at every corner), the trim bench 2, the flow 1 and the rest under 1 each.
+`bash .ci/run` on a clean clone of revision 3d18b8b, with an empty HOME, took 691 s of wall time on this machine's 8 cores and 76.7 CPU-min (4558 s user, 45 s system, as /usr/bin/time printed it). The run folders do not record each bench's CPU time. The calibration transient is the largest single cost: in the tone sweep's runs of the same circuits a calibration at the 50 mV tone took 6.5 to 8.3 CPU-min a corner. From the run of revision cb374e4, the detector bench (34 runs: four corners and the 30 mismatch samples at tt) took about 28 CPU-min, the vbb bench 4.5, the model bench 2.5, the planted faults about 5, the trim bench 2, the flow 1 and the rest under 1 each; the model bench's cell deck now takes about 7 CPU-s more a corner (model bench at slow_hot, 43 against 51 CPU-s). The response shaping added no bench; the S-parameter sweeps gained one point each, to 70.8 GHz.
 
-The CI machine that ran an earlier try of the drawn core measured 206 CPU-min for work that took about 74 CPU-min here by an estimate from per-bench times, 2.8 times as long. By that ratio this revision takes about 215 CPU-min there, over the 200 CPU-min budget of the design review's DR14 by 8%, and about 108 minutes on 2 such cores, inside CI's 120 minutes. Neither figure has been measured on that machine. Of the 7 CPU-min added since the drawn core landed, the model bench and its fault take 5 and the flow 1. The calibration transient and the detector's mismatch run make up three quarters of the whole and have been shortened as far as their rows allow (DR14); a calibration at 40 ps steps in place of 25 ps took as long.
+The CI machine that ran an earlier try of the drawn core measured 206 CPU-min for work that took about 74 CPU-min here by an estimate from per-bench times, 2.8 times as long. By that ratio this revision takes about 215 CPU-min there, over the 200 CPU-min budget of the design review's DR14 by 7%, and about 108 minutes on 2 such cores, inside CI's 120 minutes. Neither figure has been measured on that machine. The calibration transient and the detector's mismatch run make up three quarters of the whole and have been shortened as far as their rows allow (DR14).
