@@ -182,3 +182,8 @@ Gain before trim at the crossings of passives against transistors
 At fast_mos_slow_passives the cal bench read the gain before trim as 11.67 dB against the specification's 8.8 to 11.2 dB (``make crossings``, revision acbdafa2d6). That crossing differs from fast_cold, where the row is met, only in the res and cap corners. On the trim bench at code 1000 (revision 20e8e5d, extracted core) both gave the same bias (Q1 0.998 mA, replica 176 uA, vbb 0.855 V) and 10.28 against 10.97 dB. The bias is free of rppd by design, but R_TC (45.4 against 54.7 ohm) sits in parallel with the load. On hand-edited copies of the crossing's deck R_TC set to its fast_cold value took 0.74 dB off, R_TB 0.08 dB, and the larger Re accounts for -0.15 dB. CI's corners move rppd with the transistors, so the +0.33 dB that each +10% of sheet resistance gives partly cancels the transistors' own spread. The crossings add the two. After the line changes of revision de1e048 the cal bench read 11.42 dB at fast_mos_slow_passives and 8.60 dB at slow_mos_fast_passives, 2.8 dB apart against a 2.4 dB window.
 
 Four fifths of the replica current now come from the LSB reference of trim_dac, which goes as T over rppd: eight never-switched LSB units (Mq, cascoded by Mqc) feed a pmos diode Pq, and Pr copies four times that into iref, 0.17 mA at tt. Pi falls to 40 uA, and the replica current at tt stays 217 uA. For each 10% of sheet resistance the cells carry about 6% less current. A first cut hung ten copies of the core pmos on nb, whose gate capacitance slowed the reference after start-up, so a hand-edited cal deck read 11.18 dB at fast_mos_slow_passives while the gain was still settling at 340 ns. The copy is taken from nlsb, behind the filter that already settles by 250 ns. With the change (``make crossings``, revision 52f83953b4) the gain before trim is 9.12 to 10.95 dB at the four crossings. The input mirror of the PTAT current (Mp) has no cascode, so the 50 uA is 5 to 6% higher at -40 C than at 85 C; a cascode on ncas gives it a second, dead operating point, so it was left.
+
+S-parameter sweep short of 67 GHz
+---------------------------------
+
+The no_peaking row takes the largest rise of abs(S21) up to 67 GHz, and kinline.sparam now refuses a file that stops below 67 GHz. The sparam and core benches swept `sp dec 40 0.1e9 70e9`, whose last point on the 40-a-decade grid is 66.8 GHz, so the first `make test` after the change failed core_bandwidth with no value at any corner. Both benches now sweep to 71 GHz, which ends at 70.8 GHz for one point more.
