@@ -6,10 +6,10 @@
 .subckt gain_array in out vbb iref idac nbias ncas vcas vsw vcc vss vq
 
 * base line, 240 pH sections over about 75 fF of tap
-* the terminations sit below the lines' impedance on purpose: rppd rises 10% at the
-* slow corners while the taps' capacitance grows, and the mismatch there tilts the gain
-* down by 1.5 dB at 18 GHz; with 240 pH in place of 172 pH the slow and fast corners
-* tilt by about the same amount either way
+* The lines sit above the 50 ohm terminations on purpose. rppd rises 10% at the slow
+* corners while the taps' capacitance grows, so terminations matched at tt tilt the
+* gain down 1.5 dB at 18 GHz there and up at the fast corners. With 240 pH in place
+* of 172 pH the two tilts are about equal and opposite.
 XLB0 in b1 coil l=120p
 XLB1 b1 b2 coil l=240p
 XLB2 b2 b3 coil l=240p
@@ -18,10 +18,9 @@ XLB4 b4 bt coil l=120p
 * far-end base termination, returned to its own bypass and fed from vbb through 30 ohm
 XRTB bt vt vss rppd w=10e-6 l=1.65e-6 m=1 b=0
 
-* termination return: 200 pF of thin-oxide gate, about eight times the density of
-* cap_cmim, holds vt within 8 ohm of ground from 0.1 GHz up. Straight on vbb it
-* would load the helper and the bias loop: behind 20 ohm the code step overshot 9.9%
-* at slow_cold, behind 30 ohm 6.3%, and vt then follows a code step within 40 ns
+* termination return, 200 pF of thin-oxide gate at eight times the density of cap_cmim,
+* within 8 ohm of ground from 0.1 GHz up. Behind 30 ohm the bias loop sees a resistor.
+* Behind 20 ohm the code step overshot 9.9% at slow_cold.
 XRISO vt vbb vss rppd w=10e-6 l=0.885e-6 m=1 b=0
 XCT vss vt vss vss sg13_lv_nmos w=100u l=10u ng=10 m=16 as=34p ad=34p ps=212u pd=212u
 
@@ -44,9 +43,8 @@ XLM2 m2a m2b coil l={l_m}
 XLM3 m3a m3b coil l={l_m}
 XLM4 m4a m4b coil l={l_m}
 
-* damping across each interstage coil, in rsil for its 3100 ppm/K: 21 ohm at
-* fast_cold, where the coil and the cascode node peak, 30 ohm at tt and 38 ohm at
-* slow_hot, where they lift little
+* interstage damping in rsil, 21 ohm at fast_cold where the coil peaks with the
+* cascode node, 30 ohm at tt and 38 ohm at slow_hot
 XRM1 m1a m1b vss rsil w=1e-6 l=3e-6 m=1 b=0
 XRM2 m2a m2b vss rsil w=1e-6 l=3e-6 m=1 b=0
 XRM3 m3a m3b vss rsil w=1e-6 l=3e-6 m=1 b=0
