@@ -128,6 +128,6 @@ signoff/pending is empty: every row of the specification and every row of the pr
 
 ## CI time
 
-`bash .ci/run` on a clean clone of revision 3d18b8b, with an empty HOME, took 691 s of wall time on this machine's 8 cores and 76.7 CPU-min (4558 s user, 45 s system, as /usr/bin/time printed it). The run folders do not record each bench's CPU time. The calibration transient is the largest single cost: in the tone sweep's runs of the same circuits a calibration at the 50 mV tone took 6.5 to 8.3 CPU-min a corner. From the run of revision cb374e4, the detector bench (34 runs: four corners and the 30 mismatch samples at tt) took about 28 CPU-min, the vbb bench 4.5, the model bench 2.5, the planted faults about 5, the trim bench 2, the flow 1 and the rest under 1 each; the model bench's cell deck now takes about 7 CPU-s more a corner (model bench at slow_hot, 43 against 51 CPU-s). The response shaping added no bench; the S-parameter sweeps gained one point each, to 70.8 GHz.
+`bash .ci/run` on a clean clone of revision 3d18b8b, with an empty HOME, took 691 s of wall time on this machine's 8 cores and 76.7 CPU-min (4558 s user, 45 s system, as /usr/bin/time printed it). A second clean-clone run, of revision 853fb50, whose circuits are the same and whose comments and documents changed, took 731 s and 82.7 CPU-min (4918 s user, 46 s system), so the same work varies by about 8% between runs here. The run folders do not record each bench's CPU time. The calibration transient is the largest single cost: in the tone sweep's runs of the same circuits a calibration at the 50 mV tone took 6.5 to 8.3 CPU-min a corner. From the run of revision cb374e4, the detector bench (34 runs: four corners and the 30 mismatch samples at tt) took about 28 CPU-min, the vbb bench 4.5, the model bench 2.5, the planted faults about 5, the trim bench 2, the flow 1 and the rest under 1 each; the model bench's cell deck now takes about 7 CPU-s more a corner (model bench at slow_hot, 43 against 51 CPU-s). The response shaping added no bench; the S-parameter sweeps gained one point each, to 70.8 GHz.
 
-The CI machine that ran an earlier try of the drawn core measured 206 CPU-min for work that took about 74 CPU-min here by an estimate from per-bench times, 2.8 times as long. By that ratio this revision takes about 215 CPU-min there, over the 200 CPU-min budget of the design review's DR14 by 7%, and about 108 minutes on 2 such cores, inside CI's 120 minutes. Neither figure has been measured on that machine. The calibration transient and the detector's mismatch run make up three quarters of the whole and have been shortened as far as their rows allow (DR14).
+The CI machine that ran an earlier try of the drawn core measured 206 CPU-min for work that took about 74 CPU-min here by an estimate from per-bench times, 2.8 times as long. By that ratio this revision takes about 215 to 232 CPU-min there, over the 200 CPU-min budget of the design review's DR14 by 7 to 16%, and about 108 to 116 minutes on 2 such cores, just inside CI's 120 minutes. Neither figure has been measured on that machine. The calibration transient and the detector's mismatch run make up three quarters of the whole and have been shortened as far as their rows allow (DR14).
