@@ -61,12 +61,17 @@ crossings: all
 	$(MAKE) -j$(CROSSING_JOBS) $(CROSSING_LOGS)
 	python3 -m crossings.table --revision $(BUILD)/crossings/revision --output doc/crossings_results.rst $(CROSSING_LOGS)
 
-# a missed row or a failed run is a result, so the recipe records the exit status and goes on
+# one signoff sim run into the folder beside its log, with its CPU time beside that; a missed
+# row or a failed run is a result, so the recipe records the exit status and goes on
+define recorded_sim
+/usr/bin/time -f 'user_s=%U system_s=%S wall_s=%e' -o $(basename $@).time \
+  signoff sim $(1) -j 1 \
+  --out $(basename $@) > $@.part 2>&1; echo "exit $$?" >> $@.part
+mv $@.part $@
+endef
+
 $(BUILD)/crossings/%.log:
-	/usr/bin/time -f 'user_s=%U system_s=%S wall_s=%e' -o $(BUILD)/crossings/$*.time \
-	  signoff sim crossings/crossings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) -j 1 \
-	  --out $(BUILD)/crossings/$* > $@.part 2>&1; echo "exit $$?" >> $@.part
-	mv $@.part $@
+	$(call recorded_sim,crossings/crossings.toml $(basename $*) --corner $(subst .,,$(suffix $*)))
 
 # the core's netlist carries its cells' subcircuits
 $(BUILD)/cells/gain_core.spice: cells/gain_cell.sch cells/gain_cell.sym cells/bias_mirror.sch cells/bias_mirror.sym

@@ -22,10 +22,6 @@ tone-table:
 	python3 -m kinline.tone_sweep --revision $(TONE_FOLDER)/revision --csv $(TONE_CSV) --page $(TONE_PAGE) $(TONE_LOGS)
 	python3 doc/plots.py tone-sweep $(TONE_CSV) $(TONE_PLOT)
 
-# a missed row or a failed run is a result, so the recipe records the exit status and goes on
 $(TONE_FOLDER)/%.log:
 	@mkdir -p $(@D)
-	/usr/bin/time -f 'user_s=%U system_s=%S wall_s=%e' -o $(TONE_FOLDER)/$*.time \
-	  signoff sim signoff/kinline.toml cal --corner $(basename $*) --at tone_peak=$(subst .,,$(suffix $*))m -j 1 \
-	  --out $(TONE_FOLDER)/$* > $@.part 2>&1; echo "exit $$?" >> $@.part
-	mv $@.part $@
+	$(call recorded_sim,signoff/kinline.toml cal --corner $(basename $*) --at tone_peak=$(subst .,,$(suffix $*))m)
