@@ -55,6 +55,12 @@ save in out done ctl0 ctl1 ctl2 ctl3 cmp
 + xdut.xarr.xcore.x1_b2 xdut.xarr.xcore.x2_b2 xdut.xarr.xcore.x3_b2 xdut.xarr.xcore.x4_b2
 + xdut.xarr.xcore.x1_b3 xdut.xarr.xcore.x2_b3 xdut.xarr.xcore.x3_b3 xdut.xarr.xcore.x4_b3
 + xdut.xarr.xcore.x1_c3 xdut.xarr.xcore.x2_c3 xdut.xarr.xcore.x3_c3 xdut.xarr.xcore.x4_c3
+* Any event-driven instance in the circuit (the controller here) makes ngspice
+* reject about a quarter of its steps at the default charge tolerance, and the
+* gain at the tone then reads up to 0.1 dB low. chgtol of 1e-11 stops the
+* rejections, the steps stay at 25 ps, and the figures agree with 10 ps steps
+* within 0.002 dB at the four corners.
+option chgtol=1e-11
 tran 25p 730n 0 25p
 
 * fundamental at 1 ghz over whole periods: before trim (reset, code 1000) and after done
@@ -137,5 +143,8 @@ echo "code = $&code"
 echo "cycles = $&cycles"
 echo "cell_vce_max_v = $&cell_vce_max"
 echo "cell_vbc_max_v = $&cell_vbc_max"
+
+* run time for the CI time table
+rusage totalcputime
 .endc
 .end
