@@ -8,8 +8,6 @@ detector: balance ramp of the sense path
 * amplifier with 4.1% more gain than the out side's, so the flip sits half a
 * trim step above 10 dB at the tone and the search ends centred on it
 .param balance = 3.29
-.param ramp = 1
-.param step = 0
 
 * supplies
 vcc vcc 0 {vdd}
@@ -27,14 +25,15 @@ bin src_in 0 v = 0.85 - 0.0014*(temper-27) + amp_in*sin(2*pi*1e9*time)
 vain src_in ac_in dc 0 ac 1
 rin ac_in in 25
 
-* out pin tone, ramped from -7% to +7% and back at 1% in 20 ns, or held and
-* stepped by 4 LSB of dc (48 mV with a 1 ns edge) for the code-step case.
-* The flips lie about 2.5% either side of the balance (the latch's and the
-* detectors' hysteresis), so the ramp spans the row's 4%, that 2.5% and 0.5%
-* of margin, and no more, because this run is repeated for every mismatch sample.
-vmod mod 0 pwl(0 -0.07 60n -0.07 340n 0.07 620n -0.07)
-vstep dcstep 0 pwl(0 0 60n 0 61n {0.048*step})
-bout src_out 0 v = 2.2 + v(dcstep) + balance*amp_in*(1 + ramp*v(mod))*sin(2*pi*1e9*time)
+* out pin tone held 7% below the balance, stepped at 60 ns by 4 LSB of dc
+* (48 mV with a 1 ns edge) for the code-step case, then ramped from 120 ns to
+* +7% and back at 1% in 20 ns. The flips lie about 2.5% either side of the
+* balance (the latch's and the detectors' hysteresis), so the ramp spans the
+* row's 4%, that 2.5% and 0.5% of margin, and no more, because this run is
+* repeated for every mismatch sample.
+vmod mod 0 pwl(0 -0.07 120n -0.07 400n 0.07 680n -0.07)
+vstep dcstep 0 pwl(0 0 60n 0 61n 0.048)
+bout src_out 0 v = 2.2 + v(dcstep) + balance*amp_in*(1 + v(mod))*sin(2*pi*1e9*time)
 vaout src_out ac_out dc 0 ac 1
 rout ac_out out 25
 
@@ -59,27 +58,27 @@ let g_out = mag(v(out))
 let ratio_pin = g_out/g_in
 set ratio_pin = "$&ratio_pin"
 
-* balance ramp
+* code step, then the balance ramp, in one transient
 save cmp vddl xsp.lp xsp.ln xsp.dip xsp.din xsp.dop xsp.don vcc
 + xsp.aip xsp.ain xsp.aop xsp.aon xsp.xai.b1 xsp.xai.b2 xsp.xai.e1 xsp.xai.e2 xsp.xao.b1 xsp.xao.b2 xsp.xao.e1 xsp.xao.e2
 + xsp.xdip.b xsp.xdin.b xsp.xdop.b xsp.xdon.b xsp.xdip.hold xsp.xdin.hold xsp.xdop.hold xsp.xdon.hold
 + xsp.xpre.xp xsp.xpre.xn xsp.xpre.ta xsp.xpre.tb xsp.xpre.fp xsp.xpre.fn xsp.xpre.cp xsp.xpre.cn
-* 40 ps steps: over the 30 mismatch samples of one tt run, 24 gave the same
-* error_pct as at 20 ps to 0.001% and 6 moved by one clock decision (0.25%),
-* for 35% less CPU time a sample
-tran 40p 620n
+* 80 ps steps: over the 30 mismatch samples at tt, 20 gave the error_pct of
+* 40 ps steps to 0.002% and 10 moved by one clock decision (0.25%), for 44%
+* less CPU time a sample
+tran 80p 680n
 meas tran vdl_v find v(vddl) at=50n
 let vth = 0.5*vdl_v
-meas tran q_start find v(cmp) at=58n
-meas tran q_top find v(cmp) at=338n
-meas tran t_up when v(cmp)=vth rise=1 from=60n to=340n
-meas tran t_down when v(cmp)=vth fall=1 from=340n to=620n
+meas tran q_start find v(cmp) at=118n
+meas tran q_top find v(cmp) at=398n
+meas tran t_up when v(cmp)=vth rise=1 from=120n to=400n
+meas tran t_down when v(cmp)=vth fall=1 from=400n to=680n
 if (q_start > vth) or (q_top < vth)
   echo "error: latch not low before the ramp or not high at its top"
   quit 1
 end
-let pct_up = -7 + (t_up - 60n)/20n
-let pct_down = 7 - (t_down - 340n)/20n
+let pct_up = -7 + (t_up - 120n)/20n
+let pct_down = 7 - (t_down - 400n)/20n
 let pct_source = (pct_up + pct_down)/2
 let error = ((1 + pct_source/100)*$ratio_pin - 1)*100
 echo "error_pct = $&error"
@@ -88,10 +87,10 @@ echo "flip_down_pct = $&pct_down"
 let pin_err = ($ratio_pin - 1)*100
 echo "pin_ratio_error_pct = $&pin_err"
 
-meas tran lat_lo_p min v(xsp.lp) from=60n to=620n
-meas tran lat_lo_n min v(xsp.ln) from=60n to=620n
-meas tran lat_hi_p max v(xsp.lp) from=60n to=620n
-meas tran lat_hi_n max v(xsp.ln) from=60n to=620n
+meas tran lat_lo_p min v(xsp.lp) from=120n to=680n
+meas tran lat_lo_n min v(xsp.ln) from=120n to=680n
+meas tran lat_hi_p max v(xsp.lp) from=120n to=680n
+meas tran lat_hi_n max v(xsp.ln) from=120n to=680n
 let lat_min = min(lat_lo_p, lat_lo_n)
 let lat_max = max(lat_hi_p, lat_hi_n)
 echo "lat_min_v = $&lat_min"
@@ -131,24 +130,15 @@ echo "vbc_max_v = $&vbc"
 
 * detector slope on the linear part of the ramp
 let vd = v(xsp.dop) - v(xsp.dip) + v(xsp.don) - v(xsp.din)
-meas tran vd_a find vd at=100n
-meas tran vd_b find vd at=240n
+meas tran vd_a find vd at=160n
+meas tran vd_b find vd at=300n
 let per_pct = (vd_b - vd_a)/7
 let per_pct_mv = per_pct*1000
 echo "detector_mv_per_pct = $&per_pct_mv"
-set per_pct = "$&per_pct"
 
-* code step at the balanced tone
-alterparam ramp = 0
-alterparam step = 1
-reset
-save xsp.dip xsp.din xsp.dop xsp.don
-* 40 ps steps here too: at tt with nominal devices, step_peak_pct moved by 1.3%
-* of its value against 20 ps and step_recover_ns not at all
-tran 40p 120n
-let vd = v(xsp.dop) - v(xsp.dip) + v(xsp.don) - v(xsp.din)
+* code step 7% below the balance
 meas tran vd_0 avg vd from=40n to=60n
-let excess_v = abs(vd - vd_0) - abs($per_pct)
+let excess_v = abs(vd - vd_0) - abs(per_pct)
 meas tran excess_max max excess_v from=60n to=120n
 let recover = 0
 if excess_max > 0
@@ -156,7 +146,10 @@ if excess_max > 0
   let recover = (t_last - 60n)*1e9
 end
 echo "step_recover_ns = $&recover"
-let step_peak = (excess_max + abs($per_pct))/abs($per_pct)
+let step_peak = (excess_max + abs(per_pct))/abs(per_pct)
 echo "step_peak_pct = $&step_peak"
+
+* run time for the CI time table
+rusage totalcputime
 .endc
 .end
