@@ -16,7 +16,7 @@ include doc/plots.mk
 include doc/tone.mk
 
 .DELETE_ON_ERROR:
-.PHONY: all netlist cosim calibrate test pytest signoff clean layout layout-picture crossings
+.PHONY: all netlist cosim calibrate test pytest signoff clean layout layout-picture crossings cpu-table
 
 all: netlist cosim layout
 
@@ -41,6 +41,10 @@ pytest:
 
 test: all pytest
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+# each bench's run time in the last signoff runs, from the rusage line that ends every deck
+cpu-table:
+	python3 -m kinline.cputime $(BUILD)/signoff
 
 clean:
 	rm -rf $(BUILD)

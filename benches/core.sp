@@ -61,5 +61,8 @@ foreach range 0 1
     destroy
   end
 end
+
+* run time for the CI time table
+rusage totalcputime
 .endc
 .end

@@ -159,5 +159,8 @@ while code < 16
   destroy all
   let code = code + 1
 end
+
+* run time for the CI time table
+rusage totalcputime
 .endc
 .end

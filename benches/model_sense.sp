@@ -56,5 +56,8 @@ ac lin 200 0.1e9 20e9
 let y_in = -i(vin)/v(pin)
 let y_out = -i(vout)/v(pout)
 wrdata sense_range{$range}.dat y_in y_out
+
+* run time for the CI time table
+rusage totalcputime
 .endc
 .end

@@ -25,5 +25,8 @@ let total = -(icc*vanalog + iddl*vlogic)*1000
 let vcc_ma = -icc*1000
 echo "vcc_ma = $&vcc_ma"
 echo "total_mw = $&total"
+
+* run time for the CI time table
+rusage totalcputime
 .endc
 .end

@@ -57,5 +57,8 @@ let delta_min = vecmin(deltas)
 let delta_max = vecmax(deltas)
 echo "delta_min_db = $&delta_min"
 echo "delta_max_db = $&delta_max"
+
+* run time for the CI time table
+rusage totalcputime
 .endc
 .end

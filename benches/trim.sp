@@ -60,5 +60,8 @@ echo "span_up_db = $&span_up"
 echo "span_down_db = $&span_down"
 echo "step_max_db = $&step_max"
 echo "gm_re_mid = $&gm_re"
+
+* run time for the CI time table
+rusage totalcputime
 .endc
 .end
