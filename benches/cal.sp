@@ -144,7 +144,7 @@ echo "cycles = $&cycles"
 echo "cell_vce_max_v = $&cell_vce_max"
 echo "cell_vbc_max_v = $&cell_vbc_max"
 
-* run time for the CI time table
-rusage totalcputime
+* cpu time for the CI time table
+shell python3 $ROOT/kinline/cputime.py --ngspice
 .endc
 .end

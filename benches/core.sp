@@ -62,7 +62,7 @@ foreach range 0 1
   end
 end
 
-* run time for the CI time table
-rusage totalcputime
+* cpu time for the CI time table
+shell python3 $ROOT/kinline/cputime.py --ngspice
 .endc
 .end

@@ -149,7 +149,7 @@ echo "step_recover_ns = $&recover"
 let step_peak = (excess_max + abs(per_pct))/abs(per_pct)
 echo "step_peak_pct = $&step_peak"
 
-* run time for the CI time table
-rusage totalcputime
+* cpu time for the CI time table
+shell python3 $ROOT/kinline/cputime.py --ngspice
 .endc
 .end

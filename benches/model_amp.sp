@@ -44,7 +44,7 @@ while code < 16
   let code = code + 1
 end
 
-* run time for the CI time table
-rusage totalcputime
+* cpu time for the CI time table
+shell python3 $ROOT/kinline/cputime.py --ngspice
 .endc
 .end

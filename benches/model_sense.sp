@@ -57,7 +57,7 @@ let y_in = -i(vin)/v(pin)
 let y_out = -i(vout)/v(pout)
 wrdata sense_range{$range}.dat y_in y_out
 
-* run time for the CI time table
-rusage totalcputime
+* cpu time for the CI time table
+shell python3 $ROOT/kinline/cputime.py --ngspice
 .endc
 .end

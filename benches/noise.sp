@@ -30,7 +30,7 @@ let added_psd = inoise_spectrum^2 - source[0]
 let nf = 10*log10(1 + added_psd/(4*1.380649e-23*290*50))
 echo "nf_db = $&nf"
 
-* run time for the CI time table
-rusage totalcputime
+* cpu time for the CI time table
+shell python3 $ROOT/kinline/cputime.py --ngspice
 .endc
 .end

@@ -26,7 +26,7 @@ let vcc_ma = -icc*1000
 echo "vcc_ma = $&vcc_ma"
 echo "total_mw = $&total"
 
-* run time for the CI time table
-rusage totalcputime
+* cpu time for the CI time table
+shell python3 $ROOT/kinline/cputime.py --ngspice
 .endc
 .end

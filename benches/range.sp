@@ -58,7 +58,7 @@ let delta_max = vecmax(deltas)
 echo "delta_min_db = $&delta_min"
 echo "delta_max_db = $&delta_max"
 
-* run time for the CI time table
-rusage totalcputime
+* cpu time for the CI time table
+shell python3 $ROOT/kinline/cputime.py --ngspice
 .endc
 .end

@@ -61,7 +61,7 @@ echo "span_down_db = $&span_down"
 echo "step_max_db = $&step_max"
 echo "gm_re_mid = $&gm_re"
 
-* run time for the CI time table
-rusage totalcputime
+* cpu time for the CI time table
+shell python3 $ROOT/kinline/cputime.py --ngspice
 .endc
 .end

@@ -41,7 +41,8 @@ Rload load 0 50
 set num_threads=1
 option method=gear reltol=1e-4
 * steps of at most 100 ps: the truncation error control resolves the code
-* step's edges, and steps held at 20 ps gave the same overshoot within 0.01%
+* step's edges, and steps held at 20 ps gave the same overshoot within 0.03%
+* and settling within 0.01 ns at the four corners
 tran 20p 0.9u 0 100p
 
 * bias device stress after the supplies are valid
@@ -112,7 +113,7 @@ echo "voff_v = $&voff_v"
 echo "vsw_v = $&vsw_v"
 echo "dac_x_min_v = $&dac_x_min_v"
 
-* run time for the CI time table
-rusage totalcputime
+* cpu time for the CI time table
+shell python3 $ROOT/kinline/cputime.py --ngspice
 .endc
 .end

@@ -1,16 +1,40 @@
-"""Run time of each bench in a finished signoff run, from the 'rusage totalcputime' line of its ngspice logs."""
+"""CPU time of each bench in a finished signoff run, from the line that ends every deck's ngspice log.
+
+Each deck ends with `shell python3 $ROOT/kinline/cputime.py --ngspice`, which prints the CPU time of the
+ngspice above it. ngspice's own rusage gives elapsed time only, which exceeds the CPU time while the
+runs of a CI run wait for cores.
+"""
 
 import argparse
+import os
 import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
-LINE = re.compile(r"^Total elapsed time \(seconds\) = (\S+)", re.M)
+LINE = re.compile(r"^ngspice CPU time \(seconds\) = (\S+)", re.M)
+
+
+def stat_fields(text):
+    """Name, parent pid and user plus system clock ticks of one /proc/PID/stat line."""
+    name = text[text.index("(") + 1:text.rindex(")")]
+    fields = text[text.rindex(")") + 2:].split()
+    return name, int(fields[1]), int(fields[11]) + int(fields[12])
+
+
+def ngspice_seconds(pid=None):
+    """CPU seconds so far of the nearest ngspice among this process's ancestors."""
+    pid = os.getppid() if pid is None else pid
+    while pid > 1:
+        name, parent, ticks = stat_fields(Path(f"/proc/{pid}/stat").read_text())
+        if name == "ngspice":
+            return ticks / os.sysconf("SC_CLK_TCK")
+        pid = parent
+    raise SystemExit("no ngspice above this process")
 
 
 def seconds(text):
-    """Seconds of every timing line in one log; an unreadable number is an error, no line an empty list."""
+    """Seconds of every CPU time line in one log; an unreadable number is an error, no line an empty list."""
     found = []
     for value in LINE.findall(text):
         try:
@@ -63,8 +87,14 @@ def render(table):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("root", type=Path, help="signoff's output folder, build/signoff")
+    parser.add_argument("root", type=Path, nargs="?", help="signoff's output folder, build/signoff")
+    parser.add_argument("--ngspice", action="store_true", help="print the CPU time of the calling ngspice")
     args = parser.parse_args(argv)
+    if args.ngspice:
+        print(f"ngspice CPU time (seconds) = {ngspice_seconds():.2f}")
+        return
+    if args.root is None:
+        parser.error("give signoff's output folder")
     if not args.root.is_dir():
         sys.exit(f"no signoff output in {args.root}")
     table, untimed = collect(args.root)

@@ -229,7 +229,7 @@ def analyse(folder, range_name, kelvin):
 
 
 def run_deck(deck, folder, range_value, log):
-    command = ["ngspice", "-b", "-D", f"range={range_value}", str(ROOT / "benches" / deck)]
+    command = ["ngspice", "-b", "-D", f"range={range_value}", "-D", f"ROOT={ROOT}", str(ROOT / "benches" / deck)]
     with open(log, "w") as handle:
         status = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT).returncode
     text = Path(log).read_text(errors="replace")

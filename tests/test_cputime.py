@@ -1,3 +1,6 @@
+import subprocess
+from pathlib import Path
+
 import pytest
 
 from kinline import cputime
@@ -12,7 +15,7 @@ def run(root, relative, text, name="run.log"):
 
 
 def timed(value):
-    return f"gain_db = 9.9\nTotal elapsed time (seconds) = {value} \n"
+    return f"gain_db = 9.9\nngspice CPU time (seconds) = {value}\n"
 
 
 def test_runs_grouped_by_bench_and_fault(tmp_path):
@@ -55,7 +58,7 @@ def test_run_without_time_is_listed(tmp_path):
 
 
 def test_garbled_time_fails(tmp_path):
-    run(tmp_path, "kinline/spec/cal/tt", "Total elapsed time (seconds) = 1.2.3 \n")
+    run(tmp_path, "kinline/spec/cal/tt", "ngspice CPU time (seconds) = 1.2.3\n")
     with pytest.raises(ValueError):
         cputime.collect(tmp_path)
 
@@ -64,3 +67,24 @@ def test_nothing_timed_fails(tmp_path):
     run(tmp_path, "kinline/spec/cal/tt", "no time here\n")
     with pytest.raises(SystemExit):
         cputime.main([str(tmp_path)])
+
+
+def test_stat_line_with_spaces_in_the_name():
+    line = "4242 (ng spice) S 17 4242 17 0 -1 4194304 900 0 0 0 250 31 0 0 20 0 1 0 99 1000 50"
+    assert cputime.stat_fields(line) == ("ng spice", 17, 281)
+
+
+def test_ngspice_prints_its_own_time(tmp_path):
+    root = Path(__file__).resolve().parent.parent
+    deck = tmp_path / "deck.sp"
+    deck.write_text("rc\nV1 in 0 sin(0 1 1e9)\nR1 in out 50\nC1 out 0 1p\n.control\ntran 1p 20n\n"
+                    "shell python3 $ROOT/kinline/cputime.py --ngspice\n.endc\n.end\n")
+    done = subprocess.run(["ngspice", "-b", "-D", f"ROOT={root}", str(deck)], cwd=tmp_path,
+                          capture_output=True, text=True, timeout=60)
+    found = cputime.seconds(done.stdout)
+    assert len(found) == 1 and 0 < found[0] < 30
+
+
+def test_no_ngspice_above_fails():
+    with pytest.raises(SystemExit):
+        cputime.ngspice_seconds()
