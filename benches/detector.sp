@@ -63,9 +63,9 @@ save cmp vddl xsp.lp xsp.ln xsp.dip xsp.din xsp.dop xsp.don vcc
 + xsp.aip xsp.ain xsp.aop xsp.aon xsp.xai.b1 xsp.xai.b2 xsp.xai.e1 xsp.xai.e2 xsp.xao.b1 xsp.xao.b2 xsp.xao.e1 xsp.xao.e2
 + xsp.xdip.b xsp.xdin.b xsp.xdop.b xsp.xdon.b xsp.xdip.hold xsp.xdin.hold xsp.xdop.hold xsp.xdon.hold
 + xsp.xpre.xp xsp.xpre.xn xsp.xpre.ta xsp.xpre.tb xsp.xpre.fp xsp.xpre.fn xsp.xpre.cp xsp.xpre.cn
-* 80 ps steps: over the 30 mismatch samples at tt, 20 gave the error_pct of
-* 40 ps steps to 0.002% and 10 moved by one clock decision (0.25%), for 44%
-* less CPU time a sample
+* 80 ps steps: over the 30 mismatch samples at tt, 21 gave the error_pct of
+* 40 ps steps with the code step in a transient of its own to 0.002%, and 9
+* moved by one clock decision (0.25%), for 44% less CPU time a sample
 tran 80p 680n
 meas tran vdl_v find v(vddl) at=50n
 let vth = 0.5*vdl_v

@@ -10,19 +10,19 @@
      - limit
      - bench
    * - calibrated gain at the 1 GHz, 50 mV tone (dB)
-     - 9.9573
-     - 10.322
-     - 9.999
-     - 10.417
-     - 9.7997 to 10.37
+     - 10.026
+     - 10.32
+     - 10.095
+     - 10.43
+     - 9.7973 to 10.474
      - 9 to 11
      - cal
    * - gain before trim, code 1000 (dB)
-     - 9.9567
-     - 9.5474
-     - 9.138
-     - 10.864
-     - 9.1213 to 10.953
+     - 10.023
+     - 9.5438
+     - 9.2178
+     - 10.88
+     - 9.2223 to 10.948
      - 8.8 to 11.2
      - cal
    * - code after calibration
@@ -162,26 +162,26 @@
      - 2 or less
      - sparam
    * - vbb overshoot, code steps 0111 to 1000 and 1000 to 0100 (%)
-     - 6.6494
-     - 6.4673
-     - 6.9661
-     - 5.726
-     - 5.882 to 6.866
+     - 6.6581
+     - 6.4897
+     - 6.9892
+     - 5.7416
+     - 5.8976 to 6.8832
      - 10 or less
      - vbb
    * - in-pin settling to 10% of a code step (ns)
-     - 36.031
-     - 38.859
-     - 37.682
-     - 34.508
-     - 32.999 to 39.463
+     - 36.032
+     - 38.865
+     - 37.684
+     - 34.514
+     - 33.001 to 39.472
      -
      - vbb
    * - sense path error at the 50 mV tone, nominal devices (%)
-     - 0.31213
-     - -0.26904
-     - -0.30976
-     - 1.6684
+     - 0.55619
+     - -0.27201
+     - -0.30993
+     - 1.4208
      - not run
      - -4 to 4
      - detector
@@ -203,18 +203,18 @@
      - power
    * - largest V_CE of the gain cells over calibration (V)
      - 1.4538
-     - 1.4917
+     - 1.4918
      - 1.3681
      - 1.5512
-     - 1.3564 to 1.5501
+     - 1.3564 to 1.5502
      - 1.6 or less (stretch)
      - cal
    * - largest forward V_BC of the gain cells over calibration (V)
-     - 0.039924
-     - 0.17816
-     - 0.040938
-     - 0.038817
-     - 0.038175 to 0.041405
+     - 0.039846
+     - 0.17809
+     - 0.040906
+     - 0.038705
+     - 0.038128 to 0.041309
      - 0.3 or less (stretch)
      - cal
    * - model against transistors, S21 at 1 GHz, worst of 16 codes (dB)
@@ -258,4 +258,4 @@
      -
      - model
 
-Written by doc/characteristics.py from the signoff run folders of revision 3d18b8b, and for the crossings column (least to most over the four) from doc/crossings_results.rst, `make crossings` at revision 52f83953b4.
+Written by doc/characteristics.py from the signoff run folders of revision 1075d86, and for the crossings column (least to most over the four) from doc/crossings_results.rst, `make crossings` at revision 1075d86492.

@@ -17,12 +17,12 @@ fast_mos_slow_passives runs at 2.625 V, 1.32 V and -40 C. Cold bcs bipolars at t
 Benches run
 -----------
 
-trim, range, sparam, vbb and cal are run at every crossing, with gain_core extracted from its layout as in CI. The cal bench took 6.5 to 8.3 CPU-min a run in the last run.
+trim, range, sparam, vbb and cal are run at every crossing, with gain_core extracted from its layout as in CI. The cal bench took 2.9 to 3.1 CPU-min a run in the last run, with three runs at a time beside four others on the machine.
 
 Open after the last run
 -----------------------
 
-Nothing is open. At revision 52f83953b4 every row that the trim, range, sparam, vbb and cal benches print is met at the four crossings, the project's rows flatness, no_peaking and bandwidth_margin among them. The calibration ends within 9.80 to 10.37 dB in 28 cycles, and the gain before trim lies within 9.12 to 10.95 dB (results below). The model and flow benches have not been run at the crossings.
+Nothing is open. At revision 1075d86492 every row that the trim, range, sparam, vbb and cal benches print is met at the four crossings, the project's rows flatness, no_peaking and bandwidth_margin among them. The calibration ends within 9.80 to 10.47 dB in 28 cycles, and the gain before trim lies within 9.22 to 10.95 dB (results below). The cal bench's charge tolerance changed at revision 2c24f64, and the run of revision 52f83953b4 before it read the calibrated gain 0.09 to 0.10 dB lower at three of the crossings (design notes, "Calibration gain set by the solver's rejected steps"). The model and flow benches have not been run at the crossings.
 
 Earlier runs missed two rows, each mended since.
 

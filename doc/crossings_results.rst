@@ -1,4 +1,4 @@
-These results were written by ``make crossings`` on revision 52f83953b4. Every figure comes from the extracted gain core with the other blocks as schematics, simulated by ``signoff sim`` at the crossing named in its column, and met or missed is signoff's own verdict on the specification's row for that figure.
+These results were written by ``make crossings`` on revision 1075d86492. Every figure comes from the extracted gain core with the other blocks as schematics, simulated by ``signoff sim`` at the crossing named in its column, and met or missed is signoff's own verdict on the specification's row for that figure.
 
 Settings
 ~~~~~~~~
@@ -61,22 +61,22 @@ Runs
    * - cal
      - fast_hot_low
      - 0
-     - 6.7
+     - 3.1
      - every row met
    * - cal
      - fast_hot_high
      - 0
-     - 6.8
+     - 2.9
      - every row met
    * - cal
      - slow_mos_fast_passives
      - 0
-     - 6.5
+     - 3.1
      - every row met
    * - cal
      - fast_mos_slow_passives
      - 0
-     - 8.3
+     - 3.1
      - every row met
    * - trim
      - fast_hot_low
@@ -96,17 +96,17 @@ Runs
    * - trim
      - fast_mos_slow_passives
      - 0
-     - 0.5
+     - 0.6
      - every row met
    * - range
      - fast_hot_low
      - 0
-     - 0.2
+     - 0.3
      - every row met
    * - range
      - fast_hot_high
      - 0
-     - 0.2
+     - 0.3
      - every row met
    * - range
      - slow_mos_fast_passives
@@ -116,12 +116,12 @@ Runs
    * - range
      - fast_mos_slow_passives
      - 0
-     - 0.2
+     - 0.3
      - every row met
    * - sparam
      - fast_hot_low
      - 0
-     - 0.1
+     - 0.2
      - every row met
    * - sparam
      - fast_hot_high
@@ -141,22 +141,22 @@ Runs
    * - vbb
      - fast_hot_low
      - 0
-     - 1.2
+     - 0.3
      - every row met
    * - vbb
      - fast_hot_high
      - 0
-     - 1.2
+     - 0.3
      - every row met
    * - vbb
      - slow_mos_fast_passives
      - 0
-     - 1.3
+     - 0.3
      - every row met
    * - vbb
      - fast_mos_slow_passives
      - 0
-     - 1.2
+     - 0.3
      - every row met
 
 Figures
@@ -175,66 +175,66 @@ Figures
      - row
    * - cal
      - pre_out_s
-     - -3.4144e-09
-     - -3.4636e-09
-     - -2.9331e-09
-     - -3.8684e-09
+     - -3.4324e-09
+     - -3.4841e-09
+     - -2.9513e-09
+     - -3.8693e-09
      -
      -
    * - cal
      - pre_out_c
-     - 4.7084e-10
-     - 4.7799e-10
-     - 4.6082e-10
-     - 6.0818e-10
+     - 4.714e-10
+     - 4.7901e-10
+     - 4.6078e-10
+     - 6.09e-10
      -
      -
    * - cal
      - pre_in_s
-     - 1.0474e-09
-     - 1.0471e-09
-     - 1.0388e-09
-     - 1.1096e-09
+     - 1.0423e-09
+     - 1.0417e-09
+     - 1.0331e-09
+     - 1.1105e-09
      -
      -
    * - cal
      - pre_in_c
-     - 1.047e-11
-     - 1.0007e-11
-     - 2.629e-12
-     - -2.5168e-12
+     - 9.5438e-12
+     - 9.2634e-12
+     - 1.584e-12
+     - -3.9162e-12
      -
      -
    * - cal
      - end_out_s
-     - -3.317e-09
-     - -3.3653e-09
-     - -3.3831e-09
-     - -3.3878e-09
+     - -3.3342e-09
+     - -3.3843e-09
+     - -3.4026e-09
+     - -3.3891e-09
      -
      -
    * - cal
      - end_out_c
-     - 4.5775e-10
-     - 4.6532e-10
-     - 5.2821e-10
-     - 5.3629e-10
+     - 4.5828e-10
+     - 4.6562e-10
+     - 5.2831e-10
+     - 5.3681e-10
      -
      -
    * - cal
      - end_in_s
-     - 1.0473e-09
-     - 1.0468e-09
-     - 1.0376e-09
-     - 1.11e-09
+     - 1.0424e-09
+     - 1.0418e-09
+     - 1.0311e-09
+     - 1.1107e-09
      -
      -
    * - cal
      - end_in_c
-     - 1.0557e-11
-     - 1.0321e-11
-     - 2.1325e-12
-     - -2.1914e-12
+     - 9.6797e-12
+     - 9.3954e-12
+     - 8.9251e-13
+     - -3.4964e-12
      -
      -
    * - cal
@@ -271,34 +271,34 @@ Figures
      -
    * - cal
      - done_time
+     - 6.2515e-07
      - 6.2513e-07
-     - 6.2511e-07
-     - 6.2516e-07
-     - 6.2511e-07
+     - 6.2517e-07
+     - 6.2513e-07
      -
      -
    * - cal
      - vin_peak_v
-     - 0.05237
-     - 0.052341
-     - 0.051878
-     - 0.055498
+     - 0.052123
+     - 0.052093
+     - 0.051555
+     - 0.055536
      -
      -
    * - cal
      - gain_pretrim_db
-     - 10.345 (met)
-     - 10.472 (met)
-     - 9.1213 (met)
-     - 10.953 (met)
+     - 10.433 (met)
+     - 10.568 (met)
+     - 9.2223 (met)
+     - 10.948 (met)
      - 8.8 to 11.2 dB
      - untrimmed_gain
    * - cal
      - gain_db
-     - 10.095 (met)
-     - 10.225 (met)
-     - 10.37 (met)
-     - 9.7997 (met)
+     - 10.18 (met)
+     - 10.315 (met)
+     - 10.474 (met)
+     - 9.7973 (met)
      - 9 to 11 dB
      - cal_gain_tt, cal_gain
    * - cal
@@ -322,15 +322,15 @@ Figures
      - 1.3564 (met)
      - 1.5304 (met)
      - 1.3694 (met)
-     - 1.5501 (met)
+     - 1.5502 (met)
      - 1.6 V or less
      - cal_cell_vce
    * - cal
      - cell_vbc_max_v
-     - 0.038288 (met)
-     - 0.038175 (met)
-     - 0.0383 (met)
-     - 0.041405 (met)
+     - 0.038208 (met)
+     - 0.038128 (met)
+     - 0.038267 (met)
+     - 0.041309 (met)
      - 0.3 V or less
      - cal_cell_vbc
    * - cal
@@ -346,7 +346,7 @@ Figures
      - 0.0021 (met)
      - 0.0021 (met)
      - 0.0025 (met)
-     - 0.0738 (met)
+     - 0.0755 (met)
      - 0.3 V or less
      - cal_vbc
    * - trim
@@ -495,50 +495,50 @@ Figures
      - no_peaking
    * - vbb
      - vce_rep_max
-     - 1.0493
-     - 1.0425
-     - 1.1053
-     - 1.4075
+     - 1.0499
+     - 1.0431
+     - 1.1059
+     - 1.4079
      -
      -
    * - vbb
      - vce_hlp_max
-     - 1.2774
-     - 1.5267
+     - 1.2775
+     - 1.5268
      - 1.2484
-     - 1.3937
+     - 1.3938
      -
      -
    * - vbb
      - vbc_rep_max
-     - -0.19229
-     - -0.18728
-     - -0.23364
-     - -0.46492
+     - -0.19233
+     - -0.18734
+     - -0.23367
+     - -0.46493
      -
      -
    * - vbb
      - vbc_hlp_max
-     - -0.43359
-     - -0.68443
-     - -0.38209
-     - -0.46929
+     - -0.43357
+     - -0.68441
+     - -0.38208
+     - -0.46927
      -
      -
    * - vbb
      - x0_min
-     - 0.5758
-     - 0.59153
-     - 0.47624
-     - 0.77571
+     - 0.58135
+     - 0.59851
+     - 0.47627
+     - 0.7772
      -
      -
    * - vbb
      - x3_min
-     - 0.48798
-     - 0.51912
-     - 0.38118
-     - 0.73218
+     - 0.49066
+     - 0.52141
+     - 0.38033
+     - 0.73206
      -
      -
    * - vbb
@@ -615,10 +615,10 @@ Figures
      -
    * - vbb
      - t_up
-     - 4.8372e-07
+     - 4.8373e-07
      - 4.8363e-07
      - 4.83e-07
-     - 4.8946e-07
+     - 4.8947e-07
      -
      -
    * - vbb
@@ -631,9 +631,9 @@ Figures
      -
    * - vbb
      - u_up
-     - 4.5285e-07
-     - 4.5271e-07
-     - 4.5339e-07
+     - 4.5284e-07
+     - 4.527e-07
+     - 4.5338e-07
      - 4.5323e-07
      -
      -
@@ -642,31 +642,31 @@ Figures
      - 6.7716e-07
      - 6.7713e-07
      - 6.7751e-07
-     - 6.7733e-07
+     - 6.7732e-07
      -
      -
    * - vbb
      - overshoot_pct
-     - 6.866 (met)
-     - 6.6825 (met)
-     - 6.6862 (met)
-     - 5.882 (met)
+     - 6.8832 (met)
+     - 6.6997 (met)
+     - 6.7022 (met)
+     - 5.8976 (met)
      - 10 % or less
      - vbb_overshoot
    * - vbb
      - settle_ns
-     - 33.723
-     - 33.632
-     - 32.999
-     - 39.463
+     - 33.727
+     - 33.635
+     - 33.001
+     - 39.472
      -
      -
    * - vbb
      - vbb_settle_ns
-     - 2.8504
-     - 2.7119
-     - 3.3871
-     - 3.2291
+     - 2.8444
+     - 2.7048
+     - 3.3842
+     - 3.2276
      -
      -
    * - vbb
@@ -696,17 +696,17 @@ Figures
    * - vbb
      - vce_max_v
      - 1.2774 (met)
-     - 1.5267 (met)
+     - 1.5268 (met)
      - 1.2484 (met)
-     - 1.4075 (met)
+     - 1.4079 (met)
      - 1.6 V or less
      - vbb_vce
    * - vbb
      - vbc_max_v
-     - -0.19229 (met)
-     - -0.18728 (met)
-     - -0.23364 (met)
-     - -0.46492 (met)
+     - -0.19233 (met)
+     - -0.18734 (met)
+     - -0.23367 (met)
+     - -0.46493 (met)
      - 0.3 V or less
      - vbb_vbc
    * - vbb
@@ -735,10 +735,10 @@ Figures
      -
    * - vbb
      - dac_x_min_v
-     - 0.48798
-     - 0.51912
-     - 0.38118
-     - 0.73218
+     - 0.49066
+     - 0.52141
+     - 0.38033
+     - 0.73206
      -
      -
 

@@ -116,7 +116,9 @@ The search trims against whatever tone is present at in during its 28 cycles, an
 Characteristics
 ---------------
 
-Every figure in this section comes from one run of `signoff run signoff/kinline.toml` and `signoff run signoff/core.toml` in `bash .ci/run` on a clean clone of revision 3d18b8b, with gain_core (the four gain cells and their bias mirror) extracted from its layout (capacitance only) and every other block simulated from its schematic. Corners: tt (2.5 V, 1.2 V, 27 C), slow_cold (ss, wcs, 2.375 V, 1.08 V, -40 C), slow_hot (ss, wcs, 2.375 V, 1.08 V, 85 C), fast_cold (ff, bcs, 2.625 V, 1.32 V, -40 C). The crossings column gives the least and most over the four crossings of the page "Crossings of the operating ranges" (fast and hot at each end of the supply, slow transistors against fast passives and the reverse), run once outside CI at revision 52f83953b4, whose circuits are those of this one. Total power is specified and run at tt alone.
+Every figure in this section comes from one run of `signoff run signoff/kinline.toml` and `signoff run signoff/core.toml` in `bash .ci/run` on a clean clone of revision 1075d86, with gain_core (the four gain cells and their bias mirror) extracted from its layout (capacitance only) and every other block simulated from its schematic. Corners: tt (2.5 V, 1.2 V, 27 C), slow_cold (ss, wcs, 2.375 V, 1.08 V, -40 C), slow_hot (ss, wcs, 2.375 V, 1.08 V, 85 C), fast_cold (ff, bcs, 2.625 V, 1.32 V, -40 C). The crossings column gives the least and most over the four crossings of the page "Crossings of the operating ranges" (fast and hot at each end of the supply, slow transistors against fast passives and the reverse), run once outside CI at the same revision. Total power is specified and run at tt alone.
+
+The calibration figures read 0.07 dB higher at tt and 0.10 dB higher at slow_hot than in runs before revision 2c24f64, whose calibration transient carried a numerical error from the solver's rejected steps. The figures here agree within 0.002 dB with the same transient at 10 ps steps (design notes).
 
 .. include:: characteristics.rst
 
@@ -130,7 +132,7 @@ Model
 
 kinline/model.py computes the amplifier from the synthetic-line equations. Each section of the base line is a coil with its series loss and a shunt of the coil ends and the cell's Y11, each section of the collector line the same with the cell's Y22, and both are chains of constant-k T-sections whose image impedances and propagation follow from those elements. The forward gain is the sum over the four cells of the cell's Y21 times the base-line voltage at its tap times the collector-line transfer from that tap, into the measured terminations, the bench's ports and the sense path's load on both pins. The cell's Y-parameters come from a bench of one cell inside the extracted core at each of the 16 codes, at the same corner and in the same run.
 
-The model bench compares the model's S21 at 1 GHz with a simulation of the whole amplifier at each of the 16 codes in the high range: the worst difference is 0.113 dB at tt, 0.095 dB at slow_cold, 0.254 dB at slow_hot and 0.047 dB at fast_cold (same run; limit 0.5 dB). `make model-sweep` runs the same bench in both ranges (doc/model_sweep.csv, revision 593aa35b45, whose circuits are those of 3d18b8b): in the low range the difference is 0.16 dB or less at every corner. The model's noise figure at 10 GHz counts the two terminations and each cell's collector noise with its base on 25 ohm, and leaves out the coils' loss. It reads 0.37 to 0.46 dB below the noise bench's .noise of the whole amplifier at the four corners (4.20 against 4.65 dB at tt, 4.94 against 5.39 dB at slow_hot, same run). The noise bench includes the coils' loss and the sense path, which the model leaves out.
+The model bench compares the model's S21 at 1 GHz with a simulation of the whole amplifier at each of the 16 codes in the high range: the worst difference is 0.113 dB at tt, 0.095 dB at slow_cold, 0.254 dB at slow_hot and 0.047 dB at fast_cold (same run; limit 0.5 dB). `make model-sweep` runs the same bench in both ranges (doc/model_sweep.csv, revision 593aa35b45, whose circuits and model decks are those of 1075d86 apart from the line that prints each deck's CPU time): in the low range the difference is 0.16 dB or less at every corner. The model's noise figure at 10 GHz counts the two terminations and each cell's collector noise with its base on 25 ohm, and leaves out the coils' loss. It reads 0.37 to 0.46 dB below the noise bench's .noise of the whole amplifier at the four corners (4.20 against 4.65 dB at tt, 4.94 against 5.39 dB at slow_hot, same run). The noise bench includes the coils' loss and the sense path, which the model leaves out.
 
 Controller
 ~~~~~~~~~~

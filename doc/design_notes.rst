@@ -187,3 +187,116 @@ S-parameter sweep short of 67 GHz
 ---------------------------------
 
 The no_peaking row takes the largest rise of abs(S21) up to 67 GHz, and kinline.sparam now refuses a file that stops below 67 GHz. The sparam and core benches swept `sp dec 40 0.1e9 70e9`, whose last point on the 40-a-decade grid is 66.8 GHz, so the first `make test` after the change failed core_bandwidth with no value at any corner. Both benches now sweep to 71 GHz, which ends at 70.8 GHz for one point more.
+
+Calibration gain set by the solver's rejected steps
+---------------------------------------------------
+
+While the calibration transient was being made cheaper, the gain at the tone moved by up to 0.2 dB between runs that differed only in solver settings, and it stayed put in time within each run (gain_pretrim_db and gain_db at the same code agree within 0.005 dB). The runs fell into two groups. Those in which ngspice rejected many steps scattered, and those with no rejected step agreed with each other whatever the step size and tolerance. Hand-edited copies of the cal deck at tt (revision 34c5827, extracted core) gave the gain before trim as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 15 20
+
+   * - settings
+     - accepted steps
+     - rejected steps
+     - gain before trim
+   * - as landed: reltol 1e-4, chgtol 1e-14, at most 25 ps
+     - 66,352
+     - 24,347
+     - 9.957 dB
+   * - as landed, 5 ps, to 345 ns
+     - 70,207
+     - 1,007
+     - 10.024 dB
+   * - reltol 1e-3
+     - 33,445
+     - 4,426
+     - 10.115 dB
+   * - chgtol 1e-12
+     - 31,607
+     - 2,002
+     - 10.172 dB
+   * - controller outputs as sources, no event instance, to 345 ns
+     - 16,591
+     - 2,766
+     - 10.143 dB
+   * - chgtol 1e-11, at most 25 ps
+     - 30,094
+     - 0
+     - 10.023 dB
+   * - chgtol 1e-11, abstol 1e-10, 10 ps
+     - 73,963
+     - 0
+     - 10.024 dB
+   * - chgtol 1e-11, 5 ps
+     - 84,510
+     - 4
+     - 10.023 dB
+   * - chgtol 1e-11, 5 ps, reltol 1e-5
+     - 84,511
+     - 5
+     - 10.023 dB
+   * - reltol 1e-3, 10 ps
+     - 74,274
+     - 447
+     - 10.025 dB
+
+The 5 ps runs ended at 490 ns with a time step too small on the vddl branch, so their counts stop there. An RC driven by a 1 GHz sine shows the rejections alone: with one idle d_pulldown in the deck it takes 7,814 steps and rejects 2,007, without it 6,013 and none, and trtol, reltol and the integration method change nothing while chgtol of 1e-11 removes them. The landed bench therefore read the gain 0.07 dB low at tt and 0.10 dB low at slow_hot. The cause inside ngspice was not found.
+
+The cal bench sets chgtol to 1e-11. With steps of at most 25 ps it rejects none, and against the same settings with 10 ps steps it agrees within 0.002 dB at every corner (same revision, four corners, runs of the deck as committed and of the 10 ps copy):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 26 26 16 20
+
+   * - corner
+     - gain before trim (dB), landed / now / 10 ps
+     - calibrated gain (dB), landed / now / 10 ps
+     - code, landed / now
+     - CPU time, landed / now
+   * - tt
+     - 9.957 / 10.023 / 10.024
+     - 9.957 / 10.026 / 10.027
+     - 8 / 8
+     - 416 / 146 s
+   * - slow_cold
+     - 9.547 / 9.544 / 9.545
+     - 10.322 / 10.320 / 10.322
+     - 12 / 12
+     - 475 / 171 s
+   * - slow_hot
+     - 9.138 / 9.218 / 9.219
+     - 9.999 / 10.095 / 10.096
+     - 12 / 12
+     - 391 / 146 s
+   * - fast_cold
+     - 10.865 / 10.880 / 10.881
+     - 10.417 / 10.430 / 10.431
+     - 6 / 6
+     - 469 / 166 s
+
+cycles stays 28 at every corner, and the largest V_CE and V_BC of the cells move by less than 1 mV. The gain figures move by more than 0.02 dB at tt and at slow_hot. That is the size of the landed bench's error, so the change was kept, and every calibration figure recorded before it carries that error, the tone sweep's and the crossings' among them. The CPU times are /usr/bin/time around single ``signoff sim`` runs with up to eight runs on the machine.
+
+Cuts of the calibration transient that were not kept
+-----------------------------------------------------
+
+Each was tried at tt on a hand-edited copy of the landed deck (revision 34c5827).
+
+- reltol of 1e-3: 57% less CPU time, gain 0.16 dB higher (table above).
+- The tone started at 250 ns instead of at the supply ramp: 14% less CPU time, gains within 0.004 dB, but the largest forward V_BC of the cells fell from 40 to 25 mV, because the largest comes while the tone is on during the bias's start-up.
+- The clock started at 295 ns: 3% less CPU time, gain before trim 0.49 dB lower.
+- reltol of 1e-3 before 290 ns and between 345 and 670 ns, with ``stop when`` and ``option reltol`` between the parts: ngspice keeps the tolerance that the analysis started with, so the run equalled the reltol 1e-3 run.
+- trtol of 20 and 40: results identical to the bit, because the rejected steps do not come from the truncation error check that trtol scales.
+
+Detector runs in one transient
+------------------------------
+
+Each detector run was a transient with steps of at most 40 ps over the balance ramp (620 ns) and a second one for the code step (120 ns), 45 to 56 CPU-s. The code step now comes first in the same transient, at 60 ns, 7% below the balance where the ramp starts, and the ramp follows from 120 ns, with steps of at most 80 ps. The runs of the two decks (revision 34c5827 against the deck as committed, the 30 mismatch samples at tt and the four corners) compare as follows.
+
+- In 21 of the 30 samples error_pct agrees within 0.002%, and in 9 one flip moved by one clock decision, 0.25% of error_pct. The worst sample (sample 20) reads 2.302% in both, and the 30 samples span -2.141 to 2.302% in both.
+- At the corners error_pct moved from 0.312 to 0.556% (tt), -0.269 to -0.272% (slow_cold), -0.310 to -0.310% (slow_hot) and 1.668 to 1.421% (fast_cold), one clock decision or less.
+- step_recover_ns stays 0 at every corner; step_peak_pct, now taken 7% below the balance, reads 0.17 to 0.59 against 0.29 to 0.57.
+- A run takes 24 to 33 CPU-s, 42 to 47% less; the 31 runs at tt took 862 CPU-s against 1,538.
+
+Steps of 80 ps alone, with the code step still in a second transient, saved 20 to 25%.

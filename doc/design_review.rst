@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of kinline-amp was reviewed against the specification before design work, by working concrete cases through it at the worst corner. Each finding below was fixed in the plan or in the circuits, or stays open for the reason given. Findings DR1 to DR11 come from that review, SR1 to SR4 from a second reading of the plan, D1 onward from simulations of the first circuits, DR12 to DR20 from a review of the drawn core and of the landed circuit, and DR21 to DR25 from a review of the signed-off circuit and of the work beyond the specification.
+The plan of kinline-amp was reviewed against the specification before design work, by working concrete cases through it at the worst corner. Each finding below was fixed in the plan or in the circuits, or stays open for the reason given. Findings DR1 to DR11 come from that review, SR1 to SR4 from a second reading of the plan, D1 onward from simulations of the first circuits, DR12 to DR20 from a review of the drawn core and of the landed circuit, DR21 to DR25 from a review of the signed-off circuit and of the work beyond the specification, and DR27 and DR32 from a review of the shaped response and of the CPU ceiling.
 
 .. list-table::
    :header-rows: 1
@@ -197,5 +197,15 @@ The plan of kinline-amp was reviewed against the specification before design wor
      - minor
      - The scatter was numerical: the model bench's 1 F port capacitors rounded every tap capacitance to about 0.2 fF. They are 1 mF now, and adjacent codes agree within 0.03 ps. The model also prints gd_var_amp_ps between the pins. The capacitors fill the dip in the amplifier's own delay near 1 GHz, so the variation with them is not always the larger one.
      - model bench, gd_var_ps and gd_var_amp_ps at every corner; tests of a known delay in tests/test_model.py
+   * - DR27
+     - CI had no room for a two-core machine of the slower kind: 67.3 CPU-min at revision d70990b, about 95 of CI's 120 minutes on two cores of a machine 2.8 times slower, before the planned additions.
+     - major
+     - The calibration transient sets chgtol to 1e-11, which removes the quarter of its steps that ngspice rejected and a numerical error of up to 0.1 dB in its gain with them (146 to 171 CPU-s a corner against 391 to 475). The detector run takes its code step in the ramp's transient and steps of at most 80 ps (28 CPU-s a sample against 50, every sample and corner within one clock decision). The vbb bench takes steps of at most 100 ps (15 CPU-s at tt against 68). Every deck prints its ngspice's CPU time, and CI prints the table. A clean clone of revision 1075d86 took 45.1 CPU-min and 457 s on 8 cores (design notes, README).
+     - CI time and the per-bench table in the README, from the clean-clone run
+   * - DR32
+     - The CPU ceiling did not add up: 80 CPU-min here is 224 on the slower machine, while the plan also kept a 200 CPU-min rule, and the planned additions could bring the sum to 110 to 150 CPU-min.
+     - major
+     - One ceiling, 75 CPU-min measured here on a clean clone and 40 minutes of wall time on two cores of this machine, stated once in the README. At revision 1075d86 CI takes 45.1 CPU-min, which leaves about 30 CPU-min for the low-power mode, the drawn sense path, the linearity model and the driver, each measured before it lands. TWO_CORE_ROW
+     - the README's per-bench table and the measured two-core run
 
 The 2.625 V, 85 C crossing (fast_hot_high) was run on the extracted core at revision 138d5a0fb1 and met every row that its benches print (crossings page). Not run yet: the latch alone under mismatch. A 10-sample scratch run of the latch gave 5.7 mV, above the 5 mV that the plan gives, and the 30-sample detector run includes the latch.

@@ -17,12 +17,12 @@ kinline-amp is a 0.1 to 18 GHz distributed gain stage for the receive path of an
 ```
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of revision 3d18b8b, with gain_core (the four gain cells and their bias mirror) extracted from its layout and every other block simulated from its schematic; the model's figures come from the same run, with its cell parameters taken from the extracted core. doc/datasheet.rst gives the same run's figures at all four corners, and signoff/kinline.limits.toml and signoff/core.limits.toml hold the specification's limits. Rows marked (project) are the project's own, beyond the specification, in signoff/kinline.toml, and gate like the specification's. The last lines of that run were `SIGNOFF PASS core` and `SIGNOFF PASS kinline`, with signoff/pending empty, and its four planted faults were each caught.
+Every figure below comes from one run of `bash .ci/run` on a clean clone of revision 1075d86, with gain_core (the four gain cells and their bias mirror) extracted from its layout and every other block simulated from its schematic; the model's figures come from the same run, with its cell parameters taken from the extracted core. doc/datasheet.rst gives the same run's figures at all four corners, and signoff/kinline.limits.toml and signoff/core.limits.toml hold the specification's limits. Rows marked (project) are the project's own, beyond the specification, in signoff/kinline.toml, and gate like the specification's. The last lines of that run were `SIGNOFF PASS core` and `SIGNOFF PASS kinline`, with signoff/pending empty, and its four planted faults were each caught.
 
 | figure | value at tt | worst corner | limit | bench |
 |---|---|---|---|---|
-| calibrated gain at the 1 GHz tone | 9.96 dB | 10.42 dB (fast_cold) | 9 to 11 dB | cal |
-| gain at the mid code before trim | 9.96 dB | 10.86 dB (fast_cold) | 8.8 to 11.2 dB | cal |
+| calibrated gain at the 1 GHz tone | 10.03 dB | 10.43 dB (fast_cold) | 9 to 11 dB | cal |
+| gain at the mid code before trim | 10.02 dB | 10.88 dB (fast_cold) | 8.8 to 11.2 dB | cal |
 | trim code after calibration | 8 | 12 (slow_cold), 12 (slow_hot), 6 (fast_cold) |  | cal |
 | cycles from reset release to done | 28 | 28 (tt) | 32 at most | cal |
 | 3-dB bandwidth, both ranges, codes 0 and 15 (bandwidth, bandwidth_margin) | 48.9 GHz | 34.5 GHz (slow_hot) | 18 GHz at least, 25 GHz at least (project) | sparam |
@@ -33,14 +33,14 @@ Every figure below comes from one run of `bash .ci/run` on a clean clone of revi
 | abs(S21) ripple, 0.1 to 18 GHz (flatness) | 0.58 dB | 1.74 dB (fast_cold) | 2 dB at most (project) | sparam |
 | largest rise above the 1 GHz value, to 67 GHz (no_peaking) | 0.48 dB | 1.89 dB (fast_cold) | 2 dB at most (project) | sparam |
 | total power, code 15, high range | 44.2 mW | tt only | 80 mW at most | power |
-| sense path error at the 50 mV tone, no mismatch | 0.31% | 1.67% (fast_cold) | within 4% | detector |
+| sense path error at the 50 mV tone, no mismatch | 0.56% | 1.42% (fast_cold) | within 4% | detector |
 | trim span above the mid code | 1.74 dB | 1.65 dB (slow_cold) | 1.5 dB at least | trim |
 | trim span below the mid code | 2.32 dB | 2.22 dB (slow_hot) | 1.5 dB at least | trim |
 | largest trim step | 0.310 dB | 0.324 dB (fast_cold) | 0.35 dB at most | trim |
 | gm (Re + re) at the mid code | 0.28 | 0.33 (slow_cold) | 1 at most | trim |
 | low range below high range, least, codes 0, 8, 15 | 5.73 dB | 5.66 dB (slow_hot) | 5.4 dB at least | range |
 | low range below high range, most, codes 0, 8, 15 | 5.85 dB | 5.89 dB (fast_cold) | 6.6 dB at most | range |
-| vbb overshoot on a code step | 6.65% | 6.97% (slow_hot) | 10% at most | vbb |
+| vbb overshoot on a code step | 6.66% | 6.99% (slow_hot) | 10% at most | vbb |
 | in-pin settling to 10% of a code step | 36.0 ns | 38.9 ns (slow_cold) |  | vbb |
 | noise figure at 10 GHz, estimated from .noise | 4.64 dB | 5.39 dB (slow_hot) | 7 dB (stretch) | noise |
 | largest V_CE of the gain cells over calibration | 1.45 V | 1.55 V (fast_cold) | 1.6 V (goal) | cal |
@@ -54,11 +54,13 @@ Every figure below comes from one run of `bash .ci/run` on a clean clone of revi
 
 The detector row of the specification is judged over a fixed-seed 30-sample mismatch run at tt: -2.14% to +2.30% over the 30 samples.
 
+The calibrated gain and the gain before trim read 0.07 dB higher at tt and 0.10 dB higher at slow_hot than in the runs before revision 2c24f64. Those runs carried a numerical error: with the controller's event-driven instance in the circuit, ngspice rejected about a quarter of the calibration's time steps at the default charge tolerance, and the gain then depended on the rejections. The cal bench now sets chgtol to 1e-11, rejects no step, and agrees within 0.002 dB at every corner with the same run at 10 ps steps (doc/design_notes.rst).
+
 Total power at tt, code 15, is 44.2 mW against 53.8 mW in the run of revision cb374e4. The four Q3 bleeds of 2.2 kohm, about 10 mW, are gone: vq holds each Q3 collector at 0.85 vcc in the high range for 0.13 mA (0.3 mW), and no npn13G2 exceeds 1.50 V of V_CE in either range (range bench, fast_cold).
 
 The drawn core (doc/gain_core.png) is 979 um by 72 um. `signoff run signoff/core.toml` finds no DRC error and an LVS match, and the core alone between lumped lines has a bandwidth of 36.8 GHz at its worst corner, slow_hot. The resistance of the emitter paths is computed by hand in layout/gain_core.tcl, because the extraction is capacitance only: 0.22 ohm of wiring in series with Re in each Q1 emitter path, and 0.91 ohm in the replica's, 4.1 times Q1's for a device of a quarter of its size.
 
-The crossings (doc/crossings.rst, `make crossings` at revision 52f83953b4, whose circuits are those of 3d18b8b) meet every row that the trim, range, sparam, vbb and cal benches print, the project's rows among them. The calibration against tone amplitude (doc/tone_sweep.rst, `make tone-sweep` at the same revision) stays within 9.5 to 10.5 dB at every corner for tones from 26.6 to 55.9 mV peak at the pin.
+The crossings (doc/crossings.rst, `make crossings` at revision 1075d86) meet every row that the trim, range, sparam, vbb and cal benches print, the project's rows among them. The calibration against tone amplitude (doc/tone_sweep.rst, `make tone-sweep` at the same revision) stays within 9.5 to 10.5 dB at every corner for tones from 26.6 to 55.9 mV peak at the pin.
 
 ## Ports
 
@@ -94,7 +96,8 @@ The project needs the machine's tools on PATH: ngspice 45 with Verilator d_cosim
 | `make plots RUN=FOLDER REVISION=REV` | redraws the datasheet's curves from a finished run of signoff/kinline.toml and the model sweep's tables |
 | `make crossings` | runs the trim, range, sparam, vbb and cal benches at the four crossings of crossings/crossings.toml, outside CI (CROSSING_JOBS runs at a time, 2 by default), and writes doc/crossings_results.rst |
 | `make tone-sweep` | runs the calibration at the four corners with the tone at 25, 35, 50, 70 and 100 mV peak at the pin, outside CI (TONE_JOBS runs at a time, 2 by default), and writes doc/tone_sweep.rst, doc/tone_sweep.csv and doc/tone_sweep.png |
-| `bash .ci/run` | installs what the tests use and runs `make test` |
+| `make cpu-table` | tabulates each bench's CPU time over the last signoff runs in build/signoff, from the line with which every deck ends |
+| `bash .ci/run` | installs what the tests use and runs `make test`, then `make cpu-table` |
 
 ## Layout of the sources
 
@@ -106,7 +109,7 @@ The project needs the machine's tools on PATH: ngspice 45 with Verilator d_cosim
 | logic/ | the SystemVerilog search, its d_cosim wrapper and its make fragment |
 | flow/ | the script, settings and constraints that take the search through the stock OpenROAD flow |
 | benches/ | ngspice decks run by signoff; fixture.spice is the supply, reference and controller fixture that five of them share |
-| kinline/ | the model of the synthetic lines, its bench and its term-by-term split, and measurement code run after the benches (S-parameters, junction voltages, log reading, the tone sweep's table) |
+| kinline/ | the model of the synthetic lines, its bench and its term-by-term split, and measurement code run after the benches (S-parameters, junction voltages, log reading, the tone sweep's table, the benches' CPU time) |
 | crossings/ | the crossing corners and the writer of their results page |
 | signoff/ | the configurations, the locked limits files and the pending list |
 | tests/ | pytest tests of the model and the measurement code; tests/cases holds the inputs the project writes, tests/faults the planted faults, each a patch that signoff applies to a copy |
@@ -124,10 +127,42 @@ signoff/pending is empty: every row of the specification and every row of the pr
 - The extraction merges the interdigitated Q2 and Q3 fingers of each cell into shared devices, so those fingers share one mismatch draw in the extracted runs.
 - ngspice's `show` tables cut device names to 24 characters, so the device that kinline/soa.py names beside each largest V_CE or V_BC is cut short (q.xdut.xarr.xcore.xmi, say). The figures are still the largest over every device, because devices that print alike are pooled, not dropped.
 - The model and flow benches have not been run at the crossings.
-- The CI time estimated for the slower CI machine is over the 200 CPU-min budget (next section); it has not been measured there.
+- The CI time of the slower CI machine has not been measured there; by the ratio of 2.8 it is about 126 CPU-min (next section).
+- The cause inside ngspice of the rejected steps that set the calibration's gain (design notes, "Calibration gain set by the solver's rejected steps") was not found. The cal bench avoids them with its charge tolerance, and the other benches hold no event-driven instance.
 
 ## CI time
 
-`bash .ci/run` on a clean clone of revision 3d18b8b, with an empty HOME, took 691 s of wall time on this machine's 8 cores and 76.7 CPU-min (4558 s user, 45 s system, as /usr/bin/time printed it). A second clean-clone run, of revision 853fb50, whose circuits are the same and whose comments and documents changed, took 731 s and 82.7 CPU-min (4918 s user, 46 s system), so the same work varies by about 8% between runs here. The run folders do not record each bench's CPU time. The calibration transient is the largest single cost: in the tone sweep's runs of the same circuits a calibration at the 50 mV tone took 6.5 to 8.3 CPU-min a corner. From the run of revision cb374e4, the detector bench (34 runs: four corners and the 30 mismatch samples at tt) took about 28 CPU-min, the vbb bench 4.5, the model bench 2.5, the planted faults about 5, the trim bench 2, the flow 1 and the rest under 1 each; the model bench's cell deck now takes about 7 CPU-s more a corner (model bench at slow_hot, 43 against 51 CPU-s). The response shaping added no bench; the S-parameter sweeps gained one point each, to 70.8 GHz.
+The whole of CI must stay within 75 CPU-min measured here on a clean clone, and within 40 minutes of wall time on two cores of this machine (`taskset -c 0,1 bash .ci/run`). One earlier CI machine took 2.8 times this machine's CPU time for the same work and CI stops at 120 minutes, so 40 minutes on two cores here is about 110 minutes on two cores of that kind.
 
-The CI machine that ran an earlier try of the drawn core measured 206 CPU-min for work that took about 74 CPU-min here by an estimate from per-bench times, 2.8 times as long. By that ratio this revision takes about 215 to 232 CPU-min there, over the 200 CPU-min budget of the design review's DR14 by 7 to 16%, and about 108 to 116 minutes on 2 such cores, just inside CI's 120 minutes. Neither figure has been measured on that machine. The calibration transient and the detector's mismatch run make up three quarters of the whole and have been shortened as far as their rows allow (DR14).
+`bash .ci/run` on a clean clone of revision 1075d86, with an empty HOME, took 457 s of wall time on this machine's 8 cores and 45.1 CPU-min (2662 s user, 45 s system, from /usr/bin/time around `make test`). TWO_CORE_RUN
+
+Every deck ends by printing the CPU time of its ngspice, which kinline/cputime.py reads from /proc, because ngspice's own rusage gives elapsed time and in a CI run the runs wait for cores. `make cpu-table` sums those lines over a finished signoff run, and CI prints the table. From the run of 1075d86:
+
+| configuration | bench | runs | CPU-s a run | CPU-min in all |
+|---|---|---|---|---|
+| kinline | detector (4 corners, 30 mismatch samples at tt) | 34 | 25 to 40 | 16.4 |
+| kinline | cal | 4 | 165 to 205 | 12.3 |
+| kinline | model | 4 | 35 to 57 | 3.0 |
+| kinline | model (fault model_tap_to_vcc) | 4 | 33 to 44 | 2.5 |
+| kinline | trim | 4 | 19 to 39 | 2.1 |
+| kinline | trim (fault trim_msb_half) | 4 | 16 to 30 | 1.8 |
+| kinline | vbb | 4 | 19 to 25 | 1.4 |
+| kinline | power | 1 | 64 | 1.1 |
+| kinline | range | 4 | 7 to 13 | 0.7 |
+| kinline | sparam | 4 | 4 to 6 | 0.3 |
+| core | core | 4 | 2 | 0.1 |
+| kinline | noise | 4 | 1 to 3 | 0.1 |
+| all | | 75 | | 41.9 |
+
+The other 3.2 CPU-min are the builds, the Python tests, the core's extraction, DRC and LVS, the logic bench, the controller's flow and signoff itself. A run takes more CPU time in CI than alone on the machine: a calibration at tt took 146 CPU-s alone and 165 in this run.
+
+Before revision 2c24f64 clean clones took 67.3 to 82.7 CPU-min (revisions d70990b, 3d18b8b and 853fb50). Three benches were made cheaper, each compared before and after by /usr/bin/time around single `signoff sim` runs of revision 34c5827 and of the new decks (doc/design_notes.rst):
+
+| bench | CPU-s a run, before | after | what changed |
+|---|---|---|---|
+| cal | 391 to 475 | 146 to 171 | chgtol of 1e-11: no rejected steps, gain within 0.002 dB of 10 ps steps |
+| detector, 30 samples at tt | 50 on average | 28 on average | code step folded into the ramp's transient, steps of at most 80 ps |
+| detector, corners | 46 to 56 | 24 to 33 | the same |
+| vbb | 65 to 85 | 15 at tt (19 to 25 in the CI run) | steps of at most 100 ps in place of 20 ps |
+
+The model bench (33 to 57 CPU-s a corner, about half of it the whole amplifier's 16 codes) and the trim bench were looked at and left, since each takes under a minute a corner. By the ratio of 2.8 the whole of CI would take about 126 CPU-min on the slower machine, some 63 minutes on two of its cores; that has not been measured.
