@@ -111,7 +111,7 @@ Calibration always runs in the high range, so range_lo is ignored until done. Th
 Calibration against tone amplitude
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The search trims against whatever tone is present at in during its 28 cycles, and the calibrated gain depends on the amplitude of that tone, because the tone raises the cells' mean current and the sense path compresses at large amplitudes. ``make tone-sweep`` runs the calibration at 25, 35, 50, 70 and 100 mV peak at a matched in pin at the four corners, on the extracted core (revision 52f83953b4, doc/tone_sweep.rst). The calibrated gain stays within 9.5 to 10.5 dB at every corner from 26.6 to 55.9 mV peak at the in pin. Below 26.6 mV slow_hot rises above 10.5 dB, and above 55.9 mV slow_cold does. At 100 mV the calibration ends at 10.9 to 12.0 dB and misses the specification's 11 dB at slow_cold and fast_cold. Calibration should therefore be run with a tone between 30 and 55 mV peak at the pin. The edges are interpolated between the swept tones, with the gain taken as linear in the logarithm of the amplitude.
+The search trims against whatever tone is present at in during its 28 cycles, and the calibrated gain depends on the amplitude of that tone, because the tone raises the cells' mean current and the sense path compresses at large amplitudes. ``make tone-sweep`` runs the calibration at 25, 35, 50, 70 and 100 mV peak at a matched in pin at the four corners, on the extracted core (revision 1075d86, doc/tone_sweep.rst). The calibrated gain stays within 9.5 to 10.5 dB at every corner from 25 mV, the lowest tone swept, to 56.2 mV peak at the in pin, and above 56.2 mV slow_cold rises above 10.5 dB. At 100 mV the calibration ends at 10.9 to 12.0 dB and misses the specification's 11 dB at slow_cold and fast_cold. Calibration should therefore be run with a tone between 30 and 55 mV peak at the pin. The edges are interpolated between the swept tones, with the gain taken as linear in the logarithm of the amplitude.
 
 Characteristics
 ---------------
@@ -148,7 +148,7 @@ Curves
 
 .. figure:: tone_sweep.png
 
-   Calibrated gain (solid) and gain before trim at code 1000 (dashed) against the tone amplitude at a matched in pin, at the four corners, with the 9.5 to 10.5 dB band shaded green and the window gray. Extracted core, from doc/tone_sweep.csv (`make tone-sweep` at revision 52f83953b4). Drawn by doc/plots.py.
+   Calibrated gain (solid) and gain before trim at code 1000 (dashed) against the tone amplitude at a matched in pin, at the four corners, with the 9.5 to 10.5 dB band shaded green and the window gray. Extracted core, from doc/tone_sweep.csv (`make tone-sweep` at revision 1075d86). Drawn by doc/plots.py.
 
 .. figure:: gain_code.png
 

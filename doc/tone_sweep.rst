@@ -1,11 +1,11 @@
 Calibration against tone amplitude
 ==================================
 
-These results were written by ``make tone-sweep`` on revision 52f83953b4. Each run is the cal bench (start-up calibration from a supply ramp, high range, 1 GHz tone) simulated by ``signoff sim`` with gain_core extracted, other cells from schematic, at the corner and tone named in its row. The tone is set by the bench's tone_peak parameter as the peak at a matched in pin, and vin_peak is the fundamental that the bench measures at the pin after done.
+These results were written by ``make tone-sweep`` on revision 1075d86492. Each run is the cal bench (start-up calibration from a supply ramp, high range, 1 GHz tone) simulated by ``signoff sim`` with gain_core extracted, other cells from schematic, at the corner and tone named in its row. The tone is set by the bench's tone_peak parameter as the peak at a matched in pin, and vin_peak is the fundamental that the bench measures at the pin after done.
 
 Corners: tt, slow_cold, slow_hot, fast_cold. Tones: 25, 35, 50, 70, 100 mV peak.
 
-The calibrated gain stays within 9.5 to 10.5 dB at every corner from 26.6 to 55.9 mV peak at the in pin. Below 26.6 mV slow_hot rises above 10.5 dB, and above 55.9 mV slow_cold rises above 10.5 dB. The window is taken between the tones swept, with the gain interpolated linearly against the logarithm of the amplitude.
+The calibrated gain stays within 9.5 to 10.5 dB at every corner from 25 to 56.2 mV peak at the in pin. Below 25 mV nothing was swept, and above 56.2 mV slow_cold rises above 10.5 dB. The window is taken between the tones swept, with the gain interpolated linearly against the logarithm of the amplitude.
 
 .. list-table::
    :header-rows: 1
@@ -22,203 +22,203 @@ The calibrated gain stays within 9.5 to 10.5 dB at every corner from 26.6 to 55.
      - outcome
    * - tt
      - 25
-     - 26.76
-     - 10.073
-     - 9.840
+     - 26.86
+     - 10.015
+     - 9.760
      - 9
      - 28
      - 0
-     - 5.3
+     - 3.0
      - ok
    * - tt
      - 35
-     - 37.95
-     - 9.939
-     - 9.696
+     - 37.60
+     - 10.095
+     - 9.849
      - 9
      - 28
      - 0
-     - 6.2
+     - 3.1
      - ok
    * - tt
      - 50
-     - 53.91
-     - 9.957
-     - 9.957
+     - 53.73
+     - 10.026
+     - 10.023
      - 8
      - 28
      - 0
-     - 6.9
+     - 2.9
      - ok
    * - tt
      - 70
-     - 75.15
-     - 10.308
-     - 10.304
+     - 75.21
+     - 10.303
+     - 10.300
      - 8
      - 28
      - 0
-     - 7.8
+     - 3.2
      - ok
    * - tt
      - 100
-     - 107.22
-     - 10.935
-     - 10.768
+     - 107.40
+     - 10.917
+     - 10.750
      - 9
      - 28
      - 0
-     - 8.7
+     - 3.1
      - missed cal_cell_vbc (exit 0)
    * - slow_cold
      - 25
-     - 27.91
-     - 9.991
-     - 9.020
+     - 27.64
+     - 10.140
+     - 9.221
      - 12
      - 28
      - 0
-     - 6.6
+     - 3.4
      - ok
    * - slow_cold
      - 35
-     - 38.98
-     - 10.076
-     - 9.210
+     - 38.70
+     - 10.199
+     - 9.333
      - 12
      - 28
      - 0
-     - 7.0
+     - 3.0
      - ok
    * - slow_cold
      - 50
-     - 55.25
-     - 10.322
-     - 9.547
+     - 55.28
+     - 10.320
+     - 9.544
      - 12
      - 28
      - 0
-     - 8.1
+     - 3.4
      - ok
    * - slow_cold
      - 70
-     - 77.23
-     - 10.862
-     - 9.883
+     - 77.39
+     - 10.839
+     - 9.865
      - 14
      - 28
      - 0
-     - 8.8
+     - 3.6
      - ok
    * - slow_cold
      - 100
-     - 110.42
-     - 11.244
+     - 110.56
+     - 11.235
      - 10.346
      - 15
      - 28
      - 1
-     - 10.0
+     - 4.2
      - missed cal_gain_tt, cal_gain, cal_cell_vbc (exit 1)
    * - slow_hot
      - 25
-     - 27.39
-     - 10.507
-     - 9.150
+     - 27.47
+     - 10.461
+     - 9.064
      - 14
      - 28
      - 0
-     - 4.8
+     - 3.0
      - ok
    * - slow_hot
      - 35
-     - 38.47
-     - 10.469
-     - 9.030
+     - 38.46
+     - 10.476
+     - 9.116
      - 14
      - 28
      - 0
-     - 5.3
+     - 3.2
      - ok
    * - slow_hot
      - 50
-     - 55.26
-     - 9.999
-     - 9.138
+     - 54.97
+     - 10.095
+     - 9.218
      - 12
      - 28
      - 0
-     - 6.5
+     - 2.7
      - ok
    * - slow_hot
      - 70
-     - 76.95
-     - 10.180
-     - 9.381
+     - 76.93
+     - 10.191
+     - 9.390
      - 12
      - 28
      - 0
-     - 7.4
+     - 2.9
      - ok
    * - slow_hot
      - 100
-     - 109.55
-     - 10.876
-     - 9.708
+     - 109.74
+     - 10.856
+     - 9.689
      - 15
      - 28
      - 0
-     - 8.3
+     - 2.9
      - missed cal_cell_vbc (exit 0)
    * - fast_cold
      - 25
-     - 26.32
-     - 10.270
-     - 10.268
+     - 26.10
+     - 10.408
+     - 10.404
      - 8
      - 28
      - 0
-     - 6.3
+     - 3.0
      - ok
    * - fast_cold
      - 35
-     - 36.90
-     - 10.153
-     - 10.413
+     - 36.54
+     - 10.322
+     - 10.572
      - 7
      - 28
      - 0
-     - 7.2
+     - 2.8
      - ok
    * - fast_cold
      - 50
-     - 52.22
-     - 10.417
-     - 10.864
+     - 52.20
+     - 10.430
+     - 10.880
      - 6
      - 28
      - 0
-     - 8.3
+     - 2.9
      - ok
    * - fast_cold
      - 70
-     - 73.01
-     - 10.361
-     - 11.352
+     - 73.10
+     - 10.349
+     - 11.332
      - 3
      - 28
      - 1
-     - 9.0
+     - 3.0
      - missed untrimmed_gain (exit 1)
    * - fast_cold
      - 100
-     - 104.30
-     - 11.996
-     - 11.996
+     - 104.43
+     - 11.987
+     - 11.985
      - 8
      - 28
      - 1
-     - 10.0
+     - 3.4
      - missed cal_gain_tt, cal_gain, untrimmed_gain, cal_cell_vbc (exit 1)
 
 Failed runs

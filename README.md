@@ -60,7 +60,7 @@ Total power at tt, code 15, is 44.2 mW against 53.8 mW in the run of revision cb
 
 The drawn core (doc/gain_core.png) is 979 um by 72 um. `signoff run signoff/core.toml` finds no DRC error and an LVS match, and the core alone between lumped lines has a bandwidth of 36.8 GHz at its worst corner, slow_hot. The resistance of the emitter paths is computed by hand in layout/gain_core.tcl, because the extraction is capacitance only: 0.22 ohm of wiring in series with Re in each Q1 emitter path, and 0.91 ohm in the replica's, 4.1 times Q1's for a device of a quarter of its size.
 
-The crossings (doc/crossings.rst, `make crossings` at revision 1075d86) meet every row that the trim, range, sparam, vbb and cal benches print, the project's rows among them. The calibration against tone amplitude (doc/tone_sweep.rst, `make tone-sweep` at the same revision) stays within 9.5 to 10.5 dB at every corner for tones from 26.6 to 55.9 mV peak at the pin.
+The crossings (doc/crossings.rst, `make crossings` at revision 1075d86) meet every row that the trim, range, sparam, vbb and cal benches print, the project's rows among them. The calibration against tone amplitude (doc/tone_sweep.rst, `make tone-sweep` at the same revision) stays within 9.5 to 10.5 dB at every corner for tones from 25 mV, the lowest swept, to 56.2 mV peak at the pin.
 
 ## Ports
 
@@ -121,7 +121,7 @@ signoff/pending is empty: every row of the specification and every row of the pr
 
 - The gain array's termination return (200 pF of sg13_lv_nmos gate and 30 ohm), the rsil damping resistors across the interstage coils and the terminations stay schematic with the lumped lines, outside the drawn core. The capacitor bank is about 16,000 um2 of gate.
 - The in pin follows a code step to within 10% in 34 to 39 ns (vbb bench, settle_ns), against 18 to 21 ns before the termination return was added, because vt settles through 30 ohm into 200 pF. That is inside the 60 ns of a bit, and the calibration meets its rows at every corner and crossing, but the plan's 10 ns time constant for the in pin is no longer held.
-- The calibration lands within 9.5 to 10.5 dB only for tones between 26.6 and 55.9 mV peak at the pin (doc/tone_sweep.rst). At 100 mV it ends 10.9 to 12.0 dB and misses the specification's 11 dB at slow_cold and fast_cold.
+- The calibration lands within 9.5 to 10.5 dB only for tones up to 56.2 mV peak at the pin, swept from 25 mV (doc/tone_sweep.rst). At 100 mV it ends 10.9 to 12.0 dB and misses the specification's 11 dB at slow_cold and fast_cold.
 - The LSB reference of trim_dac now sets four fifths of the replica current, so its own mismatch reaches the gain before trim. The mismatch run covers the sense path alone, so that share is not simulated; calibration removes it.
 - The latch alone has not been shown to keep its offset under 5 mV. One 10-sample run of the latch gave 5.7 mV. The 30-sample detector run includes the latch.
 - The extraction merges the interdigitated Q2 and Q3 fingers of each cell into shared devices, so those fingers share one mismatch draw in the extracted runs.
