@@ -42,7 +42,7 @@ pytest:
 test: all pytest
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-# each bench's run time in the last signoff runs, from the rusage line that ends every deck
+# each bench's cpu time in the last signoff runs, from the line that ends every deck
 cpu-table:
 	python3 -m kinline.cputime $(BUILD)/signoff
 

@@ -300,3 +300,10 @@ Each detector run was a transient with steps of at most 40 ps over the balance r
 - A run takes 24 to 33 CPU-s, 42 to 47% less; the 31 runs at tt took 862 CPU-s against 1,538.
 
 Steps of 80 ps alone, with the code step still in a second transient, saved 20 to 25%.
+
+Bias loop and model benches
+---------------------------
+
+The vbb bench held its steps at 20 ps over 0.9 us without a tone, 65 to 85 CPU-s a corner. With steps of at most 100 ps the truncation error control still resolves the code step's edges: the overshoot moves by at most 0.023% (6.966 to 6.989% at slow_hot) and the settling by at most 0.007 ns at the four corners (revision 34c5827 against the CI run of 1075d86), for 15 CPU-s at tt.
+
+The model bench takes 33 to 57 CPU-s a corner, of which the cell deck took 14 and the whole amplifier's 16 codes 16 at tt (signoff sim at revision 1075d86). The cell deck ran in the same time with KLU as with the sparse solver that its noise analysis needs. The bench takes under a minute a corner and was left as it is.

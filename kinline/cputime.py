@@ -22,9 +22,9 @@ def stat_fields(text):
     return name, int(fields[1]), int(fields[11]) + int(fields[12])
 
 
-def ngspice_seconds(pid=None):
+def ngspice_seconds():
     """CPU seconds so far of the nearest ngspice among this process's ancestors."""
-    pid = os.getppid() if pid is None else pid
+    pid = os.getppid()
     while pid > 1:
         name, parent, ticks = stat_fields(Path(f"/proc/{pid}/stat").read_text())
         if name == "ngspice":
@@ -40,7 +40,7 @@ def seconds(text):
         try:
             found.append(float(value))
         except ValueError:
-            raise ValueError(f"unreadable run time {value!r}") from None
+            raise ValueError(f"unreadable CPU time {value!r}") from None
     return found
 
 
@@ -99,10 +99,10 @@ def main(argv=None):
         sys.exit(f"no signoff output in {args.root}")
     table, untimed = collect(args.root)
     if not table:
-        sys.exit(f"no bench run under {args.root} printed its run time")
+        sys.exit(f"no bench run under {args.root} printed its CPU time")
     print(render(table))
     for folder in untimed:
-        print(f"untimed run (its log has no time line): {folder}")
+        print(f"untimed run (its logs hold no CPU time line): {folder}")
 
 
 if __name__ == "__main__":
