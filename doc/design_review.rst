@@ -205,7 +205,7 @@ The plan of kinline-amp was reviewed against the specification before design wor
    * - DR32
      - The CPU ceiling did not add up: 80 CPU-min here is 224 on the slower machine, while the plan also kept a 200 CPU-min rule, and the planned additions could bring the sum to 110 to 150 CPU-min.
      - major
-     - One ceiling, 75 CPU-min measured here on a clean clone and 40 minutes of wall time on two cores of this machine, stated once in the README. At revision 1075d86 CI takes 45.1 CPU-min, which leaves about 30 CPU-min for the low-power mode, the drawn sense path, the linearity model and the driver, each measured before it lands. TWO_CORE_ROW
+     - One ceiling, 75 CPU-min measured here on a clean clone and 40 minutes of wall time on two cores of this machine, stated once in the README. At revision 1075d86 CI takes 45.1 CPU-min, which leaves about 30 CPU-min for the low-power mode, the drawn sense path, the linearity model and the driver, each measured before it lands. On two cores of this machine a clean clone of revision fdf18ea, with the same benches, took 22 min 27 s and 43.2 CPU-min.
      - the README's per-bench table and the measured two-core run
 
 The 2.625 V, 85 C crossing (fast_hot_high) was run on the extracted core at revision 138d5a0fb1 and met every row that its benches print (crossings page). Not run yet: the latch alone under mismatch. A 10-sample scratch run of the latch gave 5.7 mV, above the 5 mV that the plan gives, and the 30-sample detector run includes the latch.

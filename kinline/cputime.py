@@ -78,7 +78,8 @@ def render(table):
     lines = ["| configuration | bench | runs | CPU-s a run | CPU-min in all |", "|---|---|---|---|---|"]
     for (config, fault, bench), times in rows:
         name = f"{bench} ({fault})" if fault else bench
-        each = f"{min(times):.0f} to {max(times):.0f}" if len(times) > 1 else f"{times[0]:.0f}"
+        least, most = f"{min(times):.0f}", f"{max(times):.0f}"
+        each = least if least == most else f"{least} to {most}"
         lines.append(f"| {config} | {name} | {len(times)} | {each} | {sum(times) / 60:.1f} |")
     everything = [time for times in table.values() for time in times]
     lines.append(f"| all | | {len(everything)} | | {sum(everything) / 60:.1f} |")

@@ -134,7 +134,7 @@ signoff/pending is empty: every row of the specification and every row of the pr
 
 The whole of CI must stay within 75 CPU-min measured here on a clean clone, and within 40 minutes of wall time on two cores of this machine (`taskset -c 0,1 bash .ci/run`). One earlier CI machine took 2.8 times this machine's CPU time for the same work and CI stops at 120 minutes, so 40 minutes on two cores here is about 110 minutes on two cores of that kind.
 
-`bash .ci/run` on a clean clone of revision 1075d86, with an empty HOME, took 457 s of wall time on this machine's 8 cores and 45.1 CPU-min (2662 s user, 45 s system, from /usr/bin/time around `make test`). TWO_CORE_RUN
+`bash .ci/run` on a clean clone of revision 1075d86, with an empty HOME, took 457 s of wall time on this machine's 8 cores and 45.1 CPU-min (2662 s user, 45 s system, from /usr/bin/time around `make test`). A clean clone of revision fdf18ea, whose benches and circuits are those of 1075d86, took 1347 s (22 min 27 s) of wall time for `make test` on two cores of this machine (`taskset -c 0,1 bash .ci/run`, empty HOME) and 43.2 CPU-min (2550 s user, 40 s system), both configurations SIGNOFF PASS.
 
 Every deck ends by printing the CPU time of its ngspice, which kinline/cputime.py reads from /proc, because ngspice's own rusage gives elapsed time and in a CI run the runs wait for cores. `make cpu-table` sums those lines over a finished signoff run, and CI prints the table. From the run of 1075d86:
 
