@@ -14,6 +14,8 @@ include logic/logic.mk
 include flow/flow.mk
 include doc/plots.mk
 include doc/tone.mk
+include layout/lef.mk
+include benches/touchstone.mk
 
 .DELETE_ON_ERROR:
 .PHONY: all netlist cosim calibrate test pytest signoff clean layout layout-picture crossings cpu-table

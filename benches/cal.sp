@@ -4,7 +4,7 @@ kinline-amp start-up calibration at the 1 GHz tone with the controller in d_cosi
 .include netlist/gain_array.spice
 .include netlist/bias.spice
 .include netlist/sense_path.spice
-.include netlist/kinline_amp.spice
+.include netlist/kinline_analog.spice
 
 .csparam vlogic={vddl}
 
@@ -37,12 +37,12 @@ Rrlo rlos range_lo 50
 .model to_analog dac_bridge out_low=0 out_high={vddl} out_undef={vddl/2} t_rise=20p t_fall=20p
 .model kinline_cal d_cosim simulation="$ROOT/build/cosim/kinline_cal_cosim.so" delay=20p
 Ain [range_lo cmp rst_n clk] [d_range_lo d_cmp d_rst_n d_clk] to_digital
-Acal [d_range_lo d_cmp d_rst_n d_clk] [d_range_sel d_done d_code3 d_code2 d_code1 d_code0] kinline_cal
-Aout [d_range_sel d_done d_code3 d_code2 d_code1 d_code0] [ctl_range done_raw ctl3 ctl2 ctl1 ctl0] to_analog
+Acal [d_range_lo d_cmp d_rst_n d_clk] [d_sense_on d_range_sel d_done d_code3 d_code2 d_code1 d_code0] kinline_cal
+Aout [d_sense_on d_range_sel d_done d_code3 d_code2 d_code1 d_code0] [ctl_sense ctl_range done_raw ctl3 ctl2 ctl1 ctl0] to_analog
 Xdone done done_raw vddl 0 sg13g2_buf_2
 Xdone_load done_nc done vddl 0 sg13g2_inv_1
 
-XDUT in out vcc vddl 0 iptat clk cmp ctl0 ctl1 ctl2 ctl3 ctl_range kinline_amp
+XDUT in out vcc vddl 0 iptat clk cmp ctl0 ctl1 ctl2 ctl3 ctl_range ctl_sense kinline_analog
 
 .control
 set num_threads=1

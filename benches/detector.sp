@@ -1,4 +1,4 @@
-detector: balance ramp of the sense path
+detector: wake and balance ramp of the sense path
 
 .include netlist/sense_path.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -25,14 +25,14 @@ bin src_in 0 v = 0.85 - 0.0014*(temper-27) + amp_in*sin(2*pi*1e9*time)
 vain src_in ac_in dc 0 ac 1
 rin ac_in in 25
 
-* out pin tone held 7% below the balance, stepped at 60 ns by 4 LSB of dc
-* (48 mV with a 1 ns edge) for the code-step case, then ramped from 120 ns to
-* +7% and back at 1% in 20 ns. The flips lie about 2.5% either side of the
-* balance (the latch's and the detectors' hysteresis), so the ramp spans the
-* row's 4%, that 2.5% and 0.5% of margin, and no more, because this run is
-* repeated for every mismatch sample.
-vmod mod 0 pwl(0 -0.07 120n -0.07 400n 0.07 680n -0.07)
-vstep dcstep 0 pwl(0 0 60n 0 61n 0.048)
+* out pin tone held 7% below the balance while the sense path wakes at 10 ns,
+* stepped at 350 ns by 4 LSB of dc (48 mV with a 1 ns edge) for the code-step
+* case, then ramped from 410 ns to +7% and back at 1% in 20 ns. The flips lie
+* about 2.5% either side of the balance (the latch's and the detectors'
+* hysteresis), so the ramp spans the row's 4%, that 2.5% and 0.5% of margin,
+* and no more, because this run is repeated for every mismatch sample.
+vmod mod 0 pwl(0 -0.07 410n -0.07 690n 0.07 970n -0.07)
+vstep dcstep 0 pwl(0 0 350n 0 351n 0.048)
 bout src_out 0 v = 2.2 + v(dcstep) + balance*amp_in*(1 + v(mod))*sin(2*pi*1e9*time)
 vaout src_out ac_out dc 0 ac 1
 rout ac_out out 25
@@ -42,7 +42,13 @@ vck ck_src 0 pulse(0 {vddl} 5n 50p 50p 4.95n 10n)
 rck ck_src ck_in 100
 xbuf clk ck_in vddl 0 sg13g2_buf_2
 
-xsp in out clk cmp vcc vddl 0 nbias ncas sense_path
+* the transient starts asleep and sense_on rises at 10 ns through a kit buffer;
+* the pin loading below is taken awake, from the dc value
+vso so_src 0 dc {vddl} pwl(0 0 10n 0 10.05n {vddl})
+rso so_src so_in 100
+xbuf_so sense_on so_in vddl 0 sg13g2_buf_2
+
+xsp in out clk cmp vcc vddl 0 nbias ncas sense_on sense_path
 
 .control
 set num_threads=1
@@ -58,27 +64,27 @@ let g_out = mag(v(out))
 let ratio_pin = g_out/g_in
 set ratio_pin = "$&ratio_pin"
 
-* code step, then the balance ramp, in one transient
-save cmp vddl xsp.lp xsp.ln xsp.dip xsp.din xsp.dop xsp.don vcc
+* wake, code step and balance ramp in one transient
+save cmp vddl sense_on xsp.lp xsp.ln xsp.dip xsp.din xsp.dop xsp.don vcc
 + xsp.aip xsp.ain xsp.aop xsp.aon xsp.xai.b1 xsp.xai.b2 xsp.xai.e1 xsp.xai.e2 xsp.xao.b1 xsp.xao.b2 xsp.xao.e1 xsp.xao.e2
 + xsp.xdip.b xsp.xdin.b xsp.xdop.b xsp.xdon.b xsp.xdip.hold xsp.xdin.hold xsp.xdop.hold xsp.xdon.hold
 + xsp.xpre.xp xsp.xpre.xn xsp.xpre.ta xsp.xpre.tb xsp.xpre.fp xsp.xpre.fn xsp.xpre.cp xsp.xpre.cn
 * 80 ps steps: over the 30 mismatch samples at tt, 21 gave the error_pct of
 * 40 ps steps with the code step in a transient of its own to 0.002%, and 9
 * moved by one clock decision (0.25%), for 44% less CPU time a sample
-tran 80p 680n
+tran 80p 970n
 meas tran vdl_v find v(vddl) at=50n
 let vth = 0.5*vdl_v
-meas tran q_start find v(cmp) at=118n
-meas tran q_top find v(cmp) at=398n
-meas tran t_up when v(cmp)=vth rise=1 from=120n to=400n
-meas tran t_down when v(cmp)=vth fall=1 from=400n to=680n
+meas tran q_start find v(cmp) at=408n
+meas tran q_top find v(cmp) at=688n
+meas tran t_up when v(cmp)=vth rise=1 from=410n to=690n
+meas tran t_down when v(cmp)=vth fall=1 from=690n to=970n
 if (q_start > vth) or (q_top < vth)
   echo "error: latch not low before the ramp or not high at its top"
   quit 1
 end
-let pct_up = -7 + (t_up - 120n)/20n
-let pct_down = 7 - (t_down - 400n)/20n
+let pct_up = -7 + (t_up - 410n)/20n
+let pct_down = 7 - (t_down - 690n)/20n
 let pct_source = (pct_up + pct_down)/2
 let error = ((1 + pct_source/100)*$ratio_pin - 1)*100
 echo "error_pct = $&error"
@@ -87,10 +93,10 @@ echo "flip_down_pct = $&pct_down"
 let pin_err = ($ratio_pin - 1)*100
 echo "pin_ratio_error_pct = $&pin_err"
 
-meas tran lat_lo_p min v(xsp.lp) from=120n to=680n
-meas tran lat_lo_n min v(xsp.ln) from=120n to=680n
-meas tran lat_hi_p max v(xsp.lp) from=120n to=680n
-meas tran lat_hi_n max v(xsp.ln) from=120n to=680n
+meas tran lat_lo_p min v(xsp.lp) from=410n to=970n
+meas tran lat_lo_n min v(xsp.ln) from=410n to=970n
+meas tran lat_hi_p max v(xsp.lp) from=410n to=970n
+meas tran lat_hi_n max v(xsp.ln) from=410n to=970n
 let lat_min = min(lat_lo_p, lat_lo_n)
 let lat_max = max(lat_hi_p, lat_hi_n)
 echo "lat_min_v = $&lat_min"
@@ -130,24 +136,65 @@ echo "vbc_max_v = $&vbc"
 
 * detector slope on the linear part of the ramp
 let vd = v(xsp.dop) - v(xsp.dip) + v(xsp.don) - v(xsp.din)
-meas tran vd_a find vd at=160n
-meas tran vd_b find vd at=300n
+meas tran vd_a find vd at=450n
+meas tran vd_b find vd at=590n
 let per_pct = (vd_b - vd_a)/7
 let per_pct_mv = per_pct*1000
 echo "detector_mv_per_pct = $&per_pct_mv"
 
 * code step 7% below the balance
-meas tran vd_0 avg vd from=40n to=60n
+meas tran vd_0 avg vd from=330n to=350n
 let excess_v = abs(vd - vd_0) - abs(per_pct)
-meas tran excess_max max excess_v from=60n to=120n
+meas tran excess_max max excess_v from=350n to=410n
 let recover = 0
 if excess_max > 0
-  meas tran t_last when excess_v=0 fall=last from=60n to=120n
-  let recover = (t_last - 60n)*1e9
+  meas tran t_last when excess_v=0 fall=last from=350n to=410n
+  let recover = (t_last - 350n)*1e9
 end
 echo "step_recover_ns = $&recover"
 let step_peak = (excess_max + abs(per_pct))/abs(per_pct)
 echo "step_peak_pct = $&step_peak"
+
+* wake: the latch input difference just before each clock edge, in percent
+* of the balance through its slope on the ramp, against its mean over the
+* last four edges before the code step
+let lat = v(xsp.lp) - v(xsp.ln)
+meas tran lat_a find lat at=444.8n
+meas tran lat_b find lat at=594.8n
+let lat_per_pct = (lat_b - lat_a)/7.5
+meas tran t_wake when v(sense_on)=vth rise=1
+let edges = vector(34)
+let samples = vector(34)
+let edge = 0
+while edge < 34
+  let t_edge = 14.8n + 10n*edge
+  meas tran lat_k find lat at=$&t_edge
+  let edges[edge] = t_edge
+  let samples[edge] = lat_k
+  let edge = edge + 1
+end
+let settled = (samples[30] + samples[31] + samples[32] + samples[33])/4
+let wake_err = (samples - settled)/lat_per_pct
+let spread = abs(wake_err[30])
+let edge = 31
+while edge < 34
+  let spread = max(spread, abs(wake_err[edge]))
+  let edge = edge + 1
+end
+let wake = edges[33] - t_wake
+let edge = 33
+while edge >= 0
+  if abs(wake_err[edge]) > 0.25
+    break
+  end
+  let wake = edges[edge] - t_wake
+  let edge = edge - 1
+end
+let wake_ns = wake*1e9
+let lat_mv_pct = lat_per_pct*1000
+echo "latch_mv_per_pct = $&lat_mv_pct"
+echo "wake_settle_spread_pct = $&spread"
+echo "wake_ns = $&wake_ns"
 
 * cpu time for the CI time table
 shell python3 $ROOT/kinline/cputime.py --ngspice

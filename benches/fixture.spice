@@ -1,12 +1,12 @@
 * supplies, ptat reference, controller outputs and the device, shared by the
-* small-signal and power benches; each bench sets bit0 to bit3 and low_range
-* and adds its clock, source and load
+* small-signal and power benches; each bench sets bit0 to bit3, low_range and
+* sense_on, and adds its clock, source and load
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include netlist/coil.spice
 .include netlist/gain_array.spice
 .include netlist/bias.spice
 .include netlist/sense_path.spice
-.include netlist/kinline_amp.spice
+.include netlist/kinline_analog.spice
 
 * supplies and ptat reference
 Vcc vcc 0 {vdd}
@@ -20,12 +20,14 @@ Vc1 c1s 0 {bit1*vddl}
 Vc2 c2s 0 {bit2*vddl}
 Vc3 c3s 0 {bit3*vddl}
 Vrg rgs 0 {low_range*vddl}
+Vso sos 0 {sense_on*vddl}
 Rc0 c0s ctl0 1k
 Rc1 c1s ctl1 1k
 Rc2 c2s ctl2 1k
 Rc3 c3s ctl3 1k
 Rrg rgs ctlr 1k
+Rso sos ctls 1k
 
 * a nodeset on the bias loop keeps the operating point from wandering off at slow_hot
 .nodeset v(xdut.vbb)=0.83 v(xdut.iref)=1.7
-XDUT in out vcc vddl 0 iptat clk cmp ctl0 ctl1 ctl2 ctl3 ctlr kinline_amp
+XDUT in out vcc vddl 0 iptat clk cmp ctl0 ctl1 ctl2 ctl3 ctlr ctls kinline_analog

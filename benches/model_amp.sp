@@ -11,7 +11,8 @@ Cin pin_src in 100p
 Cout out pout 100p
 Rload pout 0 50
 
-.param bit0=0 bit1=0 bit2=0 bit3=0 low_range=0
+* sense path asleep, as after done
+.param bit0=0 bit1=0 bit2=0 bit3=0 low_range=0 sense_on=0
 Vclk clks 0 0
 Rclk clks clk 1k
 

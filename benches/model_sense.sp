@@ -13,7 +13,8 @@ Vcc vcc 0 {vdd}
 Vddl vddl 0 {vddl}
 Bptat vcc iptat I=20u*(temper+273.15)/300.15*min(max((v(vcc)-v(iptat))/0.2, 0), 1)
 
-* code 1000, clock stopped; the core sets vbb, its taps biased through 1 H
+* code 1000, clock stopped, sense path asleep as after done; the core sets vbb,
+* its taps biased through 1 H
 .param low_range=0
 .nodeset v(vbb)=0.83 v(iref)=1.7
 XBIAS iptat 0 0 0 vddl range_sel iref idac vbb vcas vsw nbias ncas vcc vddl 0 vq bias
@@ -33,7 +34,7 @@ Lc2 vcc c2 1
 Lc3 vcc c3 1
 Lc4 vcc c4 1
 Vclk clk 0 0
-XSENSE pin pout clk cmp vcc vddl 0 nbias ncas sense_path
+XSENSE pin pout clk cmp vcc vddl 0 nbias ncas 0 sense_path
 
 * pins at their line's bias through 1 H, driven through 1 mF
 Lin vbb pin 1

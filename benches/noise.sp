@@ -8,8 +8,8 @@ Cin pin_src in 100p
 Cout out pout 100p
 Rload pout 0 50
 
-* code 1000, clock stopped
-.param bit0=0 bit1=0 bit2=0 bit3=1 low_range=0
+* code 1000, clock stopped, sense path asleep as after done
+.param bit0=0 bit1=0 bit2=0 bit3=1 low_range=0 sense_on=0
 Vclk clks 0 0
 Rclk clks clk 1k
 

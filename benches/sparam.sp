@@ -8,8 +8,9 @@ Cin p1 in 100p
 Cout out p2 100p
 
 * codes are set by alterparam and reset, because an operating point started
-* from the previous code failed to converge at slow_hot
-.param bit0=0 bit1=0 bit2=0 bit3=0 low_range=0
+* from the previous code failed to converge at slow_hot. The sense path is
+* asleep, as after done, the only state in which the low range exists.
+.param bit0=0 bit1=0 bit2=0 bit3=0 low_range=0 sense_on=0
 Vclk clks 0 0
 Rclk clks clk 1k
 

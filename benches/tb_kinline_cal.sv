@@ -2,7 +2,7 @@
 module tb_cal;
     logic clk = 0, rst_n, cmp, range_lo;
     logic [3:0] code;
-    logic done, range_sel;
+    logic done, range_sel, sense_on;
     integer failures = 0, unknown = 0, cycles_max = 0;
     logic [3:0] target;
     logic latch_out;
@@ -22,7 +22,10 @@ module tb_cal;
     endtask
 
     task check_known(input string what);
-        if ((^{code, done, range_sel}) === 1'bx) begin unknown++; $display("UNKNOWN %0t %s %b %b %b", $time, what, code, done, range_sel); end
+        if ((^{code, done, range_sel, sense_on}) === 1'bx) begin
+            unknown++;
+            $display("UNKNOWN %0t %s %b %b %b %b", $time, what, code, done, range_sel, sense_on);
+        end
     endtask
 
     initial begin
@@ -32,17 +35,19 @@ module tb_cal;
         range_lo = 1;
         rst_n = 0;
         #1 check_known("reset before clock");
-        check(code == 4'b1000 && !done && !range_sel, "reset values");
+        check(code == 4'b1000 && !done && !range_sel && sense_on, "reset values");
         @(posedge clk); #1 check_known("reset with clock");
 
         for (t = 0; t < 16; t++) begin
             target = t;
             use_latch = 1;
             range_lo = t[0];
+            // a reset after done wakes the sense path at once, before any clock edge
             rst_n = 0;
+            #1 check(sense_on, "sense path woken by reset");
             @(negedge clk); @(negedge clk);
             check_known("in reset");
-            check(code == 4'b1000 && !done && !range_sel, "reset values");
+            check(code == 4'b1000 && !done && !range_sel && sense_on, "reset values");
             rst_n = 1;
             n = 0;
             while (!done && n < 40) begin
@@ -50,6 +55,7 @@ module tb_cal;
                 check_known("searching");
                 trace[n] = code;
                 if (!done) check(!range_sel, "range held during calibration");
+                check(sense_on == !done, "sense path awake exactly until done");
             end
             if (n > cycles_max) cycles_max = n;
             check(n == 28, $sformatf("done at edge %0d for target %0d", n, t));
@@ -69,7 +75,7 @@ module tb_cal;
             use_latch = 0;
             repeat (10) begin
                 random_cmp = $urandom_range(0, 1);
-                @(posedge clk); #1 check(code == target && done, "hold after done");
+                @(posedge clk); #1 check(code == target && done && !sense_on, "hold after done");
             end
             range_lo = ~range_lo; #1 check(range_sel == range_lo, "range follows pin after done");
         end
@@ -78,7 +84,7 @@ module tb_cal;
         target = 4'd5; use_latch = 1;
         rst_n = 0; @(negedge clk); rst_n = 1;
         repeat (10) @(posedge clk);
-        #2 rst_n = 0; #1 check(code == 4'b1000 && !done && !range_sel, "reset mid search");
+        #2 rst_n = 0; #1 check(code == 4'b1000 && !done && !range_sel && sense_on, "reset mid search");
         check_known("reset mid search");
 
         $display("failures = %0d", failures);

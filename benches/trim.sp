@@ -9,8 +9,9 @@ Cout out pout 100p
 Rload pout 0 50
 
 * codes are set by alterparam and reset, because an operating point started
-* from the previous code failed to converge at slow_hot
-.param bit0=0 bit1=0 bit2=0 bit3=0 low_range=0
+* from the previous code failed to converge at slow_hot. The sense path is
+* awake, as the search sees the codes.
+.param bit0=0 bit1=0 bit2=0 bit3=0 low_range=0 sense_on=1
 Vclk clks 0 0
 Rclk clks clk 1k
 

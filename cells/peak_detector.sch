@@ -11,13 +11,13 @@ C {iopin.sym} -400 120 0 0 {name=p3 lab=vcc}
 C {iopin.sym} -400 180 0 0 {name=p4 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1
 model=cap_cmim
-w=51.59u
-l=51.59u
+w=36.46u
+l=36.46u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=in}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=b}
-T {4 pF, 0.95 of the signal reaches the bases} -40 50 0 0 0.2 0.2 {}
+T {2 pF, 0.9 of the signal reaches the bases. 20 ns with the divider, so the bases recover from the wake step in about 100 ns} -40 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 240 0 0 0 {name=R1
 w=4.000u
 l=170.927u

@@ -10,6 +10,7 @@ C {opin.sym} -400 60 0 0 {name=p2 lab=outp}
 C {opin.sym} -400 120 0 0 {name=p3 lab=outn}
 C {iopin.sym} -400 180 0 0 {name=p4 lab=vcc}
 C {iopin.sym} -400 240 0 0 {name=p5 lab=vss}
+C {ipin.sym} -400 300 0 0 {name=p6 lab=en}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1
 model=cap_cmim
 w=36.46u
@@ -143,7 +144,13 @@ m=1}
 C {lab_pin.sym} 960 230 0 0 {name=l29 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 960 290 0 0 {name=l30 sig_type=std_logic lab=outp}
 T {equal to R7, 14 um wide for matching} 920 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 260 0 0 {name=R9 w=10u l=12.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 260 0 0 {name=R9 w=10u l=12.0u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 230 0 0 {name=l31 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1200 290 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {330 ohm tail, 3 mA at tt. A resistor because 1200 um of sink gate on nbias took 600 ns to charge at power-up} 1220 310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1200 290 0 0 {name=l32 sig_type=std_logic lab=foot}
+T {320 ohm tail, 330 ohm with the sleep switch, 3 mA at tt. A resistor because 1200 um of sink gate on nbias took 600 ns to charge at power-up} 1220 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 260 0 0 {name=S1 w=160u l=0.45u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 230 0 0 {name=l33 sig_type=std_logic lab=foot}
+C {lab_pin.sym} 1480 260 0 0 {name=l34 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1520 290 0 0 {name=l35 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 260 0 0 {name=l36 sig_type=std_logic lab=vss}
+T {sleep switch, 10 ohm at tt and 7 to 15 ohm over the corners, so the tail current moves 1%. The bias divider and input network stay on asleep, so the pin impedance holds} 1540 310 0 0 0.2 0.2 {}

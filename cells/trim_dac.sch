@@ -271,78 +271,15 @@ C {lab_pin.sym} 20 1230 0 0 {name=l202 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1200 0 0 {name=l203 sig_type=std_logic lab=vss}
 T {LSB reference: Qa and the seven Qb take equal currents,} 40 1240 0 0 0.2 0.2 {}
 T {so ne sits VT ln 7 above vss and Rx carries a current that goes as T over rppd} 40 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 300 1200 0 0 {name=Qb1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 300 1200 0 0 {name=Qb[1:7] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 320 1170 0 0 {name=l204 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 280 1200 0 0 {name=l205 sig_type=std_logic lab=na}
 C {lab_pin.sym} 320 1230 0 0 {name=l206 sig_type=std_logic lab=ne}
 C {lab_pin.sym} 320 1200 0 0 {name=l207 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 600 1200 0 0 {name=Qb2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 620 1170 0 0 {name=l208 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 580 1200 0 0 {name=l209 sig_type=std_logic lab=na}
-C {lab_pin.sym} 620 1230 0 0 {name=l210 sig_type=std_logic lab=ne}
-C {lab_pin.sym} 620 1200 0 0 {name=l211 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 900 1200 0 0 {name=Qb3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 920 1170 0 0 {name=l212 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 880 1200 0 0 {name=l213 sig_type=std_logic lab=na}
-C {lab_pin.sym} 920 1230 0 0 {name=l214 sig_type=std_logic lab=ne}
-C {lab_pin.sym} 920 1200 0 0 {name=l215 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1200 1200 0 0 {name=Qb4 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1220 1170 0 0 {name=l216 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 1180 1200 0 0 {name=l217 sig_type=std_logic lab=na}
-C {lab_pin.sym} 1220 1230 0 0 {name=l218 sig_type=std_logic lab=ne}
-C {lab_pin.sym} 1220 1200 0 0 {name=l219 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1500 1200 0 0 {name=Qb5 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1520 1170 0 0 {name=l220 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 1480 1200 0 0 {name=l221 sig_type=std_logic lab=na}
-C {lab_pin.sym} 1520 1230 0 0 {name=l222 sig_type=std_logic lab=ne}
-C {lab_pin.sym} 1520 1200 0 0 {name=l223 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1800 1200 0 0 {name=Qb6 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1820 1170 0 0 {name=l224 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 1780 1200 0 0 {name=l225 sig_type=std_logic lab=na}
-C {lab_pin.sym} 1820 1230 0 0 {name=l226 sig_type=std_logic lab=ne}
-C {lab_pin.sym} 1820 1200 0 0 {name=l227 sig_type=std_logic lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2100 1200 0 0 {name=Qb7 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 2120 1170 0 0 {name=l228 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 2080 1200 0 0 {name=l229 sig_type=std_logic lab=na}
-C {lab_pin.sym} 2120 1230 0 0 {name=l230 sig_type=std_logic lab=ne}
-C {lab_pin.sym} 2120 1200 0 0 {name=l231 sig_type=std_logic lab=vss}
 T {seven separate devices, so the area ratio is 7 whatever the mismatch draw} 340 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1400 0 0 {name=Rx1 w=2u l=1.74u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1370 0 0 {name=l236 sig_type=std_logic lab=ne}
-C {lab_pin.sym} 0 1430 0 0 {name=l237 sig_type=std_logic lab=rx1}
-C {sg13g2_pr/rppd.sym} 300 1400 0 0 {name=Rx2 w=2u l=1.74u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 1370 0 0 {name=l238 sig_type=std_logic lab=rx1}
-C {lab_pin.sym} 300 1430 0 0 {name=l239 sig_type=std_logic lab=rx2}
-C {sg13g2_pr/rppd.sym} 600 1400 0 0 {name=Rx3 w=2u l=1.74u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 1370 0 0 {name=l240 sig_type=std_logic lab=rx2}
-C {lab_pin.sym} 600 1430 0 0 {name=l241 sig_type=std_logic lab=rx3}
-C {sg13g2_pr/rppd.sym} 900 1400 0 0 {name=Rx4 w=2u l=1.74u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 1370 0 0 {name=l242 sig_type=std_logic lab=rx3}
-C {lab_pin.sym} 900 1430 0 0 {name=l243 sig_type=std_logic lab=rx4}
-C {sg13g2_pr/rppd.sym} 1200 1400 0 0 {name=Rx5 w=2u l=1.74u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 1370 0 0 {name=l244 sig_type=std_logic lab=rx4}
-C {lab_pin.sym} 1200 1430 0 0 {name=l245 sig_type=std_logic lab=rx5}
-C {sg13g2_pr/rppd.sym} 1500 1400 0 0 {name=Rx6 w=2u l=1.74u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 1370 0 0 {name=l246 sig_type=std_logic lab=rx5}
-C {lab_pin.sym} 1500 1430 0 0 {name=l247 sig_type=std_logic lab=rx6}
-C {sg13g2_pr/rppd.sym} 1800 1400 0 0 {name=Rx7 w=2u l=1.74u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 1370 0 0 {name=l248 sig_type=std_logic lab=rx6}
-C {lab_pin.sym} 1800 1430 0 0 {name=l249 sig_type=std_logic lab=rx7}
-C {sg13g2_pr/rppd.sym} 2100 1400 0 0 {name=Rx8 w=2u l=1.74u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2100 1370 0 0 {name=l250 sig_type=std_logic lab=rx7}
-C {lab_pin.sym} 2100 1430 0 0 {name=l251 sig_type=std_logic lab=rx8}
-C {sg13g2_pr/rppd.sym} 2400 1400 0 0 {name=Rx9 w=2u l=1.74u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2400 1370 0 0 {name=l252 sig_type=std_logic lab=rx8}
-C {lab_pin.sym} 2400 1430 0 0 {name=l253 sig_type=std_logic lab=rx9}
-C {sg13g2_pr/rppd.sym} 2700 1400 0 0 {name=Rx10 w=2u l=1.74u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2700 1370 0 0 {name=l254 sig_type=std_logic lab=rx9}
-C {lab_pin.sym} 2700 1430 0 0 {name=l255 sig_type=std_logic lab=rx10}
-C {sg13g2_pr/rppd.sym} 3000 1400 0 0 {name=Rx11 w=2u l=1.74u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3000 1370 0 0 {name=l256 sig_type=std_logic lab=rx10}
-C {lab_pin.sym} 3000 1430 0 0 {name=l257 sig_type=std_logic lab=rx11}
-C {sg13g2_pr/rppd.sym} 3300 1400 0 0 {name=Rx12 w=2u l=1.74u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3300 1370 0 0 {name=l258 sig_type=std_logic lab=rx11}
-C {lab_pin.sym} 3300 1430 0 0 {name=l259 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 0 1400 0 0 {name=Rx[1:12] w=2u l=1.74u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1370 0 0 {name=l236 sig_type=std_logic lab=ne,rx[1..11]}
+C {lab_pin.sym} 0 1430 0 0 {name=l237 sig_type=std_logic lab=rx[1..11],vss}
 T {Rx: twelve segments drawn as Rsh of the bias mirror, so the vbb step, I_LSB Rsh, is about VT ln 7 / 36 whatever rppd and its temperature do} 40 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1600 0 0 {name=Pb w=8u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1630 0 0 {name=l260 sig_type=std_logic lab=nb}

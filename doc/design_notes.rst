@@ -307,3 +307,25 @@ Bias loop and model benches
 The vbb bench held its steps at 20 ps over 0.9 us without a tone, 65 to 85 CPU-s a corner. With steps of at most 100 ps the truncation error control still resolves the code step's edges: the overshoot moves by at most 0.023% (6.966 to 6.989% at slow_hot) and the settling by at most 0.007 ns at the four corners (revision 34c5827 against the CI run of 1075d86), for 15 CPU-s at tt.
 
 The model bench takes 33 to 57 CPU-s a corner, of which the cell deck took 14 and the whole amplifier's 16 codes 16 at tt (signoff sim at revision 1075d86). The cell deck ran in the same time with KLU as with the sparse solver that its noise analysis needs. The bench takes under a minute a corner and was left as it is.
+
+Sense path asleep after calibration
+-----------------------------------
+
+The controller's sense_on is high from reset until done. Through sense_enable, a level shifter to vcc, it drives a 160 um sg13_hv_nmos under each sense amplifier's tail resistor, and a kit clock gate (sg13g2_lgcp_1) stops the latch clock low. The sense amplifiers' bias dividers and coupling capacitors stay on, so the impedance on the in and out pins is the same in both states: the 1 GHz gain moves by 0.002 to 0.004 dB when the sense path sleeps (range bench, four corners). The tails are 12.0 um long instead of 12.4 um, for the switch's 10 ohm at tt. Asleep the whole circuit takes 29.0 mW at tt, code 15, against 44.2 mW awake (power bench). The four peak detectors and the preamp keep their bias, 0.65 mW in all, for the reasons in the next three notes.
+
+Peak detectors switched off
+---------------------------
+
+With a switch under each detector's divider and discharge resistor, the hold capacitor had no path left but the followers, and it floated up to the base level, 2.37 V at tt against 1.69 V awake. At wake the 10 uA discharge took about 190 ns to bring it down, and the wake read 245 ns at tt, where the 300 ns row leaves no room for the cold corners. A high-side switch over the divider and the followers let every node fall to ground, but the preamp's pairs then saw 2.5 V of V_CE at wake, and the wake still read 245 ns. The detectors now stay biased, 33 uA each.
+
+Preamp switched off
+-------------------
+
+With the preamp's tails switched off, the follower bases rose to vcc while the 15 kohm collector resistors still dropped 0.42 V, so the followers sat at 0.44 V of forward V_BC asleep (range bench, tt). A pmos across each collector resistor cured that, but at wake the pairs' common emitters, which had floated up with the tails off, took about 3 ns to come down, and for those 3 ns the followers saw 0.42 V of forward V_BC and the pairs 1.55 V of V_CE at tt (detector bench). The preamp takes 0.31 mW and now stays biased.
+
+Wake set by the detector coupling
+---------------------------------
+
+At wake each sense amplifier's outputs fall by the tail current times the load, and the step reaches the detector bases through their 4 pF coupling capacitors, which recover through the 10 kohm bias divider with 40 ns. The in-side amplifier's loads are 6% longer, so its step is 6% larger, and the difference does not cancel in the balance: the error sat at 8.3% for 50 ns and then decayed with about 45 ns, and the wake read 215 ns at tt and 245 ns at slow_cold. With 2 pF the coupling time constant is 20 ns and 0.9 of the signal still reaches the bases: the wake reads 135 ns at tt, 165 ns at slow_cold and slow_hot and 105 ns at fast_cold, and the detector slope is 4% lower (2.41 against 2.52 mV per percent at tt).
+
+The 30 mismatch samples of the detector bench span -1.14 to +1.81% with the sense path's new devices, against -2.14 to +2.30% before (signoff sim at tt on the schematic, against the CI run of revision 1075d86). They are not the same draws: single samples moved by up to 3.7% while the four corners moved by one clock decision (0.25%) or less, so the added devices changed which draw each device takes. The spread over the 30 is 0.92% (one standard deviation) against 1.11%.

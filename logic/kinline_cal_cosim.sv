@@ -1,7 +1,7 @@
 // vlnggen reorders separate ports, so d_cosim sees one vector each way
 module kinline_cal_cosim (
     input  logic [3:0] in_vec,
-    output logic [5:0] out_vec
+    output logic [6:0] out_vec
 );
 
     kinline_cal cal (
@@ -11,7 +11,8 @@ module kinline_cal_cosim (
         .range_lo (in_vec[3]),
         .code     (out_vec[3:0]),
         .done     (out_vec[4]),
-        .range_sel(out_vec[5])
+        .range_sel(out_vec[5]),
+        .sense_on (out_vec[6])
     );
 
 endmodule

@@ -1,13 +1,17 @@
-.subckt sense_path in out clk cmp vcc vddl vss nbias ncas
+.subckt sense_path in out clk cmp vcc vddl vss nbias ncas sense_on
 xnet in out sin sout vss sense_network
-xai sin aip ain vcc vss sense_amp_in
-xao sout aop aon vcc vss sense_amp
+xai sin aip ain vcc vss en sense_amp_in
+xao sout aop aon vcc vss en sense_amp
 xdip aip dip vcc vss peak_detector
 xdin ain din vcc vss peak_detector
 xdop aop dop vcc vss peak_detector
 xdon aon don vcc vss peak_detector
 xpre dop dip don din lp ln vcc vss nbias ncas preamp
-xlat lp ln clk cmp vddl vss strongarm
+xlat lp ln clk_latch cmp vddl vss strongarm
+
+* sleep: switches at vcc, and the latch clock stopped low between edges
+xen sense_on en enb vcc vddl vss sense_enable
+xgate clk_latch clk sense_on vddl vss sg13g2_lgcp_1
 
 * estimated wire loads
 xw1 sin vss cparasitic C=10f

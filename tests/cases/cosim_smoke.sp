@@ -35,17 +35,19 @@ rcmp cmp_src cmp 50
 
 ain [range_lo cmp rst_n clk] [d_range_lo d_cmp d_rst_n d_clk] to_digital
 acal [d_range_lo d_cmp d_rst_n d_clk]
-+ [d_range_sel d_done d_code3 d_code2 d_code1 d_code0] kinline_cal
-aout [d_range_sel d_done d_code3 d_code2 d_code1 d_code0]
-+ [a_range_sel a_done a_code3 a_code2 a_code1 a_code0] to_analog
++ [d_sense_on d_range_sel d_done d_code3 d_code2 d_code1 d_code0] kinline_cal
+aout [d_sense_on d_range_sel d_done d_code3 d_code2 d_code1 d_code0]
++ [a_sense_on a_range_sel a_done a_code3 a_code2 a_code1 a_code0] to_analog
 
 * output buffers, each loaded by one gate
+xbuf_sense sense_on a_sense_on vddl 0 sg13g2_buf_2
 xbuf_range range_sel a_range_sel vddl 0 sg13g2_buf_2
 xbuf_done done a_done vddl 0 sg13g2_buf_2
 xbuf_code3 code3 a_code3 vddl 0 sg13g2_buf_2
 xbuf_code2 code2 a_code2 vddl 0 sg13g2_buf_2
 xbuf_code1 code1 a_code1 vddl 0 sg13g2_buf_2
 xbuf_code0 code0 a_code0 vddl 0 sg13g2_buf_2
+xload_sense nc_sense sense_on vddl 0 sg13g2_inv_1
 xload_range nc_range range_sel vddl 0 sg13g2_inv_1
 xload_done nc_done done vddl 0 sg13g2_inv_1
 xload_code3 nc_code3 code3 vddl 0 sg13g2_inv_1
@@ -59,7 +61,7 @@ pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
 pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
 pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
 set num_threads=1
-save range_sel done code3 code2 code1 code0
+save sense_on range_sel done code3 code2 code1 code0
 tran 10p 400n
 
 let code = (v(code3) gt half)*8 + (v(code2) gt half)*4
@@ -76,6 +78,10 @@ meas tran code_final find code at=399n
 meas tran range_before find v(range_sel) at=320n
 meas tran done_before find v(done) at=320n
 meas tran done_time when v(done)=$&half rise=1
+meas tran sense_reset find v(sense_on) at=40n
+meas tran sense_before find v(sense_on) at=320n
+meas tran sense_final find v(sense_on) at=399n
+meas tran sense_time when v(sense_on)=$&half fall=1
 meas tran range_time when v(range_sel)=$&half rise=1
 
 * the clock rises at 5 ns plus whole periods and reset is released at 50 ns
@@ -84,6 +90,8 @@ let failures = (code_reset ne 8) + (code_start ne 8) + (code_bit3 ne 4) + (code_
 let failures = failures + (code_bit1 ne 7) + (code_bit0 ne 6) + (code_final ne 6)
 let failures = failures + (done_cycle ne 28) + (done_before gt half) + (range_before gt half)
 let failures = failures + (abs(range_time - done_time) gt 0.2n)
+let failures = failures + (sense_reset lt half) + (sense_before lt half) + (sense_final gt half)
+let failures = failures + (abs(sense_time - done_time) gt 0.2n)
 echo "code_sequence = $&code_reset $&code_start $&code_bit3 $&code_bit2 $&code_bit1 $&code_bit0"
 echo "done_cycle = $&done_cycle"
 echo "failures = $&failures"
