@@ -8,8 +8,6 @@ C {ipin.sym} -400 0 0 0 {name=p1 lab=sense_on}
 C {lab_pin.sym} -340 0 0 0 {name=l1 sig_type=std_logic lab=sense_on}
 C {opin.sym} -400 40 0 0 {name=p2 lab=en}
 C {lab_pin.sym} -340 40 0 0 {name=l2 sig_type=std_logic lab=en}
-C {opin.sym} -400 200 0 0 {name=p6 lab=enb}
-C {lab_pin.sym} -340 200 0 0 {name=l38 sig_type=std_logic lab=enb}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=vcc}
 C {lab_pin.sym} -340 80 0 0 {name=l3 sig_type=std_logic lab=vcc}
 C {iopin.sym} -400 120 0 0 {name=p4 lab=vddl}
@@ -54,20 +52,9 @@ C {lab_pin.sym} 1820 30 0 0 {name=l30 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1780 0 0 0 {name=l31 sig_type=std_logic lab=lo}
 C {lab_pin.sym} 1820 -30 0 0 {name=l32 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1820 0 0 0 {name=l33 sig_type=std_logic lab=vcc}
-T {drives about 0.8 pF of switch gates within 1 ns} 1840 40 0 0 0.2 0.2 {}
+T {drives the 0.7 pF of the two tail switches within 1 ns} 1840 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 0 0 0 {name=Nd w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 0 {name=l34 sig_type=std_logic lab=en}
 C {lab_pin.sym} 2080 0 0 0 {name=l35 sig_type=std_logic lab=lo}
 C {lab_pin.sym} 2120 30 0 0 {name=l36 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 0 0 0 {name=l37 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 0 0 0 {name=Pb w=4u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 30 0 0 {name=l39 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 2380 0 0 0 {name=l40 sig_type=std_logic lab=en}
-C {lab_pin.sym} 2420 -30 0 0 {name=l41 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 2420 0 0 0 {name=l42 sig_type=std_logic lab=vcc}
-T {complement for the high-side switches, 0.2 pF} 2440 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2700 0 0 0 {name=Nb w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2720 -30 0 0 {name=l43 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 2680 0 0 0 {name=l44 sig_type=std_logic lab=en}
-C {lab_pin.sym} 2720 30 0 0 {name=l45 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2720 0 0 0 {name=l46 sig_type=std_logic lab=vss}

@@ -10,19 +10,19 @@
      - limit
      - bench
    * - calibrated gain at the 1 GHz, 50 mV tone (dB)
-     - 10.026
-     - 10.32
-     - 10.095
-     - 10.43
-     - 9.7973 to 10.474
+     - 10.038
+     - 10.334
+     - 10.114
+     - 10.44
+     - 9.8164 to 10.485
      - 9 to 11
      - cal
    * - gain before trim, code 1000 (dB)
      - 10.023
-     - 9.5438
-     - 9.2178
+     - 9.544
+     - 9.2179
      - 10.88
-     - 9.2223 to 10.948
+     - 9.2225 to 10.948
      - 8.8 to 11.2
      - cal
    * - code after calibration
@@ -42,11 +42,11 @@
      - 32 or less
      - cal
    * - small-signal gain at 1 GHz, code 1000 (dB)
-     - 9.6606
+     - 9.6607
      - 9.1008
      - 9.0088
      - 10.207
-     - 9.0861 to 10.257
+     - 9.0862 to 10.257
      -
      - trim
    * - trim span above the mid code (dB)
@@ -70,7 +70,7 @@
      - 0.29669
      - 0.29595
      - 0.3239
-     - 0.28382 to 0.33234
+     - 0.28381 to 0.33234
      - 0.35 or less
      - trim
    * - gm (Re + re) of Q1 at the mid code
@@ -98,11 +98,11 @@
      - 6.6 or less
      - range
    * - 3-dB bandwidth, both ranges, codes 0 and 15 (GHz)
-     - 48.947
-     - 34.803
-     - 34.477
-     - 63.077
-     - 45.076 to 61.92
+     - 48.527
+     - 34.3
+     - 34.041
+     - 62.789
+     - 44.779 to 61.703
      - 18 or more
      - sparam
    * - 3-dB bandwidth of the core between the lumped lines (GHz)
@@ -114,51 +114,51 @@
      - 18 or more
      - core
    * - worst S11, 0.5 to 15 GHz (dB)
-     - -20.473
-     - -17.96
-     - -18.207
-     - -15.911
-     - -22.723 to -16.463
+     - -20.406
+     - -17.916
+     - -18.131
+     - -15.763
+     - -22.438 to -16.323
      - -8 or less
      - sparam
    * - worst S22, 0.5 to 15 GHz (dB)
-     - -21.126
-     - -18.327
-     - -17.987
-     - -17.648
-     - -18.805 to -17.97
+     - -21.152
+     - -18.341
+     - -17.994
+     - -17.622
+     - -18.788 to -17.947
      - -8 or less
      - sparam
    * - least Rollett K, 0.1 to 60 GHz
-     - 16.778
-     - 22.215
-     - 19.184
-     - 14.412
-     - 12.751 to 18.812
+     - 16.785
+     - 22.224
+     - 19.189
+     - 14.422
+     - 12.756 to 18.818
      - 1 or more
      - sparam
    * - largest abs(delta), 0.1 to 60 GHz
-     - 0.094023
-     - 0.093037
-     - 0.10328
-     - 0.078543
-     - 0.084985 to 0.08818
+     - 0.093927
+     - 0.092988
+     - 0.10321
+     - 0.078457
+     - 0.084951 to 0.088047
      - 1 or less
      - sparam
    * - abs(S21) ripple, 0.1 to 18 GHz (dB)
-     - 0.57712
-     - 1.5496
-     - 1.6764
-     - 1.7421
-     - 0.71085 to 1.7139
+     - 0.55851
+     - 1.5723
+     - 1.6995
+     - 1.7258
+     - 0.73397 to 1.6989
      - 2 or less
      - sparam
    * - largest rise of abs(S21) above 1 GHz, up to 67 GHz (dB)
-     - 0.4754
-     - 0.075149
-     - 0.065493
-     - 1.8917
-     - 0.24027 to 1.8762
+     - 0.41046
+     - 0.018985
+     - 0.020522
+     - 1.8266
+     - 0.16637 to 1.8216
      - 2 or less
      - sparam
    * - vbb overshoot, code steps 0111 to 1000 and 1000 to 0100 (%)
@@ -178,18 +178,18 @@
      -
      - vbb
    * - sense path error at the 50 mV tone, nominal devices (%)
-     - 0.55619
-     - -0.27201
-     - -0.30993
-     - 1.4208
+     - 0.31039
+     - -0.26538
+     - -0.31154
+     - 1.6679
      - not run
      - -4 to 4
      - detector
    * - noise figure at 10 GHz, estimated from .noise (dB)
-     - 4.645
-     - 4.1345
-     - 5.3907
-     - 3.8235
+     - 4.6323
+     - 4.1356
+     - 5.3925
+     - 3.7843
      - not run
      - 7 or less (stretch)
      - noise
@@ -201,6 +201,30 @@
      - not run
      - 80 or less
      - power
+   * - power after done, sense path asleep, code 15, high range, tone on (mW)
+     - 29.032
+     - not run
+     - not run
+     - not run
+     - not run
+     - 35 or less
+     - power
+   * - change of the 1 GHz gain when the sense path sleeps, codes 0, 8, 15 (dB)
+     - 0.0030571
+     - 0.0044445
+     - 0.0041689
+     - 0.0016545
+     - 0.0014317 to 0.0041659
+     - 0.05 or less
+     - range
+   * - wake of the sense path, to within 0.25% of its settled balance (ns)
+     - 134.71
+     - 164.67
+     - 164.67
+     - 104.73
+     - not run
+     - 300 or less
+     - detector
    * - largest V_CE of the gain cells over calibration (V)
      - 1.4538
      - 1.4918
@@ -210,52 +234,52 @@
      - 1.6 or less (stretch)
      - cal
    * - largest forward V_BC of the gain cells over calibration (V)
-     - 0.039846
+     - 0.039853
      - 0.17809
-     - 0.040906
-     - 0.038705
-     - 0.038128 to 0.041309
+     - 0.040917
+     - 0.038709
+     - 0.038134 to 0.041314
      - 0.3 or less (stretch)
      - cal
    * - model against transistors, S21 at 1 GHz, worst of 16 codes (dB)
      - 0.1125
-     - 0.09452
-     - 0.2536
-     - 0.04731
+     - 0.09443
+     - 0.2535
+     - 0.04724
      - not run
      - 0.5 or less
      - model
    * - group delay variation, 1 to 15 GHz, on the model (ps)
-     - 4.46
-     - 5.64
-     - 6.052
-     - 4.464
+     - 4.041
+     - 5.861
+     - 6.244
+     - 3.175
      - not run
      - 8 or less (stretch)
      - model
    * - the same between the pins, without the coupling capacitors (ps)
-     - 1.892
-     - 1.155
-     - 1.585
-     - 4.194
+     - 1.738
+     - 1.921
+     - 2.287
+     - 4.44
      - not run
      -
      - model
    * - abs(S21) ripple, 0.1 to 18 GHz, on the model (dB)
-     - 0.2631
-     - 1.498
-     - 1.609
-     - 1.467
+     - 0.2563
+     - 1.522
+     - 1.633
+     - 1.353
      - not run
      -
      - model
    * - noise figure at 10 GHz, on the model (dB)
-     - 4.203
-     - 3.768
-     - 4.935
-     - 3.41
+     - 4.179
+     - 3.758
+     - 4.926
+     - 3.366
      - not run
      -
      - model
 
-Written by doc/characteristics.py from the signoff run folders of revision 1075d86, and for the crossings column (least to most over the four) from doc/crossings_results.rst, `make crossings` at revision 1075d86492.
+Written by doc/characteristics.py from the signoff run folders of revision 4799930, and for the crossings column (least to most over the four) from doc/crossings_results.rst, `make crossings` at revision 5e064961d8.

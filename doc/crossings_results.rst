@@ -1,4 +1,4 @@
-These results were written by ``make crossings`` on revision 1075d86492. Every figure comes from the extracted gain core with the other blocks as schematics, simulated by ``signoff sim`` at the crossing named in its column, and met or missed is signoff's own verdict on the specification's row for that figure.
+These results were written by ``make crossings`` on revision 5e064961d8. Every figure comes from the extracted gain core with the other blocks as schematics, simulated by ``signoff sim`` at the crossing named in its column, and met or missed is signoff's own verdict on the specification's row for that figure.
 
 Settings
 ~~~~~~~~
@@ -61,17 +61,17 @@ Runs
    * - cal
      - fast_hot_low
      - 0
-     - 3.1
+     - 3.0
      - every row met
    * - cal
      - fast_hot_high
      - 0
-     - 2.9
+     - 3.1
      - every row met
    * - cal
      - slow_mos_fast_passives
      - 0
-     - 3.1
+     - 3.2
      - every row met
    * - cal
      - fast_mos_slow_passives
@@ -106,17 +106,17 @@ Runs
    * - range
      - fast_hot_high
      - 0
-     - 0.3
+     - 0.4
      - every row met
    * - range
      - slow_mos_fast_passives
      - 0
-     - 0.3
+     - 0.4
      - every row met
    * - range
      - fast_mos_slow_passives
      - 0
-     - 0.3
+     - 0.4
      - every row met
    * - sparam
      - fast_hot_low
@@ -175,66 +175,66 @@ Figures
      - row
    * - cal
      - pre_out_s
-     - -3.4324e-09
-     - -3.4841e-09
-     - -2.9513e-09
-     - -3.8693e-09
+     - -3.4326e-09
+     - -3.4843e-09
+     - -2.9516e-09
+     - -3.8691e-09
      -
      -
    * - cal
      - pre_out_c
-     - 4.714e-10
-     - 4.7901e-10
-     - 4.6078e-10
-     - 6.09e-10
+     - 4.7153e-10
+     - 4.7921e-10
+     - 4.6091e-10
+     - 6.0956e-10
      -
      -
    * - cal
      - pre_in_s
-     - 1.0423e-09
+     - 1.0424e-09
      - 1.0417e-09
-     - 1.0331e-09
+     - 1.0332e-09
      - 1.1105e-09
      -
      -
    * - cal
      - pre_in_c
-     - 9.5438e-12
-     - 9.2634e-12
-     - 1.584e-12
-     - -3.9162e-12
+     - 9.5139e-12
+     - 9.2149e-12
+     - 1.5529e-12
+     - -4.0656e-12
      -
      -
    * - cal
      - end_out_s
-     - -3.3342e-09
-     - -3.3843e-09
-     - -3.4026e-09
-     - -3.3891e-09
+     - -3.3538e-09
+     - -3.4068e-09
+     - -3.4274e-09
+     - -3.4228e-09
      -
      -
    * - cal
      - end_out_c
-     - 4.5828e-10
-     - 4.6562e-10
-     - 5.2831e-10
-     - 5.3681e-10
+     - 4.4068e-10
+     - 4.4582e-10
+     - 5.1333e-10
+     - 5.1789e-10
      -
      -
    * - cal
      - end_in_s
-     - 1.0424e-09
-     - 1.0418e-09
-     - 1.0311e-09
-     - 1.1107e-09
+     - 1.0468e-09
+     - 1.0467e-09
+     - 1.0364e-09
+     - 1.1181e-09
      -
      -
    * - cal
      - end_in_c
-     - 9.6797e-12
-     - 9.3954e-12
-     - 8.9251e-13
-     - -3.4964e-12
+     - 1.5329e-11
+     - 1.5657e-11
+     - 5.8606e-12
+     - 3.4551e-12
      -
      -
    * - cal
@@ -279,26 +279,26 @@ Figures
      -
    * - cal
      - vin_peak_v
-     - 0.052123
-     - 0.052093
-     - 0.051555
-     - 0.055536
+     - 0.052344
+     - 0.052342
+     - 0.051823
+     - 0.055904
      -
      -
    * - cal
      - gain_pretrim_db
      - 10.433 (met)
      - 10.568 (met)
-     - 9.2223 (met)
+     - 9.2225 (met)
      - 10.948 (met)
      - 8.8 to 11.2 dB
      - untrimmed_gain
    * - cal
      - gain_db
-     - 10.18 (met)
-     - 10.315 (met)
-     - 10.474 (met)
-     - 9.7973 (met)
+     - 10.187 (met)
+     - 10.323 (met)
+     - 10.485 (met)
+     - 9.8164 (met)
      - 9 to 11 dB
      - cal_gain_tt, cal_gain
    * - cal
@@ -321,24 +321,24 @@ Figures
      - cell_vce_max_v
      - 1.3564 (met)
      - 1.5304 (met)
-     - 1.3694 (met)
+     - 1.3695 (met)
      - 1.5502 (met)
      - 1.6 V or less
      - cal_cell_vce
    * - cal
      - cell_vbc_max_v
-     - 0.038208 (met)
-     - 0.038128 (met)
-     - 0.038267 (met)
-     - 0.041309 (met)
+     - 0.038213 (met)
+     - 0.038134 (met)
+     - 0.038277 (met)
+     - 0.041314 (met)
      - 0.3 V or less
      - cal_cell_vbc
    * - cal
      - vce_max_v
      - 1.1708 (met)
      - 1.42 (met)
-     - 1.1674 (met)
-     - 1.3769 (met)
+     - 1.1297 (met)
+     - 1.4501 (met)
      - 1.6 V or less
      - cal_vce
    * - cal
@@ -346,14 +346,14 @@ Figures
      - 0.0021 (met)
      - 0.0021 (met)
      - 0.0025 (met)
-     - 0.0755 (met)
+     - 0.11 (met)
      - 0.3 V or less
      - cal_vbc
    * - trim
      - gain_mid_db
      - 10.121
      - 10.257
-     - 9.0861
+     - 9.0862
      - 10.081
      -
      -
@@ -393,7 +393,7 @@ Figures
      - step_max_db
      - 0.31948 (met)
      - 0.32001 (met)
-     - 0.28382 (met)
+     - 0.28381 (met)
      - 0.33234 (met)
      - 0.35 dB or less
      - trim_step
@@ -422,6 +422,14 @@ Figures
      - 6.6 dB or less
      - low_range_max
    * - range
+     - mode_step_db
+     - 0.0014317 (met)
+     - 0.0016333 (met)
+     - 0.0023242 (met)
+     - 0.0041659 (met)
+     - 0.05 dB or less
+     - mode_step
+   * - range
      - vce_max_v
      - 1.2812 (met)
      - 1.4382 (met)
@@ -439,58 +447,58 @@ Figures
      - range_vbc
    * - sparam
      - bw_min_ghz
-     - 61.023 (met)
-     - 61.92 (met)
-     - 45.076 (met)
-     - 50.784 (met)
+     - 60.831 (met)
+     - 61.703 (met)
+     - 44.779 (met)
+     - 50.371 (met)
      - 18 GHz or more, 25 GHz or more
      - bandwidth, bandwidth_margin
    * - sparam
      - s11_max_db
-     - -16.615 (met)
-     - -16.463 (met)
-     - -22.723 (met)
-     - -17.937 (met)
+     - -16.495 (met)
+     - -16.323 (met)
+     - -22.438 (met)
+     - -17.912 (met)
      - -8 dB or less
      - s11
    * - sparam
      - s22_max_db
-     - -18.002 (met)
-     - -17.97 (met)
-     - -18.805 (met)
-     - -18.342 (met)
+     - -17.981 (met)
+     - -17.947 (met)
+     - -18.788 (met)
+     - -18.36 (met)
      - -8 dB or less
      - s22
    * - sparam
      - k_min
-     - 13.103 (met)
-     - 12.751 (met)
-     - 18.812 (met)
-     - 16.431 (met)
+     - 13.107 (met)
+     - 12.756 (met)
+     - 18.818 (met)
+     - 16.44 (met)
      - 1 or more
      - rollett_k
    * - sparam
      - delta_max
-     - 0.087458 (met)
-     - 0.08818 (met)
-     - 0.087214 (met)
-     - 0.084985 (met)
+     - 0.087341 (met)
+     - 0.088047 (met)
+     - 0.087094 (met)
+     - 0.084951 (met)
      - 1 or less
      - rollett_delta
    * - sparam
      - ripple_db
-     - 1.6704 (met)
-     - 1.7139 (met)
-     - 0.94881 (met)
-     - 0.71085 (met)
+     - 1.656 (met)
+     - 1.6989 (met)
+     - 0.92806 (met)
+     - 0.73397 (met)
      - 2 dB or less
      - flatness
    * - sparam
      - peak_db
-     - 1.808 (met)
-     - 1.8762 (met)
-     - 0.81812 (met)
-     - 0.24027 (met)
+     - 1.7589 (met)
+     - 1.8216 (met)
+     - 0.75982 (met)
+     - 0.16637 (met)
      - 2 dB or less
      - no_peaking
    * - vbb

@@ -27,6 +27,8 @@ Operating conditions
      - 100 MHz at vddl
    * - reset release after both supplies are valid
      - 300 ns or more
+   * - rst_n low before a recalibration
+     - 300 ns or more
    * - source and load
      - 50 ohm, each through 100 pF
 
@@ -71,7 +73,7 @@ Ports
    * - rst_n
      - vddl
      - input
-     - low resets the search, and its release starts calibration
+     - low resets the search and wakes the sense path, and its release starts calibration
    * - range_lo
      - vddl
      - input
@@ -79,7 +81,7 @@ Ports
    * - done
      - vddl
      - output
-     - calibration finished
+     - calibration finished, sense path asleep
    * - code[3:0]
      - vddl
      - output
@@ -89,6 +91,8 @@ Calibration
 -----------
 
 Reset must be released no earlier than 300 ns after both supplies are valid, so that the bias loop, the cascode bias and the detectors have settled. On release the search sets code 1000. Each bit gets six clock cycles of settling and is decided on the seventh from the latch output of the previous edge: a decision of 1 means the output-side amplitude is the larger, so the bit under test is cleared, and the next bit is set. Four bits take 28 cycles, and done rises 28 cycles after reset release at every corner. The code then holds until the next reset.
+
+Once done rises the controller lowers sense_on, its output to the sense path: the sense amplifiers' tails are switched off through sense_enable, a level shifter to vcc, and a kit clock gate stops the latch clock low. vbb, the code and range_lo are not touched by the mode. The sense network and the sense amplifiers' input networks stay on the pins with the same bias, so the 1 GHz gain moves by at most 0.004 dB when the sense path sleeps (mode_step). Holding rst_n low wakes the sense path at once, and the wake takes 105 to 165 ns over the four corners (wake), so a reset of 300 ns or more before release starts a new calibration from a settled sense path. The four peak detectors and the preamp stay biased asleep, 0.65 mW in all, because switched off they left nodes floating that slowed the wake or put their devices past the V_BC and V_CE goals at wake (design notes).
 
 Calibration always runs in the high range, so range_lo is ignored until done. The tone that the search trims against must be present at in during the 28 cycles: 50 mV peak at 1 GHz gives a calibrated gain of 10 dB. The comparator's flip sits half a trim step above 10 dB (design review DR18), so the search, which ends on the code below the flip, lands near 10 dB.
 
@@ -103,41 +107,50 @@ Calibration always runs in the high range, so range_lo is ignored until done. Th
      - 300 ns or later
    * - decision of code[3], [2], [1], [0]
      - cycles 7, 14, 21, 28 after release
-   * - done
+   * - done, sense path asleep
      - cycle 28 after release
+   * - sense path awake after rst_n falls
+     - 165 ns or less
    * - trim step
      - 0.3 dB a code, 16 codes
 
 Calibration against tone amplitude
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The search trims against whatever tone is present at in during its 28 cycles, and the calibrated gain depends on the amplitude of that tone, because the tone raises the cells' mean current and the sense path compresses at large amplitudes. ``make tone-sweep`` runs the calibration at 25, 35, 50, 70 and 100 mV peak at a matched in pin at the four corners, on the extracted core (revision 1075d86, doc/tone_sweep.rst). The calibrated gain stays within 9.5 to 10.5 dB at every corner from 25 mV, the lowest tone swept, to 56.2 mV peak at the in pin, and above 56.2 mV slow_cold rises above 10.5 dB. At 100 mV the calibration ends at 10.9 to 12.0 dB and misses the specification's 11 dB at slow_cold and fast_cold. Calibration should therefore be run with a tone between 30 and 55 mV peak at the pin. The edges are interpolated between the swept tones, with the gain taken as linear in the logarithm of the amplitude.
+The search trims against whatever tone is present at in during its 28 cycles, and the calibrated gain depends on the amplitude of that tone, because the tone raises the cells' mean current and the sense path compresses at large amplitudes. ``make tone-sweep`` runs the calibration at 25, 35, 50, 70 and 100 mV peak at a matched in pin at the four corners, on the extracted core (revision 1075d86, doc/tone_sweep.rst; before the low-power mode, which adds 0.010 to 0.019 dB to the calibrated gain at the 50 mV tone). The calibrated gain stays within 9.5 to 10.5 dB at every corner from 25 mV, the lowest tone swept, to 56.2 mV peak at the in pin, and above 56.2 mV slow_cold rises above 10.5 dB. At 100 mV the calibration ends at 10.9 to 12.0 dB and misses the specification's 11 dB at slow_cold and fast_cold. Calibration should therefore be run with a tone between 30 and 55 mV peak at the pin. The edges are interpolated between the swept tones, with the gain taken as linear in the logarithm of the amplitude.
 
 Characteristics
 ---------------
 
-Every figure in this section comes from one run of `signoff run signoff/kinline.toml` and `signoff run signoff/core.toml` in `bash .ci/run` on a clean clone of revision 1075d86, with gain_core (the four gain cells and their bias mirror) extracted from its layout (capacitance only) and every other block simulated from its schematic. Corners: tt (2.5 V, 1.2 V, 27 C), slow_cold (ss, wcs, 2.375 V, 1.08 V, -40 C), slow_hot (ss, wcs, 2.375 V, 1.08 V, 85 C), fast_cold (ff, bcs, 2.625 V, 1.32 V, -40 C). The crossings column gives the least and most over the four crossings of the page "Crossings of the operating ranges" (fast and hot at each end of the supply, slow transistors against fast passives and the reverse), run once outside CI at the same revision. Total power is specified and run at tt alone.
+Every figure in this section comes from one run of `signoff run signoff/kinline.toml` and `signoff run signoff/core.toml` in `bash .ci/run` on a clean clone of revision 4799930, with gain_core (the four gain cells and their bias mirror) extracted from its layout (capacitance only) and every other block simulated from its schematic. Corners: tt (2.5 V, 1.2 V, 27 C), slow_cold (ss, wcs, 2.375 V, 1.08 V, -40 C), slow_hot (ss, wcs, 2.375 V, 1.08 V, 85 C), fast_cold (ff, bcs, 2.625 V, 1.32 V, -40 C). The crossings column gives the least and most over the four crossings of the page "Crossings of the operating ranges" (fast and hot at each end of the supply, slow transistors against fast passives and the reverse), run once outside CI at revision 5e064961d8, whose circuits and benches are those of 4799930. Total power is specified and run at tt alone.
 
-The calibration figures read 0.07 dB higher at tt and 0.10 dB higher at slow_hot than in runs before revision 2c24f64, whose calibration transient carried a numerical error from the solver's rejected steps. The figures here agree within 0.002 dB with the same transient at 10 ps steps (design notes).
+The calibration figures read 0.07 dB higher at tt and 0.10 dB higher at slow_hot than in runs before revision 2c24f64, whose calibration transient carried a numerical error from the solver's rejected steps. They agree within 0.002 dB with the same transient at 10 ps steps (design notes). The calibrated gain is taken after done with the sense path asleep, and it reads 0.010 to 0.019 dB higher than at revision 1075d86, whose sense path stayed awake; the codes and the gains before trim are unchanged. Total power is 44.2 mW at tt, code 15, while the sense path is awake and 29.0 mW after done (power bench).
 
 .. include:: characteristics.rst
 
 Sense path error over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The detector row of the specification is judged over a fixed-seed 30-sample mismatch run at tt, in which every npn13G2 and resistor of the sense path draws its own mismatch: -2.14% to +2.30% over the 30 samples (same run), against the limit of 4% either way.
+The detector row of the specification is judged over a fixed-seed 30-sample mismatch run at tt, in which every npn13G2 and resistor of the sense path draws its own mismatch: -1.14% to +1.81% over the 30 samples, with a standard deviation of 0.92% (same run), against the limit of 4% either way. Each run starts asleep and wakes at 10 ns, as after a reset.
+
+The latch bench holds the StrongARM alone at its input common mode of 0.70 V, driven through the preamp's output dividers and 1 pF filter capacitors from ideal follower sources, and clocked through a kit buffer and the clock gate. It finds the two flip points of a differential input ramped up and down in 0.2 mV steps, and the offset is their mean. Over 30 fixed-seed samples at tt the offset lies between -9.0 and +11.1 mV, with a mean of 0.65 mV and a standard deviation of 4.66 mV (same run), inside the project's row of 15 mV either way (latch_offset). The flips lie about 5.2 mV either side of the offset: the latch carries about 10 mV of hysteresis, whose cause was not analysed.
 
 Model
 ~~~~~
 
 kinline/model.py computes the amplifier from the synthetic-line equations. Each section of the base line is a coil with its series loss and a shunt of the coil ends and the cell's Y11, each section of the collector line the same with the cell's Y22, and both are chains of constant-k T-sections whose image impedances and propagation follow from those elements. The forward gain is the sum over the four cells of the cell's Y21 times the base-line voltage at its tap times the collector-line transfer from that tap, into the measured terminations, the bench's ports and the sense path's load on both pins. The cell's Y-parameters come from a bench of one cell inside the extracted core at each of the 16 codes, at the same corner and in the same run.
 
-The model bench compares the model's S21 at 1 GHz with a simulation of the whole amplifier at each of the 16 codes in the high range: the worst difference is 0.113 dB at tt, 0.095 dB at slow_cold, 0.254 dB at slow_hot and 0.047 dB at fast_cold (same run; limit 0.5 dB). `make model-sweep` runs the same bench in both ranges (doc/model_sweep.csv, revision 593aa35b45, whose circuits and model decks are those of 1075d86 apart from the line that prints each deck's CPU time): in the low range the difference is 0.16 dB or less at every corner. The model's noise figure at 10 GHz counts the two terminations and each cell's collector noise with its base on 25 ohm, and leaves out the coils' loss. It reads 0.37 to 0.46 dB below the noise bench's .noise of the whole amplifier at the four corners (4.20 against 4.65 dB at tt, 4.94 against 5.39 dB at slow_hot, same run). The noise bench includes the coils' loss and the sense path, which the model leaves out.
+The model bench compares the model's S21 at 1 GHz with a simulation of the whole amplifier at each of the 16 codes in the high range: the worst difference is 0.113 dB at tt, 0.094 dB at slow_cold, 0.254 dB at slow_hot and 0.047 dB at fast_cold (same run; limit 0.5 dB). `make model-sweep` runs the same bench in both ranges (doc/model_sweep.csv, revision 593aa35b45, whose circuits and model decks are those of 1075d86 apart from the line that prints each deck's CPU time): in the low range the difference is 0.16 dB or less at every corner. The model's noise figure at 10 GHz counts the two terminations and each cell's collector noise with its base on 25 ohm, and leaves out the coils' loss. It reads 0.38 to 0.47 dB below the noise bench's .noise of the whole amplifier at the four corners (4.18 against 4.63 dB at tt, 4.93 against 5.39 dB at slow_hot, same run). The noise bench includes the coils' loss and the sense path, which the model leaves out.
 
 Controller
 ~~~~~~~~~~
 
-The search, kinline_cal, is placed and routed by the stock OpenROAD flow (flow/run.sh) in a 140 um by 140 um block with a 100 um core, timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners of the kit's cells with a 10 ns clock and a derate of 5% early and late. It holds 61 cells of 1014 um2: 10 flip-flops, 34 gates, one inverter, 13 timing repair buffers and 3 clock buffers. The worst slack is 5.42 ns for setup and 0.36 ns for hold at the slow corner, and 5.64 ns for setup and 0.13 ns for hold at the fast corner. The routed block has no routing DRC or antenna violation and passes the kit's minimal DRC deck with the density rules left to the chip's fill (same run).
+The search, kinline_cal, is placed and routed by the stock OpenROAD flow (flow/run.sh) in a 140 um by 140 um block with a 100 um core, timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners of the kit's cells with a 10 ns clock and a derate of 5% early and late. It holds 68 cells of 1098 um2: 11 flip-flops, 35 gates, 4 inverters, a clock inverter, 14 timing repair buffers and 3 clock buffers. The worst slack is 5.42 ns for setup and 0.36 ns for hold at the slow corner, and 5.64 ns for setup and 0.13 ns for hold at the fast corner. The routed block has no routing DRC or antenna violation and passes the kit's minimal DRC deck with the density rules left to the chip's fill (same run).
+
+Views
+-----
+
+cells/kinline_amp.sym is the xschem symbol of the macro, with the ports of the table above. Its SPICE view is netlist/kinline_analog.spice with the controller kinline_cal connected as in benches/cal.sp; in simulation the controller runs in Verilator d_cosim. `make layout` writes the LEF abstract of the drawn core, build/layout/gain_core.lef, whose 26 pins lie on their labelled metal and whose other metal is obstruction; signoff's lef check holds it to the layout. `make touchstone` writes Touchstone files of both ranges at codes 0 and 15 at the four corners into build/touchstone/, from 0.1 to 70.8 GHz with 50 ohm ports behind the 100 pF coupling capacitors, on the extracted core with the sense path asleep.
 
 Curves
 ------
@@ -156,7 +169,7 @@ Curves
 
 .. figure:: calibration_tt.png
 
-   Start-up calibration at tt in the high range: the code and done against time, and the gain at the 50 mV, 1 GHz tone demodulated over 10 ns windows, from the supply ramp through reset release at 350 ns to done (cal bench, same run, extracted core). Drawn by doc/plots.py.
+   Start-up calibration at tt in the high range: the code and done against time, and the gain at the 50 mV, 1 GHz tone demodulated over 10 ns windows, from the supply ramp through reset release at 350 ns to done, after which the sense path sleeps (cal bench, same run, extracted core). Drawn by doc/plots.py.
 
 .. figure:: model_vs_transistors.png
 

@@ -316,7 +316,7 @@ The controller's sense_on is high from reset until done. Through sense_enable, a
 Peak detectors switched off
 ---------------------------
 
-With a switch under each detector's divider and discharge resistor, the hold capacitor had no path left but the followers, and it floated up to the base level, 2.37 V at tt against 1.69 V awake. At wake the 10 uA discharge took about 190 ns to bring it down, and the wake read 245 ns at tt, where the 300 ns row leaves no room for the cold corners. A high-side switch over the divider and the followers let every node fall to ground, but the preamp's pairs then saw 2.5 V of V_CE at wake, and the wake still read 245 ns. The detectors now stay biased, 33 uA each.
+With a switch under each detector's divider and discharge resistor, the bases rose to vcc asleep and the hold capacitors, with no path left but the followers, followed them to 2.50 V at tt, against 1.69 V awake. At wake the 10 uA discharge took about 190 ns to bring them down, and the wake read 275 ns at tt. With the divider left on and only the discharge switched, the holds still floated up, to 2.37 V, and the wake read 255 ns (245 ns with the 2 pF coupling of the last note). A high-side switch over the divider and the followers let every node fall to ground, but at wake the preamp's pairs then saw 2.5 V of V_CE, and the wake still read 245 ns. All of these ran on hand-edited copies of the detector deck at tt on the schematic. The detectors now stay biased, 33 uA each.
 
 Preamp switched off
 -------------------
@@ -327,5 +327,7 @@ Wake set by the detector coupling
 ---------------------------------
 
 At wake each sense amplifier's outputs fall by the tail current times the load, and the step reaches the detector bases through their 4 pF coupling capacitors, which recover through the 10 kohm bias divider with 40 ns. The in-side amplifier's loads are 6% longer, so its step is 6% larger, and the difference does not cancel in the balance: the error sat at 8.3% for 50 ns and then decayed with about 45 ns, and the wake read 215 ns at tt and 245 ns at slow_cold. With 2 pF the coupling time constant is 20 ns and 0.9 of the signal still reaches the bases: the wake reads 135 ns at tt, 165 ns at slow_cold and slow_hot and 105 ns at fast_cold, and the detector slope is 4% lower (2.41 against 2.52 mV per percent at tt).
+
+The detector run now starts asleep, and its transient is 970 ns against 680 ns, because the wake is watched for 335 ns before the code step and the ramp. With the new devices of the sense path (the clock gate, the level shifter and the switches) every nanosecond also costs about 12% more: the calibration at tt took 172 CPU-s against 154 with the same 30,094 time points and the same iterations. In the CI run of revision 4799930 the detector bench took 43 to 70 CPU-s a run and 32.1 CPU-min over its 34 runs, against 25 to 40 CPU-s and 16.4 CPU-min at revision 1075d86.
 
 The 30 mismatch samples of the detector bench span -1.14 to +1.81% with the sense path's new devices, against -2.14 to +2.30% before (signoff sim at tt on the schematic, against the CI run of revision 1075d86). They are not the same draws: single samples moved by up to 3.7% while the four corners moved by one clock decision (0.25%) or less, so the added devices changed which draw each device takes. The spread over the 30 is 0.92% (one standard deviation) against 1.11%.

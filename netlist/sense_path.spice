@@ -9,8 +9,9 @@ xdon aon don vcc vss peak_detector
 xpre dop dip don din lp ln vcc vss nbias ncas preamp
 xlat lp ln clk_latch cmp vddl vss strongarm
 
-* sleep: switches at vcc, and the latch clock stopped low between edges
-xen sense_on en enb vcc vddl vss sense_enable
+* sleep: the sense amplifiers' tail switches, driven at vcc, and the latch clock
+* stopped low between edges
+xen sense_on en vcc vddl vss sense_enable
 xgate clk_latch clk sense_on vddl vss sg13g2_lgcp_1
 
 * estimated wire loads
