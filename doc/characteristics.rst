@@ -130,9 +130,9 @@
      - -8 or less
      - sparam
    * - least Rollett K, 0.1 to 60 GHz
-     - 16.785
+     - 16.784
      - 22.224
-     - 19.189
+     - 19.188
      - 14.422
      - 12.756 to 18.818
      - 1 or more
@@ -147,14 +147,14 @@
      - sparam
    * - abs(S21) ripple, 0.1 to 18 GHz (dB)
      - 0.55851
-     - 1.5723
+     - 1.5724
      - 1.6995
      - 1.7258
      - 0.73397 to 1.6989
      - 2 or less
      - sparam
    * - largest rise of abs(S21) above 1 GHz, up to 67 GHz (dB)
-     - 0.41046
+     - 0.41044
      - 0.018985
      - 0.020522
      - 1.8266
@@ -210,9 +210,9 @@
      - 35 or less
      - power
    * - change of the 1 GHz gain when the sense path sleeps, codes 0, 8, 15 (dB)
-     - 0.0030571
-     - 0.0044445
-     - 0.0041689
+     - 0.0030572
+     - 0.0044446
+     - 0.004171
      - 0.0016545
      - 0.0014317 to 0.0041659
      - 0.05 or less
@@ -242,23 +242,23 @@
      - 0.3 or less (stretch)
      - cal
    * - model against transistors, S21 at 1 GHz, worst of 16 codes (dB)
-     - 0.1125
-     - 0.09443
+     - 0.1124
+     - 0.09442
      - 0.2535
-     - 0.04724
+     - 0.04723
      - not run
      - 0.5 or less
      - model
    * - group delay variation, 1 to 15 GHz, on the model (ps)
-     - 4.041
+     - 4.04
      - 5.861
      - 6.244
-     - 3.175
+     - 3.176
      - not run
      - 8 or less (stretch)
      - model
    * - the same between the pins, without the coupling capacitors (ps)
-     - 1.738
+     - 1.737
      - 1.921
      - 2.287
      - 4.44
@@ -282,4 +282,4 @@
      -
      - model
 
-Written by doc/characteristics.py from the signoff run folders of revision 4799930, and for the crossings column (least to most over the four) from doc/crossings_results.rst, `make crossings` at revision 5e064961d8.
+Written by doc/characteristics.py from the signoff run folders of revision 4318f58, and for the crossings column (least to most over the four) from doc/crossings_results.rst, `make crossings` at revision 5e064961d8.

@@ -22,7 +22,7 @@ trim, range, sparam, vbb and cal are run at every crossing, with gain_core extra
 Open after the last run
 -----------------------
 
-Nothing is open. At revision 5e064961d8, whose circuits and benches are those of 4799930 with the low-power mode, every row that the trim, range, sparam, vbb and cal benches print is met at the four crossings, the project's rows flatness, no_peaking, bandwidth_margin and mode_step among them. The calibration ends within 9.82 to 10.49 dB in 28 cycles, with the gain taken after done with the sense path asleep, and the gain before trim lies within 9.22 to 10.95 dB (results below). The run of revision 1075d86492, whose sense path stayed awake, had ended within 9.80 to 10.47 dB. The cal bench's charge tolerance changed at revision 2c24f64, and the run of revision 52f83953b4 before it read the calibrated gain 0.09 to 0.10 dB lower at three of the crossings (design notes, "Calibration gain set by the solver's rejected steps"). The model and flow benches have not been run at the crossings.
+Nothing is open. At revision 5e064961d8, with the low-power mode, every row that the trim, range, sparam, vbb and cal benches print is met at the four crossings, the project's rows flatness, no_peaking, bandwidth_margin and mode_step among them. The calibration ends within 9.82 to 10.49 dB in 28 cycles, with the gain taken after done with the sense path asleep, and the gain before trim lies within 9.22 to 10.95 dB (results below). The run of revision 1075d86492, whose sense path stayed awake, had ended within 9.80 to 10.47 dB. Revision 4318f58 then removed an unused inverter from sense_enable. The cal bench's charge tolerance changed at revision 2c24f64, and the run of revision 52f83953b4 before it read the calibrated gain 0.09 to 0.10 dB lower at three of the crossings (design notes, "Calibration gain set by the solver's rejected steps"). The model and flow benches have not been run at the crossings.
 
 Earlier runs missed two rows, each mended since.
 

@@ -122,7 +122,7 @@ The search trims against whatever tone is present at in during its 28 cycles, an
 Characteristics
 ---------------
 
-Every figure in this section comes from one run of `signoff run signoff/kinline.toml` and `signoff run signoff/core.toml` in `bash .ci/run` on a clean clone of revision 4799930, with gain_core (the four gain cells and their bias mirror) extracted from its layout (capacitance only) and every other block simulated from its schematic. Corners: tt (2.5 V, 1.2 V, 27 C), slow_cold (ss, wcs, 2.375 V, 1.08 V, -40 C), slow_hot (ss, wcs, 2.375 V, 1.08 V, 85 C), fast_cold (ff, bcs, 2.625 V, 1.32 V, -40 C). The crossings column gives the least and most over the four crossings of the page "Crossings of the operating ranges" (fast and hot at each end of the supply, slow transistors against fast passives and the reverse), run once outside CI at revision 5e064961d8, whose circuits and benches are those of 4799930. Total power is specified and run at tt alone.
+Every figure in this section comes from one run of `signoff run signoff/kinline.toml` and `signoff run signoff/core.toml` in `bash .ci/run` on a clean clone of revision 4318f58, with gain_core (the four gain cells and their bias mirror) extracted from its layout (capacitance only) and every other block simulated from its schematic. Corners: tt (2.5 V, 1.2 V, 27 C), slow_cold (ss, wcs, 2.375 V, 1.08 V, -40 C), slow_hot (ss, wcs, 2.375 V, 1.08 V, 85 C), fast_cold (ff, bcs, 2.625 V, 1.32 V, -40 C). The crossings column gives the least and most over the four crossings of the page "Crossings of the operating ranges" (fast and hot at each end of the supply, slow transistors against fast passives and the reverse), run once outside CI at revision 5e064961d8, whose circuits differ from 4318f58 only by an unused inverter in sense_enable. Total power is specified and run at tt alone.
 
 The calibration figures read 0.07 dB higher at tt and 0.10 dB higher at slow_hot than in runs before revision 2c24f64, whose calibration transient carried a numerical error from the solver's rejected steps. They agree within 0.002 dB with the same transient at 10 ps steps (design notes). The calibrated gain is taken after done with the sense path asleep, and it reads 0.010 to 0.019 dB higher than at revision 1075d86, whose sense path stayed awake; the codes and the gains before trim are unchanged. Total power is 44.2 mW at tt, code 15, while the sense path is awake and 29.0 mW after done (power bench).
 
@@ -131,7 +131,7 @@ The calibration figures read 0.07 dB higher at tt and 0.10 dB higher at slow_hot
 Sense path error over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The detector row of the specification is judged over a fixed-seed 30-sample mismatch run at tt, in which every npn13G2 and resistor of the sense path draws its own mismatch: -1.14% to +1.81% over the 30 samples, with a standard deviation of 0.92% (same run), against the limit of 4% either way. Each run starts asleep and wakes at 10 ns, as after a reset.
+The detector row of the specification is judged over a fixed-seed 30-sample mismatch run at tt, in which every npn13G2 and resistor of the sense path draws its own mismatch: -1.22% to +1.81% over the 30 samples, with a standard deviation of 0.93% (same run), against the limit of 4% either way. Each run starts asleep and wakes at 10 ns, as after a reset.
 
 The latch bench holds the StrongARM alone at its input common mode of 0.70 V, driven through the preamp's output dividers and 1 pF filter capacitors from ideal follower sources, and clocked through a kit buffer and the clock gate. It finds the two flip points of a differential input ramped up and down in 0.2 mV steps, and the offset is their mean. Over 30 fixed-seed samples at tt the offset lies between -9.0 and +11.1 mV, with a mean of 0.65 mV and a standard deviation of 4.66 mV (same run), inside the project's row of 15 mV either way (latch_offset). The flips lie about 5.2 mV either side of the offset: the latch carries about 10 mV of hysteresis, whose cause was not analysed.
 
@@ -140,7 +140,7 @@ Model
 
 kinline/model.py computes the amplifier from the synthetic-line equations. Each section of the base line is a coil with its series loss and a shunt of the coil ends and the cell's Y11, each section of the collector line the same with the cell's Y22, and both are chains of constant-k T-sections whose image impedances and propagation follow from those elements. The forward gain is the sum over the four cells of the cell's Y21 times the base-line voltage at its tap times the collector-line transfer from that tap, into the measured terminations, the bench's ports and the sense path's load on both pins. The cell's Y-parameters come from a bench of one cell inside the extracted core at each of the 16 codes, at the same corner and in the same run.
 
-The model bench compares the model's S21 at 1 GHz with a simulation of the whole amplifier at each of the 16 codes in the high range: the worst difference is 0.113 dB at tt, 0.094 dB at slow_cold, 0.254 dB at slow_hot and 0.047 dB at fast_cold (same run; limit 0.5 dB). `make model-sweep` runs the same bench in both ranges (doc/model_sweep.csv, revision 593aa35b45, whose circuits and model decks are those of 1075d86 apart from the line that prints each deck's CPU time): in the low range the difference is 0.16 dB or less at every corner. The model's noise figure at 10 GHz counts the two terminations and each cell's collector noise with its base on 25 ohm, and leaves out the coils' loss. It reads 0.38 to 0.47 dB below the noise bench's .noise of the whole amplifier at the four corners (4.18 against 4.63 dB at tt, 4.93 against 5.39 dB at slow_hot, same run). The noise bench includes the coils' loss and the sense path, which the model leaves out.
+The model bench compares the model's S21 at 1 GHz with a simulation of the whole amplifier at each of the 16 codes in the high range: the worst difference is 0.112 dB at tt, 0.094 dB at slow_cold, 0.254 dB at slow_hot and 0.047 dB at fast_cold (same run; limit 0.5 dB). `make model-sweep` runs the same bench in both ranges (doc/model_sweep.csv, revision 593aa35b45, whose circuits and model decks are those of 1075d86 apart from the line that prints each deck's CPU time): in the low range the difference is 0.16 dB or less at every corner. The model's noise figure at 10 GHz counts the two terminations and each cell's collector noise with its base on 25 ohm, and leaves out the coils' loss. It reads 0.38 to 0.47 dB below the noise bench's .noise of the whole amplifier at the four corners (4.18 against 4.63 dB at tt, 4.93 against 5.39 dB at slow_hot, same run). The noise bench includes the coils' loss and the sense path, which the model leaves out.
 
 Controller
 ~~~~~~~~~~

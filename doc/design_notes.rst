@@ -328,6 +328,6 @@ Wake set by the detector coupling
 
 At wake each sense amplifier's outputs fall by the tail current times the load, and the step reaches the detector bases through their 4 pF coupling capacitors, which recover through the 10 kohm bias divider with 40 ns. The in-side amplifier's loads are 6% longer, so its step is 6% larger, and the difference does not cancel in the balance: the error sat at 8.3% for 50 ns and then decayed with about 45 ns, and the wake read 215 ns at tt and 245 ns at slow_cold. With 2 pF the coupling time constant is 20 ns and 0.9 of the signal still reaches the bases: the wake reads 135 ns at tt, 165 ns at slow_cold and slow_hot and 105 ns at fast_cold, and the detector slope is 4% lower (2.41 against 2.52 mV per percent at tt).
 
-The detector run now starts asleep, and its transient is 970 ns against 680 ns, because the wake is watched for 335 ns before the code step and the ramp. With the new devices of the sense path (the clock gate, the level shifter and the switches) every nanosecond also costs about 12% more: the calibration at tt took 172 CPU-s against 154 with the same 30,094 time points and the same iterations. In the CI run of revision 4799930 the detector bench took 43 to 70 CPU-s a run and 32.1 CPU-min over its 34 runs, against 25 to 40 CPU-s and 16.4 CPU-min at revision 1075d86.
+The detector run now starts asleep, and its transient is 970 ns against 680 ns, because the wake is watched for 335 ns before the code step and the ramp. With the new devices of the sense path (the clock gate, the level shifter and the switches) every nanosecond also costs about 12% more: the calibration at tt took 172 CPU-s against 154 with the same 30,094 time points and the same iterations. In the CI run of revision 4318f58 the detector bench took 43 to 59 CPU-s a run and 26.5 CPU-min over its 34 runs, against 25 to 40 CPU-s and 16.4 CPU-min at revision 1075d86.
 
 The 30 mismatch samples of the detector bench span -1.14 to +1.81% with the sense path's new devices, against -2.14 to +2.30% before (signoff sim at tt on the schematic, against the CI run of revision 1075d86). They are not the same draws: single samples moved by up to 3.7% while the four corners moved by one clock decision (0.25%) or less, so the added devices changed which draw each device takes. The spread over the 30 is 0.92% (one standard deviation) against 1.11%.

@@ -190,7 +190,7 @@ The plan of kinline-amp was reviewed against the specification before design wor
    * - DR24
      - The new benches were not priced, and a whole-circuit recalibration at tt tests the easiest corner.
      - major
-     - No whole-circuit recalibration bench. The detector bench, which holds the sense path alone, starts every run asleep and prints wake_ns at every corner: 135 ns at tt, 165 ns at slow_cold and slow_hot and 105 ns at fast_cold (CI run of revision 4799930). The logic bench checks sense_on through reset, done and every further reset of its 16 calibrations, and a planted fault that leaves sense_on high after done (cal_sense_stays_on) fails it. Each new bench was measured before it landed; in the CI run of 4799930 the detector takes 32.1 CPU-min (43 to 70 CPU-s a run, against 25 to 40 before the wake), the latch 2.4 and the power bench's second transient 0.6 more.
+     - No whole-circuit recalibration bench. The detector bench, which holds the sense path alone, starts every run asleep and prints wake_ns at every corner: 135 ns at tt, 165 ns at slow_cold and slow_hot and 105 ns at fast_cold (CI run of revision 4318f58). The logic bench checks sense_on through reset, done and every further reset of its 16 calibrations, and a planted fault that leaves sense_on high after done (cal_sense_stays_on) fails it. Each new bench was measured before it landed; in the CI run of 4318f58 the detector takes 26.5 CPU-min (43 to 59 CPU-s a run, against 25 to 40 before the wake), the latch 2.4 and the power bench's second transient 0.5 more, 56.5 CPU-min for the whole of CI, and a clean clone of 4799930 took 30 min 5 s on two cores.
      - wake at every corner, logic_bench with the fault cal_sense_stays_on, and the CI time in the README
    * - DR25
      - Most of the group delay variation was the bench's coupling capacitors, and the figure scattered between codes.
@@ -208,4 +208,4 @@ The plan of kinline-amp was reviewed against the specification before design wor
      - One ceiling, 75 CPU-min measured here on a clean clone and 40 minutes of wall time on two cores of this machine, stated once in the README. At revision 1075d86 CI takes 45.1 CPU-min, which leaves about 30 CPU-min for the low-power mode, the drawn sense path, the linearity model and the driver, each measured before it lands. On two cores of this machine a clean clone of revision fdf18ea, with the same benches, took 22 min 27 s and 43.2 CPU-min.
      - the README's per-bench table and the measured two-core run
 
-The 2.625 V, 85 C crossing (fast_hot_high) was run on the extracted core at revision 138d5a0fb1 and met every row that its benches print (crossings page). The latch alone under mismatch is now a bench of its own: over 30 fixed-seed samples at tt its offset lies between -9.0 and +11.1 mV, with a standard deviation of 4.66 mV against the plan's 5 mV (latch_offset, CI run of revision 4799930). An earlier 10-sample scratch run had given 5.7 mV.
+The 2.625 V, 85 C crossing (fast_hot_high) was run on the extracted core at revision 138d5a0fb1 and met every row that its benches print (crossings page). The latch alone under mismatch is now a bench of its own: over 30 fixed-seed samples at tt its offset lies between -9.0 and +11.1 mV, with a standard deviation of 4.66 mV against the plan's 5 mV (latch_offset, CI run of revision 4318f58). An earlier 10-sample scratch run had given 5.7 mV.

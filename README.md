@@ -19,7 +19,7 @@ kinline-amp is a 0.1 to 18 GHz distributed gain stage for the receive path of an
 ```
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of revision 4799930, with gain_core (the four gain cells and their bias mirror) extracted from its layout and every other block simulated from its schematic; the model's figures come from the same run, with its cell parameters taken from the extracted core. doc/datasheet.rst gives the same run's figures at all four corners, and signoff/kinline.limits.toml and signoff/core.limits.toml hold the specification's limits. Rows marked (project) are the project's own, beyond the specification, in signoff/kinline.toml, and gate like the specification's. The last lines of that run were `SIGNOFF PASS core` and `SIGNOFF PASS kinline`, with signoff/pending empty, and its five planted faults were each caught.
+Every figure below comes from one run of `bash .ci/run` on a clean clone of revision 4318f58, with gain_core (the four gain cells and their bias mirror) extracted from its layout and every other block simulated from its schematic; the model's figures come from the same run, with its cell parameters taken from the extracted core. doc/datasheet.rst gives the same run's figures at all four corners, and signoff/kinline.limits.toml and signoff/core.limits.toml hold the specification's limits. Rows marked (project) are the project's own, beyond the specification, in signoff/kinline.toml, and gate like the specification's. The last lines of that run were `SIGNOFF PASS core` and `SIGNOFF PASS kinline`, with signoff/pending empty, and its five planted faults were each caught.
 
 | figure | value at tt | worst corner | limit | bench |
 |---|---|---|---|---|
@@ -50,14 +50,14 @@ Every figure below comes from one run of `bash .ci/run` on a clean clone of revi
 | noise figure at 10 GHz, estimated from .noise | 4.63 dB | 5.39 dB (slow_hot) | 7 dB (stretch) | noise |
 | largest V_CE of the gain cells over calibration | 1.45 V | 1.55 V (fast_cold) | 1.6 V (goal) | cal |
 | 3-dB bandwidth of the core alone, between lumped lines | 51.7 GHz | 36.8 GHz (slow_hot) | 18 GHz at least | core |
-| model against transistors, S21 at 1 GHz, worst of 16 codes | 0.113 dB | 0.254 dB (slow_hot) | 0.5 dB at most | model |
+| model against transistors, S21 at 1 GHz, worst of 16 codes | 0.112 dB | 0.254 dB (slow_hot) | 0.5 dB at most | model |
 | group delay variation, 1 to 15 GHz, on the model | 4.04 ps | 6.24 ps (slow_hot) | 8 ps (stretch) | model |
 | the same between the pins, without the coupling capacitors | 1.74 ps | 4.44 ps (fast_cold) |  | model |
 | noise figure at 10 GHz, on the model | 4.18 dB | 4.93 dB (slow_hot) | (beside the noise bench) | model |
 | controller: routing and DRC violations | 0 | once | 0 | flow |
 | controller: worst setup or hold slack, slow and fast corners | | 0.36 ns (slow), 0.13 ns (fast) | 0 ns at least | flow |
 
-The detector row of the specification is judged over a fixed-seed 30-sample mismatch run at tt: -1.14% to +1.81% over the 30 samples. The latch alone, at its input common mode of 0.70 V and its real clock path, has an input offset of -9.0 to +11.1 mV over 30 fixed-seed samples at tt (mean 0.65 mV, standard deviation 4.66 mV), inside the project's latch_offset row of 15 mV either way (latch bench).
+The detector row of the specification is judged over a fixed-seed 30-sample mismatch run at tt: -1.22% to +1.81% over the 30 samples. The latch alone, at its input common mode of 0.70 V and its real clock path, has an input offset of -9.0 to +11.1 mV over 30 fixed-seed samples at tt (mean 0.65 mV, standard deviation 4.66 mV), inside the project's latch_offset row of 15 mV either way (latch bench).
 
 The calibrated gain and the gain before trim read 0.07 dB higher at tt and 0.10 dB higher at slow_hot than in the runs before revision 2c24f64. Those runs carried a numerical error: with the controller's event-driven instance in the circuit, ngspice rejected about a quarter of the calibration's time steps at the default charge tolerance, and the gain then depended on the rejections. The cal bench now sets chgtol to 1e-11, rejects no step, and agrees within 0.002 dB at every corner with the same run at 10 ps steps (doc/design_notes.rst).
 
@@ -67,7 +67,7 @@ The calibrated gains read 0.010 to 0.019 dB higher than in the run of revision 1
 
 The drawn core (doc/gain_core.png) is 979 um by 72 um. `signoff run signoff/core.toml` finds no DRC error and an LVS match, and the core alone between lumped lines has a bandwidth of 36.8 GHz at its worst corner, slow_hot. The resistance of the emitter paths is computed by hand in layout/gain_core.tcl, because the extraction is capacitance only: 0.22 ohm of wiring in series with Re in each Q1 emitter path, and 0.91 ohm in the replica's, 4.1 times Q1's for a device of a quarter of its size.
 
-The crossings (doc/crossings.rst, `make crossings` at revision 5e064961d8, whose circuits are those of 4799930) meet every row that the trim, range, sparam, vbb and cal benches print, the project's rows among them. The calibration against tone amplitude (doc/tone_sweep.rst, `make tone-sweep` at revision 1075d86, before the low-power mode) stays within 9.5 to 10.5 dB at every corner for tones from 25 mV, the lowest swept, to 56.2 mV peak at the pin.
+The crossings (doc/crossings.rst, `make crossings` at revision 5e064961d8, whose circuits differ from 4318f58 only by an unused inverter in sense_enable) meet every row that the trim, range, sparam, vbb and cal benches print, the project's rows among them. The calibration against tone amplitude (doc/tone_sweep.rst, `make tone-sweep` at revision 1075d86, before the low-power mode) stays within 9.5 to 10.5 dB at every corner for tones from 25 mV, the lowest swept, to 56.2 mV peak at the pin.
 
 ## Ports
 
@@ -142,34 +142,35 @@ signoff/pending is empty: every row of the specification and every row of the pr
 - The extraction merges the interdigitated Q2 and Q3 fingers of each cell into shared devices, so those fingers share one mismatch draw in the extracted runs.
 - ngspice's `show` tables cut device names to 24 characters, so the device that kinline/soa.py names beside each largest V_CE or V_BC is cut short (q.xdut.xarr.xcore.xmi, say). The figures are still the largest over every device, because devices that print alike are pooled, not dropped.
 - The model and flow benches have not been run at the crossings.
-- The CI time of the slower CI machine has not been measured there; by the ratio of 2.8 it is about 126 CPU-min (next section).
+- The CI time of the slower CI machine has not been measured there; by the ratio of 2.8 it is about 158 CPU-min (next section).
 - The cause inside ngspice of the rejected steps that set the calibration's gain (design notes, "Calibration gain set by the solver's rejected steps") was not found. The cal bench avoids them with its charge tolerance, and the other benches hold no event-driven instance.
 
 ## CI time
 
 The whole of CI must stay within 75 CPU-min measured here on a clean clone, and within 40 minutes of wall time on two cores of this machine (`taskset -c 0,1 bash .ci/run`). One earlier CI machine took 2.8 times this machine's CPU time for the same work and CI stops at 120 minutes, so 40 minutes on two cores here is about 110 minutes on two cores of that kind.
 
-`bash .ci/run` on a clean clone of revision 1075d86, with an empty HOME, took 457 s of wall time on this machine's 8 cores and 45.1 CPU-min (2662 s user, 45 s system, from /usr/bin/time around `make test`). A clean clone of revision fdf18ea, whose benches and circuits are those of 1075d86, took 1347 s (22 min 27 s) of wall time for `make test` on two cores of this machine (`taskset -c 0,1 bash .ci/run`, empty HOME) and 43.2 CPU-min (2550 s user, 40 s system), both configurations SIGNOFF PASS.
+`bash .ci/run` on a clean clone of revision 4318f58, with an empty HOME, took 515 s of wall time on this machine's 8 cores and 56.5 CPU-min (3347 s user, 43 s system, from /usr/bin/time around `make test`). A clean clone of revision 4799930, whose benches and circuits differ from 4318f58 only by an unused inverter in sense_enable, took 1805 s (30 min 5 s) of wall time for `make test` on two cores of this machine (`taskset -c 0,1 bash .ci/run`, empty HOME) and 58.7 CPU-min (3478 s user, 43 s system), both configurations SIGNOFF PASS. That leaves 18.5 CPU-min and 10 minutes on two cores under the ceiling.
 
-Every deck ends by printing the CPU time of its ngspice, which kinline/cputime.py reads from /proc, because ngspice's own rusage gives elapsed time and in a CI run the runs wait for cores. `make cpu-table` sums those lines over a finished signoff run, and CI prints the table. From the run of 1075d86:
+Every deck ends by printing the CPU time of its ngspice, which kinline/cputime.py reads from /proc, because ngspice's own rusage gives elapsed time and in a CI run the runs wait for cores. `make cpu-table` sums those lines over a finished signoff run, and CI prints the table. From the run of 4318f58:
 
 | configuration | bench | runs | CPU-s a run | CPU-min in all |
 |---|---|---|---|---|
-| kinline | detector (4 corners, 30 mismatch samples at tt) | 34 | 25 to 40 | 16.4 |
-| kinline | cal | 4 | 165 to 205 | 12.3 |
-| kinline | model | 4 | 35 to 57 | 3.0 |
-| kinline | model (fault model_tap_to_vcc) | 4 | 33 to 44 | 2.5 |
-| kinline | trim | 4 | 19 to 39 | 2.1 |
-| kinline | trim (fault trim_msb_half) | 4 | 16 to 30 | 1.8 |
-| kinline | vbb | 4 | 19 to 25 | 1.4 |
-| kinline | power | 1 | 64 | 1.1 |
-| kinline | range | 4 | 7 to 13 | 0.7 |
-| kinline | sparam | 4 | 4 to 6 | 0.3 |
+| kinline | detector (4 corners, 30 mismatch samples at tt) | 34 | 43 to 59 | 26.5 |
+| kinline | cal | 4 | 162 to 202 | 12.0 |
+| kinline | latch (30 mismatch samples at tt) | 30 | 4 to 7 | 2.4 |
+| kinline | model (fault model_tap_to_vcc) | 4 | 32 to 44 | 2.4 |
+| kinline | model | 4 | 33 to 43 | 2.4 |
+| kinline | trim | 4 | 19 to 30 | 1.8 |
+| kinline | trim (fault trim_msb_half) | 4 | 18 to 30 | 1.8 |
+| kinline | power | 1 | 99 | 1.6 |
+| kinline | range | 4 | 15 to 18 | 1.1 |
+| kinline | vbb | 4 | 13 to 17 | 1.0 |
+| kinline | sparam | 4 | 5 | 0.3 |
 | core | core | 4 | 2 | 0.1 |
-| kinline | noise | 4 | 1 to 3 | 0.1 |
-| all | | 75 | | 41.9 |
+| kinline | noise | 4 | 2 | 0.1 |
+| all | | 105 | | 53.7 |
 
-The other 3.2 CPU-min are the builds, the Python tests, the core's extraction, DRC and LVS, the logic bench, the controller's flow and signoff itself. A run takes more CPU time in CI than alone on the machine: a calibration at tt took 146 CPU-s alone and 165 in this run.
+The other 2.8 CPU-min are the builds, the Python tests, the core's extraction, DRC and LVS, the logic bench and its two faults, the controller's flow and signoff itself. The low-power mode and the views added 11.4 CPU-min against the run of 1075d86 (45.1 CPU-min), each new bench measured on single `signoff sim` runs before it landed. The detector's runs start asleep and watch the wake for 335 ns before the code step and the ramp, so each run is 970 ns long against 680 ns, and the sense path's clock gate, level shifter and switches make every nanosecond about 12% dearer (design notes, "Wake set by the detector coupling"): 26.5 CPU-min against 16.4. The latch bench adds 2.4, the power bench's second transient, asleep, 0.5, and the range bench's three awake points 0.4. Alone at tt the calibration took 172 CPU-s against 154 with the same time points, while the two CI runs differ by less than their spread (12.0 against 12.3 CPU-min). A run takes more CPU time in CI than alone on the machine: the detector at tt took 48 CPU-s alone and 43 to 59 in this run.
 
 Before revision 2c24f64 clean clones took 67.3 to 82.7 CPU-min (revisions d70990b, 3d18b8b and 853fb50). Three benches were made cheaper, each compared before and after by /usr/bin/time around single `signoff sim` runs of revision 34c5827 and of the new decks (doc/design_notes.rst):
 
@@ -180,4 +181,4 @@ Before revision 2c24f64 clean clones took 67.3 to 82.7 CPU-min (revisions d70990
 | detector, corners | 46 to 56 | 24 to 33 | the same |
 | vbb | 65 to 85 | 15 at tt (19 to 25 in the CI run) | steps of at most 100 ps in place of 20 ps |
 
-The model bench (33 to 57 CPU-s a corner, about half of it the whole amplifier's 16 codes) and the trim bench were looked at and left, since each takes under a minute a corner. By the ratio of 2.8 the whole of CI would take about 126 CPU-min on the slower machine, some 63 minutes on two of its cores; that has not been measured.
+The model bench (33 to 57 CPU-s a corner, about half of it the whole amplifier's 16 codes) and the trim bench were looked at and left, since each takes under a minute a corner. By the ratio of 2.8 the whole of CI would take about 158 CPU-min on the slower machine, some 84 minutes on two of its cores (30 minutes here times 2.8); that has not been measured.
