@@ -173,14 +173,9 @@ while edge < 34
   let samples[edge] = lat_k
   let edge = edge + 1
 end
-let settled = (samples[30] + samples[31] + samples[32] + samples[33])/4
+let settled = mean(samples[30,33])
 let wake_err = (samples - settled)/lat_per_pct
-let spread = abs(wake_err[30])
-let edge = 31
-while edge < 34
-  let spread = max(spread, abs(wake_err[edge]))
-  let edge = edge + 1
-end
+let spread = vecmax(abs(wake_err[30,33]))
 let wake = edges[33] - t_wake
 let edge = 33
 while edge >= 0
