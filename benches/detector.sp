@@ -4,10 +4,6 @@ detector: wake and balance ramp of the sense path
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param amp_in = 0.05
-* designed balance ratio: the 1/3.162 output divider, and an in-side sense
-* amplifier with 4.1% more gain than the out side's, so the flip sits half a
-* trim step above 10 dB at the tone and the search ends centred on it
-.param balance = 3.29
 
 * supplies
 vcc vcc 0 {vdd}
@@ -25,15 +21,18 @@ bin src_in 0 v = 0.85 - 0.0014*(temper-27) + amp_in*sin(2*pi*1e9*time)
 vain src_in ac_in dc 0 ac 1
 rin ac_in in 25
 
-* out pin tone held 7% below the balance while the sense path wakes at 10 ns,
+* out pin tone held 7% below 10 dB while the sense path wakes at 10 ns,
 * stepped at 350 ns by 4 LSB of dc (48 mV with a 1 ns edge) for the code-step
 * case, then ramped from 410 ns to +7% and back at 1% in 20 ns. The flips lie
-* about 2.5% either side of the balance (the latch's and the detectors'
-* hysteresis), so the ramp spans the row's 4%, that 2.5% and 0.5% of margin,
-* and no more, because this run is repeated for every mismatch sample.
+* about 2.5% either side of the ratio at which the two sides balance (the
+* latch's and the detectors' hysteresis), so the ramp spans the row's 4%, that
+* 2.5% and 0.5% of margin, and no more, because this run is repeated for every
+* mismatch sample. vcentre is set below from the pins' loading, so that the
+* ramp is centred on a pin amplitude ratio of 3.162.
 vmod mod 0 pwl(0 -0.07 410n -0.07 690n 0.07 970n -0.07)
 vstep dcstep 0 pwl(0 0 350n 0 351n 0.048)
-bout src_out 0 v = 2.2 + v(dcstep) + balance*amp_in*(1 + v(mod))*sin(2*pi*1e9*time)
+vcentre centre 0 dc 3.162
+bout src_out 0 v = 2.2 + v(dcstep) + v(centre)*amp_in*(1 + v(mod))*sin(2*pi*1e9*time)
 vaout src_out ac_out dc 0 ac 1
 rout ac_out out 25
 
@@ -57,12 +56,17 @@ set num_threads=1
 option method=gear reltol=1e-3 abstol=1e-10
 
 * pin loading at 1 GHz
-* The flips are read on the source ramp, and this ratio turns them into |Vout/Vin| at the pins.
+* The two pins load their 25 ohm sources differently, so the source ratio is
+* 3.162 over the pins' ratio, and a flip at pct percent of the source ramp is a
+* pin amplitude ratio of 3.162 (1 + pct/100).
 ac lin 1 1e9 1e9
 let g_in = mag(v(in))
 let g_out = mag(v(out))
 let ratio_pin = g_out/g_in
-set ratio_pin = "$&ratio_pin"
+let centre = 3.162/ratio_pin
+let pin_err = (ratio_pin - 1)*100
+echo "pin_ratio_error_pct = $&pin_err"
+alter vcentre dc = $&centre
 
 * wake, code step and balance ramp in one transient
 save cmp vddl sense_on xsp.lp xsp.ln xsp.dip xsp.din xsp.dop xsp.don vcc
@@ -80,18 +84,17 @@ meas tran q_top find v(cmp) at=688n
 meas tran t_up when v(cmp)=vth rise=1 from=410n to=690n
 meas tran t_down when v(cmp)=vth fall=1 from=690n to=970n
 if (q_start > vth) or (q_top < vth)
-  echo "error: latch not low before the ramp or not high at its top"
+  echo "error: no flip within the ramp, 7% either side of 10 dB at the pins"
   quit 1
 end
 let pct_up = -7 + (t_up - 410n)/20n
 let pct_down = 7 - (t_down - 690n)/20n
-let pct_source = (pct_up + pct_down)/2
-let error = ((1 + pct_source/100)*$ratio_pin - 1)*100
+let error = (pct_up + pct_down)/2
+let flip_ratio = 3.162*(1 + error/100)
 echo "error_pct = $&error"
+echo "flip_ratio = $&flip_ratio"
 echo "flip_up_pct = $&pct_up"
 echo "flip_down_pct = $&pct_down"
-let pin_err = ($ratio_pin - 1)*100
-echo "pin_ratio_error_pct = $&pin_err"
 
 meas tran lat_lo_p min v(xsp.lp) from=410n to=970n
 meas tran lat_lo_n min v(xsp.ln) from=410n to=970n
@@ -142,7 +145,7 @@ let per_pct = (vd_b - vd_a)/7
 let per_pct_mv = per_pct*1000
 echo "detector_mv_per_pct = $&per_pct_mv"
 
-* code step 7% below the balance
+* code step 7% below 10 dB
 meas tran vd_0 avg vd from=330n to=350n
 let excess_v = abs(vd - vd_0) - abs(per_pct)
 meas tran excess_max max excess_v from=350n to=410n
