@@ -1,6 +1,6 @@
 .subckt sense_path in out clk cmp vcc vddl vss nbias ncas sense_on
 xnet in out sin sout vss sense_network
-xai sin aip ain vcc vss en sense_amp_in
+xai sin aip ain vcc vss en sense_amp
 xao sout aop aon vcc vss en sense_amp
 xdip aip dip vcc vss peak_detector
 xdin ain din vcc vss peak_detector
