@@ -28,6 +28,8 @@ Rc3 c3s ctl3 1k
 Rrg rgs ctlr 1k
 Rso sos ctls 1k
 
-* a nodeset on the bias loop keeps the operating point from wandering off at slow_hot
-.nodeset v(xdut.vbb)=0.83 v(xdut.iref)=1.7
+* a nodeset on the bias loop keeps the operating point from wandering off at
+* slow_hot. Without the one on iptat the trim sweep's operating point at code 9
+* failed at slow transistors with fast passives, with iptat at nan.
+.nodeset v(xdut.vbb)=0.83 v(xdut.iref)=1.7 v(iptat)=1.2
 XDUT in out vcc vddl 0 iptat clk cmp ctl0 ctl1 ctl2 ctl3 ctlr ctls kinline_analog
