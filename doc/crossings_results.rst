@@ -1,4 +1,4 @@
-These results were written by ``make crossings`` on revision 5e064961d8. Every figure comes from the extracted gain core with the other blocks as schematics, simulated by ``signoff sim`` at the crossing named in its column, and met or missed is signoff's own verdict on the specification's row for that figure.
+These results were written by ``make crossings`` on revision adfe817526. Every figure comes from the extracted gain core with the other blocks as schematics, simulated by ``signoff sim`` at the crossing named in its column, and met or missed is signoff's own verdict on the specification's row for that figure.
 
 Settings
 ~~~~~~~~
@@ -61,22 +61,22 @@ Runs
    * - cal
      - fast_hot_low
      - 0
-     - 3.0
+     - 3.3
      - every row met
    * - cal
      - fast_hot_high
      - 0
-     - 3.1
+     - 3.2
      - every row met
    * - cal
      - slow_mos_fast_passives
      - 0
-     - 3.2
+     - 3.3
      - every row met
    * - cal
      - fast_mos_slow_passives
      - 0
-     - 3.1
+     - 3.5
      - every row met
    * - trim
      - fast_hot_low
@@ -86,22 +86,22 @@ Runs
    * - trim
      - fast_hot_high
      - 0
-     - 0.6
+     - 0.7
      - every row met
    * - trim
      - slow_mos_fast_passives
      - 0
-     - 0.6
+     - 0.7
      - every row met
    * - trim
      - fast_mos_slow_passives
      - 0
-     - 0.6
+     - 0.7
      - every row met
    * - range
      - fast_hot_low
      - 0
-     - 0.3
+     - 0.4
      - every row met
    * - range
      - fast_hot_high
@@ -151,7 +151,7 @@ Runs
    * - vbb
      - slow_mos_fast_passives
      - 0
-     - 0.3
+     - 0.4
      - every row met
    * - vbb
      - fast_mos_slow_passives
@@ -175,72 +175,72 @@ Figures
      - row
    * - cal
      - pre_out_s
-     - -3.4326e-09
-     - -3.4843e-09
-     - -2.9516e-09
-     - -3.8691e-09
+     - -3.4338e-09
+     - -3.4856e-09
+     - -2.9526e-09
+     - -3.8712e-09
      -
      -
    * - cal
      - pre_out_c
-     - 4.7153e-10
-     - 4.7921e-10
-     - 4.6091e-10
-     - 6.0956e-10
+     - 4.7098e-10
+     - 4.7861e-10
+     - 4.6053e-10
+     - 6.0928e-10
      -
      -
    * - cal
      - pre_in_s
-     - 1.0424e-09
-     - 1.0417e-09
-     - 1.0332e-09
-     - 1.1105e-09
+     - 1.0426e-09
+     - 1.0421e-09
+     - 1.0335e-09
+     - 1.111e-09
      -
      -
    * - cal
      - pre_in_c
-     - 9.5139e-12
-     - 9.2149e-12
-     - 1.5529e-12
-     - -4.0656e-12
+     - 9.7295e-12
+     - 9.4481e-12
+     - 1.7367e-12
+     - -3.893e-12
      -
      -
    * - cal
      - end_out_s
-     - -3.3538e-09
-     - -3.4068e-09
-     - -3.4274e-09
+     - -3.2572e-09
+     - -3.3086e-09
+     - -3.2756e-09
      - -3.4228e-09
      -
      -
    * - cal
      - end_out_c
-     - 4.4068e-10
-     - 4.4582e-10
-     - 5.1333e-10
+     - 4.2837e-10
+     - 4.3331e-10
+     - 4.9132e-10
      - 5.1789e-10
      -
      -
    * - cal
      - end_in_s
-     - 1.0468e-09
-     - 1.0467e-09
-     - 1.0364e-09
+     - 1.0469e-09
+     - 1.0469e-09
+     - 1.0371e-09
      - 1.1181e-09
      -
      -
    * - cal
      - end_in_c
-     - 1.5329e-11
-     - 1.5657e-11
-     - 5.8606e-12
-     - 3.4551e-12
+     - 1.5464e-11
+     - 1.5789e-11
+     - 6.0978e-12
+     - 3.4531e-12
      -
      -
    * - cal
      - bit0
-     - 1.08
-     - 1.32
+     - 0
+     - 0
      - 0
      - 1.32
      -
@@ -249,7 +249,7 @@ Figures
      - bit1
      - 1.08
      - 1.32
-     - 1.08
+     - 0
      - 1.32
      -
      -
@@ -279,9 +279,9 @@ Figures
      -
    * - cal
      - vin_peak_v
-     - 0.052344
-     - 0.052342
-     - 0.051823
+     - 0.052351
+     - 0.052349
+     - 0.051857
      - 0.055904
      -
      -
@@ -289,23 +289,23 @@ Figures
      - gain_pretrim_db
      - 10.433 (met)
      - 10.568 (met)
-     - 9.2225 (met)
-     - 10.948 (met)
+     - 9.2226 (met)
+     - 10.949 (met)
      - 8.8 to 11.2 dB
      - untrimmed_gain
    * - cal
      - gain_db
-     - 10.187 (met)
-     - 10.323 (met)
-     - 10.485 (met)
+     - 9.9323 (met)
+     - 10.068 (met)
+     - 10.086 (met)
      - 9.8164 (met)
      - 9 to 11 dB
      - cal_gain_tt, cal_gain
    * - cal
      - code
-     - 7
-     - 7
-     - 14
+     - 6
+     - 6
+     - 12
      - 3
      -
      -
@@ -335,10 +335,10 @@ Figures
      - cal_cell_vbc
    * - cal
      - vce_max_v
-     - 1.1708 (met)
-     - 1.42 (met)
-     - 1.1297 (met)
-     - 1.4501 (met)
+     - 1.1735 (met)
+     - 1.4227 (met)
+     - 1.1243 (met)
+     - 1.3808 (met)
      - 1.6 V or less
      - cal_vce
    * - cal
@@ -346,7 +346,7 @@ Figures
      - 0.0021 (met)
      - 0.0021 (met)
      - 0.0025 (met)
-     - 0.11 (met)
+     - 0.0229 (met)
      - 0.3 V or less
      - cal_vbc
    * - trim
@@ -392,8 +392,8 @@ Figures
    * - trim
      - step_max_db
      - 0.31948 (met)
-     - 0.32001 (met)
-     - 0.28381 (met)
+     - 0.32334 (met)
+     - 0.28382 (met)
      - 0.33234 (met)
      - 0.35 dB or less
      - trim_step
@@ -423,9 +423,9 @@ Figures
      - low_range_max
    * - range
      - mode_step_db
-     - 0.0014317 (met)
+     - 0.0014318 (met)
      - 0.0016333 (met)
-     - 0.0023242 (met)
+     - 0.0023263 (met)
      - 0.0041659 (met)
      - 0.05 dB or less
      - mode_step
@@ -458,14 +458,14 @@ Figures
      - -16.495 (met)
      - -16.323 (met)
      - -22.438 (met)
-     - -17.912 (met)
+     - -17.911 (met)
      - -8 dB or less
      - s11
    * - sparam
      - s22_max_db
      - -17.981 (met)
-     - -17.947 (met)
-     - -18.788 (met)
+     - -17.946 (met)
+     - -18.787 (met)
      - -18.36 (met)
      - -8 dB or less
      - s22
@@ -481,7 +481,7 @@ Figures
      - delta_max
      - 0.087341 (met)
      - 0.088047 (met)
-     - 0.087094 (met)
+     - 0.087095 (met)
      - 0.084951 (met)
      - 1 or less
      - rollett_delta
@@ -489,16 +489,16 @@ Figures
      - ripple_db
      - 1.656 (met)
      - 1.6989 (met)
-     - 0.92806 (met)
-     - 0.73397 (met)
+     - 0.92808 (met)
+     - 0.73396 (met)
      - 2 dB or less
      - flatness
    * - sparam
      - peak_db
      - 1.7589 (met)
      - 1.8216 (met)
-     - 0.75982 (met)
-     - 0.16637 (met)
+     - 0.75981 (met)
+     - 0.16636 (met)
      - 2 dB or less
      - no_peaking
    * - vbb
