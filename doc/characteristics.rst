@@ -10,27 +10,27 @@
      - limit
      - bench
    * - calibrated gain at the 1 GHz, 50 mV tone (dB)
-     - 10.038
-     - 10.334
+     - 9.8047
+     - 9.5676
      - 10.114
-     - 10.44
-     - 9.8164 to 10.485
+     - 9.7319
+     - 9.8164 to 10.086
      - 9 to 11
      - cal
    * - gain before trim, code 1000 (dB)
      - 10.023
-     - 9.544
-     - 9.2179
+     - 9.5443
+     - 9.218
      - 10.88
-     - 9.2225 to 10.948
+     - 9.2226 to 10.949
      - 8.8 to 11.2
      - cal
    * - code after calibration
+     - 7
      - 8
      - 12
-     - 12
-     - 6
-     - 3 to 14
+     - 3
+     - 3 to 12
      -
      - cal
    * - cycles from reset release to done
@@ -70,7 +70,7 @@
      - 0.29669
      - 0.29595
      - 0.3239
-     - 0.28381 to 0.33234
+     - 0.28382 to 0.33234
      - 0.35 or less
      - trim
    * - gm (Re + re) of Q1 at the mid code
@@ -126,7 +126,7 @@
      - -18.341
      - -17.994
      - -17.622
-     - -18.788 to -17.947
+     - -18.787 to -17.946
      - -8 or less
      - sparam
    * - least Rollett K, 0.1 to 60 GHz
@@ -146,19 +146,19 @@
      - 1 or less
      - sparam
    * - abs(S21) ripple, 0.1 to 18 GHz (dB)
-     - 0.55851
-     - 1.5724
+     - 0.55852
+     - 1.5723
      - 1.6995
      - 1.7258
-     - 0.73397 to 1.6989
+     - 0.73396 to 1.6989
      - 2 or less
      - sparam
    * - largest rise of abs(S21) above 1 GHz, up to 67 GHz (dB)
      - 0.41044
-     - 0.018985
-     - 0.020522
+     - 0.018974
+     - 0.020515
      - 1.8266
-     - 0.16637 to 1.8216
+     - 0.16636 to 1.8216
      - 2 or less
      - sparam
    * - vbb overshoot, code steps 0111 to 1000 and 1000 to 0100 (%)
@@ -178,10 +178,10 @@
      -
      - vbb
    * - sense path error at the 50 mV tone, nominal devices (%)
-     - 0.31039
-     - -0.26538
-     - -0.31154
-     - 1.6679
+     - -0.25117
+     - -0.50468
+     - -0.50316
+     - 0.74887
      - not run
      - -4 to 4
      - detector
@@ -189,12 +189,12 @@
      - 4.6323
      - 4.1356
      - 5.3925
-     - 3.7843
+     - 3.7844
      - not run
      - 7 or less (stretch)
      - noise
    * - total power, code 15, high range, tone on (mW)
-     - 44.161
+     - 44.164
      - not run
      - not run
      - not run
@@ -214,14 +214,14 @@
      - 0.0044446
      - 0.004171
      - 0.0016545
-     - 0.0014317 to 0.0041659
+     - 0.0014318 to 0.0041659
      - 0.05 or less
      - range
    * - wake of the sense path, to within 0.25% of its settled balance (ns)
-     - 134.71
-     - 164.67
-     - 164.67
-     - 104.73
+     - 84.707
+     - 104.67
+     - 104.67
+     - 74.726
      - not run
      - 300 or less
      - detector
@@ -235,7 +235,7 @@
      - cal
    * - largest forward V_BC of the gain cells over calibration (V)
      - 0.039853
-     - 0.17809
+     - 0.17253
      - 0.040917
      - 0.038709
      - 0.038134 to 0.041314
@@ -250,18 +250,18 @@
      - 0.5 or less
      - model
    * - group delay variation, 1 to 15 GHz, on the model (ps)
-     - 4.04
-     - 5.861
+     - 4.041
+     - 5.862
      - 6.244
-     - 3.176
+     - 3.177
      - not run
      - 8 or less (stretch)
      - model
    * - the same between the pins, without the coupling capacitors (ps)
      - 1.737
-     - 1.921
+     - 1.922
      - 2.287
-     - 4.44
+     - 4.439
      - not run
      -
      - model
@@ -282,4 +282,4 @@
      -
      - model
 
-Written by doc/characteristics.py from the signoff run folders of revision 4318f58, and for the crossings column (least to most over the four) from doc/crossings_results.rst, `make crossings` at revision 5e064961d8.
+Written by doc/characteristics.py from the signoff run folders of revision 825fe4a, and for the crossings column (least to most over the four) from doc/crossings_results.rst, `make crossings` at revision adfe817526.

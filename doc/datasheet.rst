@@ -92,9 +92,9 @@ Calibration
 
 Reset must be released no earlier than 300 ns after both supplies are valid, so that the bias loop, the cascode bias and the detectors have settled. On release the search sets code 1000. Each bit gets six clock cycles of settling and is decided on the seventh from the latch output of the previous edge: a decision of 1 means the output-side amplitude is the larger, so the bit under test is cleared, and the next bit is set. Four bits take 28 cycles, and done rises 28 cycles after reset release at every corner. The code then holds until the next reset.
 
-Once done rises the controller lowers sense_on, its output to the sense path: the sense amplifiers' tails are switched off through sense_enable, a level shifter to vcc, and a kit clock gate stops the latch clock low. vbb, the code and range_lo are not touched by the mode. The sense network and the sense amplifiers' input networks stay on the pins with the same bias, so the 1 GHz gain moves by at most 0.004 dB when the sense path sleeps (mode_step). Holding rst_n low wakes the sense path at once, and the wake takes 105 to 165 ns over the four corners (wake), so a reset of 300 ns or more before release starts a new calibration from a settled sense path. The four peak detectors and the preamp stay biased asleep, 0.65 mW in all, because switched off they left nodes floating that slowed the wake or put their devices past the V_BC and V_CE goals at wake (design notes).
+Once done rises the controller lowers sense_on, its output to the sense path: the sense amplifiers' tails are switched off through sense_enable, a level shifter to vcc, and a kit clock gate stops the latch clock low. vbb, the code and range_lo are not touched by the mode. The sense network and the sense amplifiers' input networks stay on the pins with the same bias, so the 1 GHz gain moves by at most 0.004 dB when the sense path sleeps (mode_step). Holding rst_n low wakes the sense path at once, and the wake takes 75 to 105 ns over the four corners (wake), so a reset of 300 ns or more before release starts a new calibration from a settled sense path. The four peak detectors and the preamp stay biased asleep, 0.65 mW in all, because switched off they left nodes floating that slowed the wake or put their devices past the V_BC and V_CE goals at wake (design notes).
 
-Calibration always runs in the high range, so range_lo is ignored until done. The tone that the search trims against must be present at in during the 28 cycles: 50 mV peak at 1 GHz gives a calibrated gain of 10 dB. The comparator's flip sits half a trim step above 10 dB (design review DR18), so the search, which ends on the code below the flip, lands near 10 dB.
+Calibration always runs in the high range, so range_lo is ignored until done. The tone that the search trims against must be present at in during the 28 cycles: 50 mV peak at 1 GHz gives a calibrated gain of 10 dB. Both sides of the sense path are the same circuit, so the comparator flips at an output-to-input amplitude ratio of 3.162 (10 dB) within the sense path's error. The search ends on the code below the flip, and each decision sees the flips' hysteresis of about 2.5% either side of the balance, close to a trim step, so the calibrated gain lies from 0.43 dB below to 0.11 dB above 10 dB over the four corners (characteristics).
 
 .. list-table::
    :header-rows: 1
@@ -110,28 +110,28 @@ Calibration always runs in the high range, so range_lo is ignored until done. Th
    * - done, sense path asleep
      - cycle 28 after release
    * - sense path awake after rst_n falls
-     - 165 ns or less
+     - 105 ns or less
    * - trim step
      - 0.3 dB a code, 16 codes
 
 Calibration against tone amplitude
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The search trims against whatever tone is present at in during its 28 cycles, and the calibrated gain depends on the amplitude of that tone, because the tone raises the cells' mean current and the sense path compresses at large amplitudes. ``make tone-sweep`` runs the calibration at 25, 35, 50, 70 and 100 mV peak at a matched in pin at the four corners, on the extracted core (revision 1075d86, doc/tone_sweep.rst; before the low-power mode, which adds 0.010 to 0.019 dB to the calibrated gain at the 50 mV tone). The calibrated gain stays within 9.5 to 10.5 dB at every corner from 25 mV, the lowest tone swept, to 56.2 mV peak at the in pin, and above 56.2 mV slow_cold rises above 10.5 dB. At 100 mV the calibration ends at 10.9 to 12.0 dB and misses the specification's 11 dB at slow_cold and fast_cold. Calibration should therefore be run with a tone between 30 and 55 mV peak at the pin. The edges are interpolated between the swept tones, with the gain taken as linear in the logarithm of the amplitude.
+The search trims against whatever tone is present at in during its 28 cycles, and the calibrated gain depends on the amplitude of that tone, because the tone raises the cells' mean current and the sense path compresses at large amplitudes. ``make tone-sweep`` runs the calibration at 25, 35, 50, 70 and 100 mV peak at a matched in pin at the four corners, on the extracted core (revision 5fd245c1d0, doc/tone_sweep.rst, whose circuits and cal bench are those of the characteristics' run). The calibrated gain stays within 9.5 to 10.5 dB at every corner from 25 mV, the lowest tone swept, to 87.2 mV peak at the in pin, and above 87.2 mV slow_cold rises above 10.5 dB. At 100 mV the calibration ends at 9.90 to 10.88 dB, but the gain cells pass the 0.3 V goal of forward V_BC at every corner. Calibration should therefore be run with a tone between 25 and 70 mV peak at the pin. The edges are interpolated between the swept tones, with the gain taken as linear in the logarithm of the amplitude.
 
 Characteristics
 ---------------
 
-Every figure in this section comes from one run of `signoff run signoff/kinline.toml` and `signoff run signoff/core.toml` in `bash .ci/run` on a clean clone of revision 4318f58, with gain_core (the four gain cells and their bias mirror) extracted from its layout (capacitance only) and every other block simulated from its schematic. Corners: tt (2.5 V, 1.2 V, 27 C), slow_cold (ss, wcs, 2.375 V, 1.08 V, -40 C), slow_hot (ss, wcs, 2.375 V, 1.08 V, 85 C), fast_cold (ff, bcs, 2.625 V, 1.32 V, -40 C). The crossings column gives the least and most over the four crossings of the page "Crossings of the operating ranges" (fast and hot at each end of the supply, slow transistors against fast passives and the reverse), run once outside CI at revision 5e064961d8, whose circuits differ from 4318f58 only by an unused inverter in sense_enable. Total power is specified and run at tt alone.
+Every figure in this section comes from one run of `signoff run signoff/kinline.toml` and `signoff run signoff/core.toml` in `bash .ci/run` on a clean clone of revision 825fe4a, with gain_core (the four gain cells and their bias mirror) extracted from its layout (capacitance only) and every other block simulated from its schematic. Corners: tt (2.5 V, 1.2 V, 27 C), slow_cold (ss, wcs, 2.375 V, 1.08 V, -40 C), slow_hot (ss, wcs, 2.375 V, 1.08 V, 85 C), fast_cold (ff, bcs, 2.625 V, 1.32 V, -40 C). The crossings column gives the least and most over the four crossings of the page "Crossings of the operating ranges" (fast and hot at each end of the supply, slow transistors against fast passives and the reverse), run once outside CI at revision adfe817526, whose circuits and benches are those of 825fe4a. Total power is specified and run at tt alone.
 
-The calibration figures read 0.07 dB higher at tt and 0.10 dB higher at slow_hot than in runs before revision 2c24f64, whose calibration transient carried a numerical error from the solver's rejected steps. They agree within 0.002 dB with the same transient at 10 ps steps (design notes). The calibrated gain is taken after done with the sense path asleep, and it reads 0.010 to 0.019 dB higher than at revision 1075d86, whose sense path stayed awake; the codes and the gains before trim are unchanged. Total power is 44.2 mW at tt, code 15, while the sense path is awake and 29.0 mW after done (power bench).
+The calibration figures agree within 0.002 dB with the same transient at 10 ps steps (design notes). The calibrated gain is taken after done with the sense path asleep. Total power is 44.2 mW at tt, code 15, while the sense path is awake and 29.0 mW after done (power bench).
 
 .. include:: characteristics.rst
 
 Sense path error over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The detector row of the specification is judged over a fixed-seed 30-sample mismatch run at tt, in which every npn13G2 and resistor of the sense path draws its own mismatch: -1.22% to +1.81% over the 30 samples, with a standard deviation of 0.93% (same run), against the limit of 4% either way. Each run starts asleep and wakes at 10 ns, as after a reset.
+The detector row of the specification is judged over a fixed-seed 30-sample mismatch run at tt, in which every npn13G2 and resistor of the sense path draws its own mismatch. The error is the out/in pin amplitude ratio at the flip over 3.162 (10 dB), less 1, the mean of the rising and the falling flip of a ramp of the out tone 7% either side of 3.162. Over the 30 samples it lies between -1.75% and +1.25%, with a mean of -0.21% and a standard deviation of 0.92% (same run), against the limit of 4% either way. Each run starts asleep and wakes at 10 ns, as after a reset.
 
 The latch bench holds the StrongARM alone at its input common mode of 0.70 V, driven through the preamp's output dividers and 1 pF filter capacitors from ideal follower sources, and clocked through a kit buffer and the clock gate. It finds the two flip points of a differential input ramped up and down in 0.2 mV steps, and the offset is their mean. Over 30 fixed-seed samples at tt the offset lies between -9.0 and +11.1 mV, with a mean of 0.65 mV and a standard deviation of 4.66 mV (same run), inside the project's row of 15 mV either way (latch_offset). The flips lie about 5.2 mV either side of the offset: the latch carries about 10 mV of hysteresis, whose cause was not analysed.
 
@@ -161,7 +161,7 @@ Curves
 
 .. figure:: tone_sweep.png
 
-   Calibrated gain (solid) and gain before trim at code 1000 (dashed) against the tone amplitude at a matched in pin, at the four corners, with the 9.5 to 10.5 dB band shaded green and the window gray. Extracted core, from doc/tone_sweep.csv (`make tone-sweep` at revision 1075d86). Drawn by doc/plots.py.
+   Calibrated gain (solid) and gain before trim at code 1000 (dashed) against the tone amplitude at a matched in pin, at the four corners, with the 9.5 to 10.5 dB band shaded green and the window gray. Extracted core, from doc/tone_sweep.csv (`make tone-sweep` at revision 5fd245c1d0). Drawn by doc/plots.py.
 
 .. figure:: gain_code.png
 

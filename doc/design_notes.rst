@@ -326,8 +326,17 @@ With the preamp's tails switched off, the follower bases rose to vcc while the 1
 Wake set by the detector coupling
 ---------------------------------
 
-At wake each sense amplifier's outputs fall by the tail current times the load, and the step reaches the detector bases through their 4 pF coupling capacitors, which recover through the 10 kohm bias divider with 40 ns. The in-side amplifier's loads are 6% longer, so its step is 6% larger, and the difference does not cancel in the balance: the error sat at 8.3% for 50 ns and then decayed with about 45 ns, and the wake read 215 ns at tt and 245 ns at slow_cold. With 2 pF the coupling time constant is 20 ns and 0.9 of the signal still reaches the bases: the wake reads 135 ns at tt, 165 ns at slow_cold and slow_hot and 105 ns at fast_cold, and the detector slope is 4% lower (2.41 against 2.52 mV per percent at tt).
+At wake each sense amplifier's outputs fall by the tail current times the load, and the step reaches the detector bases through their 4 pF coupling capacitors, which recover through the 10 kohm bias divider with 40 ns. The in-side amplifier's loads are 6% longer, so its step is 6% larger, and the difference does not cancel in the balance: the error sat at 8.3% for 50 ns and then decayed with about 45 ns, and the wake read 215 ns at tt and 245 ns at slow_cold. With 2 pF the coupling time constant is 20 ns and 0.9 of the signal still reaches the bases: the wake read 135 ns at tt, 165 ns at slow_cold and slow_hot and 105 ns at fast_cold, and the detector slope is 4% lower (2.41 against 2.52 mV per percent at tt). With one sense_amp on each side (next note) the two steps are equal, and the wake reads 85 ns at tt, 105 ns at slow_cold and slow_hot and 75 ns at fast_cold (CI run of revision 825fe4a).
 
 The detector run now starts asleep, and its transient is 970 ns against 680 ns, because the wake is watched for 335 ns before the code step and the ramp. With the new devices of the sense path (the clock gate, the level shifter and the switches) every nanosecond also costs about 12% more: the calibration at tt took 172 CPU-s against 154 with the same 30,094 time points and the same iterations. In the CI run of revision 4318f58 the detector bench took 43 to 59 CPU-s a run and 26.5 CPU-min over its 34 runs, against 25 to 40 CPU-s and 16.4 CPU-min at revision 1075d86.
 
 The 30 mismatch samples of the detector bench span -1.14 to +1.81% with the sense path's new devices, against -2.14 to +2.30% before (signoff sim at tt on the schematic, against the CI run of revision 1075d86). They are not the same draws: single samples moved by up to 3.7% while the four corners moved by one clock decision (0.25%) or less, so the added devices changed which draw each device takes. The spread over the 30 is 0.92% (one standard deviation) against 1.11%.
+
+Flip skewed above 10 dB by the in-side sense amplifier
+------------------------------------------------------
+
+The in-side sense amplifier had load resistors 6% longer than the out side's (14.0 against 13.198 um of rppd), which gave it 4.1% more gain. The aim was a flip half a trim step above 10 dB, so that the search, which ends on the code below the flip, would land near 10 dB. The skew was in fact about one step: the flip lay at a pin ratio of 3.304, +4.5% of 3.162, with nominal devices at tt. The detector bench hid it, because it ramped the out tone about the designed balance of 3.29 and printed the flip's distance from that balance.
+
+The bench now centres its ramp on a pin ratio of 3.162 and prints the flip in percent of it (signoff sim at tt, schematic sense path, revision bb7e2e2). On the old circuit 12 of the 30 mismatch samples found no rising flip within +7% and stopped, and 3 of the 18 others read 4.25 to 4.50%, so detector_error failed. A half-step skew of 1.8% on top of the 30 samples' spread of -1.75 to +1.25% would leave about 1% of the 4%, so no skew is kept. Both sides are now the same sense_amp. Over the 30 samples the error lies between -1.75% and +1.25% (mean -0.21%, standard deviation 0.92%), and at the four corners between -0.50% and +0.75% (CI run of revision 825fe4a). The calibrated gain reads 9.57 to 10.11 dB over the corners against 10.04 to 10.44 dB before, and every other figure of the cal, range, power and model benches is unchanged.
+
+The trim bench at the crossing of slow transistors with fast passives then found no operating point at code 9, with iptat at nan. A nodeset of 1.2 V on iptat in the benches' fixture cured it, while a higher iteration limit and more gmin steps did not.

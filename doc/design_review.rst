@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of kinline-amp was reviewed against the specification before design work, by working concrete cases through it at the worst corner. Each finding below was fixed in the plan or in the circuits, or stays open for the reason given. Findings DR1 to DR11 come from that review, SR1 to SR4 from a second reading of the plan, D1 onward from simulations of the first circuits, DR12 to DR20 from a review of the drawn core and of the landed circuit, DR21 to DR25 from a review of the signed-off circuit and of the work beyond the specification, and DR27 and DR32 from a review of the shaped response and of the CPU ceiling.
+The plan of kinline-amp was reviewed against the specification before design work, by working concrete cases through it at the worst corner. Each finding below was fixed in the plan or in the circuits, or stays open for the reason given. Findings DR1 to DR11 come from that review, SR1 to SR4 from a second reading of the plan, D1 onward from simulations of the first circuits, DR12 to DR20 from a review of the drawn core and of the landed circuit, DR21 to DR25 from a review of the signed-off circuit and of the work beyond the specification, DR27 and DR32 from a review of the shaped response and of the CPU ceiling, and DR33 from a review of the detector bench.
 
 .. list-table::
    :header-rows: 1
@@ -160,7 +160,7 @@ The plan of kinline-amp was reviewed against the specification before design wor
    * - DR18
      - The calibrated gain sat 0.2 to 0.4 dB below 10 dB at every corner (9.75, 9.62, 9.76 and 9.79 dB at tt, slow_cold, slow_hot and fast_cold, schematic, revision 887162d), because the search ends below the flip.
      - minor
-     - The output divider stays at 1/3.162. The in-side sense amplifier (sense_amp_in) has longer load resistors and 4.1% more gain than the out side's, so the balance ratio is 3.29 and the flip sits half a step above 10 dB. On the extracted core (signoff run of revision 96d9dce) the calibrated gain is 10.19, 10.48, 9.99 and 9.99 dB at the same corners (codes 8, 8, 9, 4). There slow_cold ended on the mid code, 0.48 dB above 10 dB, more than the half step the change aimed at; that figure was not analysed further. With the LSB reference of DR20 (revision 307988a) the calibrated gain is 10.23, 10.26, 9.96 and 10.02 dB at the same corners (codes 8, 8, 9, 4), and 10.09 to 10.28 dB at the four crossings (revision acbdafa2d6).
+     - None. Both sides of the sense path are one sense_amp and the flip sits at 10 dB, because a skew of half a step takes most of the detector row's 4% (design notes). The search ends on the code below the flip, and the flips' hysteresis of about 2.5% either side is close to a step. On the extracted core (CI run of revision 825fe4a) the calibrated gain is 9.80, 9.57, 10.11 and 9.73 dB at tt, slow_cold, slow_hot and fast_cold (codes 7, 8, 12, 3), and 9.82 to 10.09 dB at the four crossings (revision adfe817526), inside 9 to 11 dB.
      - cal_gain at every corner and at the crossings
    * - DR19
      - Gain flatness was not shown.
@@ -190,7 +190,7 @@ The plan of kinline-amp was reviewed against the specification before design wor
    * - DR24
      - The new benches were not priced, and a whole-circuit recalibration at tt tests the easiest corner.
      - major
-     - No whole-circuit recalibration bench. The detector bench, which holds the sense path alone, starts every run asleep and prints wake_ns at every corner: 135 ns at tt, 165 ns at slow_cold and slow_hot and 105 ns at fast_cold (CI run of revision 4318f58). The logic bench checks sense_on through reset, done and every further reset of its 16 calibrations, and a planted fault that leaves sense_on high after done (cal_sense_stays_on) fails it. Each new bench was measured before it landed; in the CI run of 4318f58 the detector takes 26.5 CPU-min (43 to 59 CPU-s a run, against 25 to 40 before the wake), the latch 2.4 and the power bench's second transient 0.5 more, 56.5 CPU-min for the whole of CI, and a clean clone of 4799930 took 30 min 5 s on two cores.
+     - No whole-circuit recalibration bench. The detector bench, which holds the sense path alone, starts every run asleep and prints wake_ns at every corner: 85 ns at tt, 105 ns at slow_cold and slow_hot and 75 ns at fast_cold (CI run of revision 825fe4a). The logic bench checks sense_on through reset, done and every further reset of its 16 calibrations, and a planted fault that leaves sense_on high after done (cal_sense_stays_on) fails it. Each new bench was measured before it landed; in the CI run of 4318f58 the detector takes 26.5 CPU-min (43 to 59 CPU-s a run, against 25 to 40 before the wake), the latch 2.4 and the power bench's second transient 0.5 more, 56.5 CPU-min for the whole of CI, and a clean clone of 4799930 took 30 min 5 s on two cores.
      - wake at every corner, logic_bench with the fault cal_sense_stays_on, and the CI time in the README
    * - DR25
      - Most of the group delay variation was the bench's coupling capacitors, and the figure scattered between codes.
@@ -207,5 +207,10 @@ The plan of kinline-amp was reviewed against the specification before design wor
      - major
      - One ceiling, 75 CPU-min measured here on a clean clone and 40 minutes of wall time on two cores of this machine, stated once in the README. At revision 1075d86 CI takes 45.1 CPU-min, which leaves about 30 CPU-min for the low-power mode, the drawn sense path, the linearity model and the driver, each measured before it lands. On two cores of this machine a clean clone of revision fdf18ea, with the same benches, took 22 min 27 s and 43.2 CPU-min.
      - the README's per-bench table and the measured two-core run
+   * - DR33
+     - The detector bench referred its flip to a designed balance of 3.29, not to 10 dB, hiding a 4.5% skew.
+     - major
+     - error_pct is the flip's pin ratio over 3.162, less 1.
+     - detector_error, 30 samples at tt
 
 The 2.625 V, 85 C crossing (fast_hot_high) was run on the extracted core at revision 138d5a0fb1 and met every row that its benches print (crossings page). The latch alone under mismatch is now a bench of its own: over 30 fixed-seed samples at tt its offset lies between -9.0 and +11.1 mV, with a standard deviation of 4.66 mV against the plan's 5 mV (latch_offset, CI run of revision 4318f58). An earlier 10-sample scratch run had given 5.7 mV.

@@ -19,13 +19,13 @@ kinline-amp is a 0.1 to 18 GHz distributed gain stage for the receive path of an
 ```
 ## Results
 
-Every figure below comes from one run of `bash .ci/run` on a clean clone of revision 4318f58, with gain_core (the four gain cells and their bias mirror) extracted from its layout and every other block simulated from its schematic; the model's figures come from the same run, with its cell parameters taken from the extracted core. doc/datasheet.rst gives the same run's figures at all four corners, and signoff/kinline.limits.toml and signoff/core.limits.toml hold the specification's limits. Rows marked (project) are the project's own, beyond the specification, in signoff/kinline.toml, and gate like the specification's. The last lines of that run were `SIGNOFF PASS core` and `SIGNOFF PASS kinline`, with signoff/pending empty, and its five planted faults were each caught.
+Every figure below comes from one run of `bash .ci/run` on a clean clone of revision 825fe4a, with gain_core (the four gain cells and their bias mirror) extracted from its layout and every other block simulated from its schematic; the model's figures come from the same run, with its cell parameters taken from the extracted core. doc/datasheet.rst gives the same run's figures at all four corners, and signoff/kinline.limits.toml and signoff/core.limits.toml hold the specification's limits. Rows marked (project) are the project's own, beyond the specification, in signoff/kinline.toml, and gate like the specification's. The last lines of that run were `SIGNOFF PASS core` and `SIGNOFF PASS kinline`, with signoff/pending empty, and its five planted faults were each caught.
 
 | figure | value at tt | worst corner | limit | bench |
 |---|---|---|---|---|
-| calibrated gain at the 1 GHz tone | 10.04 dB | 10.44 dB (fast_cold) | 9 to 11 dB | cal |
+| calibrated gain at the 1 GHz tone | 9.80 dB | 9.57 dB (slow_cold) | 9 to 11 dB | cal |
 | gain at the mid code before trim | 10.02 dB | 10.88 dB (fast_cold) | 8.8 to 11.2 dB | cal |
-| trim code after calibration | 8 | 12 (slow_cold), 12 (slow_hot), 6 (fast_cold) |  | cal |
+| trim code after calibration | 7 | 8 (slow_cold), 12 (slow_hot), 3 (fast_cold) |  | cal |
 | cycles from reset release to done | 28 | 28 (tt) | 32 at most | cal |
 | 3-dB bandwidth, both ranges, codes 0 and 15 (bandwidth, bandwidth_margin) | 48.5 GHz | 34.0 GHz (slow_hot) | 18 GHz at least, 25 GHz at least (project) | sparam |
 | worst S11, 0.5 to 15 GHz | -20.4 dB | -15.8 dB (fast_cold) | -8 dB at most | sparam |
@@ -37,8 +37,8 @@ Every figure below comes from one run of `bash .ci/run` on a clean clone of revi
 | total power, code 15, high range, sense path awake | 44.2 mW | tt only | 80 mW at most | power |
 | power after done, sense path asleep, code 15 (power_operating) | 29.0 mW | tt only | 35 mW at most (project) | power |
 | change of the 1 GHz gain when the sense path sleeps, codes 0, 8, 15 (mode_step) | 0.003 dB | 0.004 dB (slow_cold) | 0.05 dB at most (project) | range |
-| wake of the sense path to within 0.25% of its balance (wake) | 135 ns | 165 ns (slow_cold, slow_hot) | 300 ns at most (project) | detector |
-| sense path error at the 50 mV tone, no mismatch | 0.31% | 1.67% (fast_cold) | within 4% | detector |
+| wake of the sense path to within 0.25% of its balance (wake) | 85 ns | 105 ns (slow_cold, slow_hot) | 300 ns at most (project) | detector |
+| sense path error at the 50 mV tone, flip against 10 dB at the pins, no mismatch | -0.25% | +0.75% (fast_cold) | within 4% | detector |
 | trim span above the mid code | 1.74 dB | 1.65 dB (slow_cold) | 1.5 dB at least | trim |
 | trim span below the mid code | 2.32 dB | 2.22 dB (slow_hot) | 1.5 dB at least | trim |
 | largest trim step | 0.310 dB | 0.324 dB (fast_cold) | 0.35 dB at most | trim |
@@ -57,17 +57,15 @@ Every figure below comes from one run of `bash .ci/run` on a clean clone of revi
 | controller: routing and DRC violations | 0 | once | 0 | flow |
 | controller: worst setup or hold slack, slow and fast corners | | 0.36 ns (slow), 0.13 ns (fast) | 0 ns at least | flow |
 
-The detector row of the specification is judged over a fixed-seed 30-sample mismatch run at tt: -1.22% to +1.81% over the 30 samples. The latch alone, at its input common mode of 0.70 V and its real clock path, has an input offset of -9.0 to +11.1 mV over 30 fixed-seed samples at tt (mean 0.65 mV, standard deviation 4.66 mV), inside the project's latch_offset row of 15 mV either way (latch bench).
+The detector row of the specification is judged over a fixed-seed 30-sample mismatch run at tt, as the out/in pin amplitude ratio at the comparator's flip over 3.162 (10 dB), less 1: -1.75% to +1.25% over the 30 samples (mean -0.21%, standard deviation 0.92%). Both sides of the sense path are the same sense_amp, so the flip sits at 10 dB within this error. The search ends on the code below the flip, and each decision sees the flips' hysteresis of about 2.5% either side of the balance (detector bench), and the calibrated gain lies from 0.43 dB below to 0.11 dB above 10 dB over the four corners. The latch alone, at its input common mode of 0.70 V and its real clock path, has an input offset of -9.0 to +11.1 mV over 30 fixed-seed samples at tt (mean 0.65 mV, standard deviation 4.66 mV), inside the project's latch_offset row of 15 mV either way (latch bench).
 
-The calibrated gain and the gain before trim read 0.07 dB higher at tt and 0.10 dB higher at slow_hot than in the runs before revision 2c24f64. Those runs carried a numerical error: with the controller's event-driven instance in the circuit, ngspice rejected about a quarter of the calibration's time steps at the default charge tolerance, and the gain then depended on the rejections. The cal bench now sets chgtol to 1e-11, rejects no step, and agrees within 0.002 dB at every corner with the same run at 10 ps steps (doc/design_notes.rst).
+With the controller's event-driven instance in the circuit, ngspice rejected about a quarter of the calibration's time steps at the default charge tolerance, and the gain then depended on the rejections. The cal bench sets chgtol to 1e-11, rejects no step, and agrees within 0.002 dB at every corner with the same run at 10 ps steps (doc/design_notes.rst). The calibrated gain is taken after done, with the sense path asleep.
 
-After done the controller's sense_on falls, and the sense amplifiers' tails (6.3 mA at tt) and the latch clock are switched off: at tt, code 15, the circuit takes 29.0 mW asleep against 44.2 mW while it calibrates. The sense network and the sense amplifiers' inputs stay on the pins in both states with the same bias, so the gain moves by at most 0.004 dB when the sense path sleeps. The four peak detectors and the preamp stay biased asleep (0.65 mW), because switched off they left nodes floating that slowed the wake or put their devices past the V_BC and V_CE goals at wake (doc/design_notes.rst). A reset of 300 ns or more wakes the sense path before a new calibration: the wake takes 105 to 165 ns over the four corners.
-
-The calibrated gains read 0.010 to 0.019 dB higher than in the run of revision 1075d86, because the cal bench now takes the gain after done with the sense path asleep; the codes and the gains before trim are unchanged.
+After done the controller's sense_on falls, and the sense amplifiers' tails (6.3 mA at tt) and the latch clock are switched off: at tt, code 15, the circuit takes 29.0 mW asleep against 44.2 mW while it calibrates. The sense network and the sense amplifiers' inputs stay on the pins in both states with the same bias, so the gain moves by at most 0.004 dB when the sense path sleeps. The four peak detectors and the preamp stay biased asleep (0.65 mW), because switched off they left nodes floating that slowed the wake or put their devices past the V_BC and V_CE goals at wake (doc/design_notes.rst). A reset of 300 ns or more wakes the sense path before a new calibration: the wake takes 75 to 105 ns over the four corners.
 
 The drawn core (doc/gain_core.png) is 979 um by 72 um. `signoff run signoff/core.toml` finds no DRC error and an LVS match, and the core alone between lumped lines has a bandwidth of 36.8 GHz at its worst corner, slow_hot. The resistance of the emitter paths is computed by hand in layout/gain_core.tcl, because the extraction is capacitance only: 0.22 ohm of wiring in series with Re in each Q1 emitter path, and 0.91 ohm in the replica's, 4.1 times Q1's for a device of a quarter of its size.
 
-The crossings (doc/crossings.rst, `make crossings` at revision 5e064961d8, whose circuits differ from 4318f58 only by an unused inverter in sense_enable) meet every row that the trim, range, sparam, vbb and cal benches print, the project's rows among them. The calibration against tone amplitude (doc/tone_sweep.rst, `make tone-sweep` at revision 1075d86, before the low-power mode) stays within 9.5 to 10.5 dB at every corner for tones from 25 mV, the lowest swept, to 56.2 mV peak at the pin.
+The crossings (doc/crossings.rst, `make crossings` at revision adfe817526, whose circuits and benches are those of 825fe4a) meet every row that the trim, range, sparam, vbb and cal benches print, the project's rows among them. The calibration against tone amplitude (doc/tone_sweep.rst, `make tone-sweep` at revision 5fd245c1d0, whose circuits and cal bench are those of 825fe4a) stays within 9.5 to 10.5 dB at every corner for tones from 25 mV, the lowest swept, to 87.2 mV peak at the pin.
 
 ## Ports
 
@@ -133,7 +131,8 @@ signoff/pending is empty: every row of the specification and every row of the pr
 
 - The gain array's termination return (200 pF of sg13_lv_nmos gate and 30 ohm), the rsil damping resistors across the interstage coils and the terminations stay schematic with the lumped lines, outside the drawn core. The capacitor bank is about 16,000 um2 of gate.
 - The in pin follows a code step to within 10% in 34 to 39 ns (vbb bench, settle_ns), against 18 to 21 ns before the termination return was added, because vt settles through 30 ohm into 200 pF. That is inside the 60 ns of a bit, and the calibration meets its rows at every corner and crossing, but the plan's 10 ns time constant for the in pin is no longer held.
-- The calibration lands within 9.5 to 10.5 dB only for tones up to 56.2 mV peak at the pin, swept from 25 mV (doc/tone_sweep.rst). At 100 mV it ends 10.9 to 12.0 dB and misses the specification's 11 dB at slow_cold and fast_cold.
+- The calibration lands within 9.5 to 10.5 dB only for tones up to 87.2 mV peak at the pin, swept from 25 mV (doc/tone_sweep.rst). At 100 mV it ends 9.90 to 10.88 dB, but the gain cells pass the 0.3 V goal of forward V_BC at every corner (cal_cell_vbc).
+- The calibrated gain lies 0.43 dB below 10 dB at slow_cold and 0.11 dB above it at slow_hot. The flips' hysteresis of about 2.5% either side of the balance is close to a trim step, and where each decision of the search falls within it was not analysed.
 - The LSB reference of trim_dac now sets four fifths of the replica current, so its own mismatch reaches the gain before trim. The mismatch run covers the sense path alone, so that share is not simulated; calibration removes it.
 - The plan switches the peak detectors and the preamp off after done as well. They stay biased, 0.65 mW of the 29.0 mW, because switched off they left floating nodes that made the wake 245 to 275 ns at tt or put the preamp's devices at 0.42 V of forward V_BC and 2.5 V of V_CE at wake (doc/design_notes.rst).
 - The latch's offset over 30 samples has a standard deviation of 4.66 mV, just under the plan's 5 mV, and its widest sample, 11.1 mV, is 3.9 mV inside the row. Its flips lie about 5.2 mV either side of the offset, a hysteresis whose cause was not analysed.
@@ -142,43 +141,36 @@ signoff/pending is empty: every row of the specification and every row of the pr
 - The extraction merges the interdigitated Q2 and Q3 fingers of each cell into shared devices, so those fingers share one mismatch draw in the extracted runs.
 - ngspice's `show` tables cut device names to 24 characters, so the device that kinline/soa.py names beside each largest V_CE or V_BC is cut short (q.xdut.xarr.xcore.xmi, say). The figures are still the largest over every device, because devices that print alike are pooled, not dropped.
 - The model and flow benches have not been run at the crossings.
-- The CI time of the slower CI machine has not been measured there; by the ratio of 2.8 it is about 158 CPU-min (next section).
+- The CI time of the slower CI machine has not been measured there; by the ratio of 2.8 it is about 193 CPU-min (next section).
 - The cause inside ngspice of the rejected steps that set the calibration's gain (design notes, "Calibration gain set by the solver's rejected steps") was not found. The cal bench avoids them with its charge tolerance, and the other benches hold no event-driven instance.
 
 ## CI time
 
 The whole of CI must stay within 75 CPU-min measured here on a clean clone, and within 40 minutes of wall time on two cores of this machine (`taskset -c 0,1 bash .ci/run`). One earlier CI machine took 2.8 times this machine's CPU time for the same work and CI stops at 120 minutes, so 40 minutes on two cores here is about 110 minutes on two cores of that kind.
 
-`bash .ci/run` on a clean clone of revision 4318f58, with an empty HOME, took 515 s of wall time on this machine's 8 cores and 56.5 CPU-min (3347 s user, 43 s system, from /usr/bin/time around `make test`). A clean clone of revision 4799930, whose benches and circuits differ from 4318f58 only by an unused inverter in sense_enable, took 1805 s (30 min 5 s) of wall time for `make test` on two cores of this machine (`taskset -c 0,1 bash .ci/run`, empty HOME) and 58.7 CPU-min (3478 s user, 43 s system), both configurations SIGNOFF PASS. That leaves 18.5 CPU-min and 10 minutes on two cores under the ceiling.
+`bash .ci/run` on a clean clone of revision 825fe4a, with an empty HOME, took 631 s of wall time on this machine's 8 cores and 68.8 CPU-min (4078 s user, 52 s system, from /usr/bin/time around `make test`). The same revision on two cores of this machine (`taskset -c 0,1 bash .ci/run`, empty HOME) took 2184 s (36 min 24 s) of wall time for `make test` and 70.9 CPU-min (4205 s user, 51 s system). Both runs ended SIGNOFF PASS for both configurations. That leaves 6.2 CPU-min and 3.6 minutes on two cores under the ceiling.
 
-Every deck ends by printing the CPU time of its ngspice, which kinline/cputime.py reads from /proc, because ngspice's own rusage gives elapsed time and in a CI run the runs wait for cores. `make cpu-table` sums those lines over a finished signoff run, and CI prints the table. From the run of 4318f58:
+Every deck ends by printing the CPU time of its ngspice, which kinline/cputime.py reads from /proc, because ngspice's own rusage gives elapsed time and in a CI run the runs wait for cores. `make cpu-table` sums those lines over a finished signoff run, and CI prints the table. From the 8-core run of 825fe4a:
 
 | configuration | bench | runs | CPU-s a run | CPU-min in all |
 |---|---|---|---|---|
-| kinline | detector (4 corners, 30 mismatch samples at tt) | 34 | 43 to 59 | 26.5 |
-| kinline | cal | 4 | 162 to 202 | 12.0 |
-| kinline | latch (30 mismatch samples at tt) | 30 | 4 to 7 | 2.4 |
-| kinline | model (fault model_tap_to_vcc) | 4 | 32 to 44 | 2.4 |
-| kinline | model | 4 | 33 to 43 | 2.4 |
-| kinline | trim | 4 | 19 to 30 | 1.8 |
-| kinline | trim (fault trim_msb_half) | 4 | 18 to 30 | 1.8 |
-| kinline | power | 1 | 99 | 1.6 |
-| kinline | range | 4 | 15 to 18 | 1.1 |
-| kinline | vbb | 4 | 13 to 17 | 1.0 |
-| kinline | sparam | 4 | 5 | 0.3 |
-| core | core | 4 | 2 | 0.1 |
-| kinline | noise | 4 | 2 | 0.1 |
-| all | | 105 | | 53.7 |
+| kinline | detector (4 corners, 30 mismatch samples at tt) | 34 | 46 to 85 | 30.9 |
+| kinline | cal | 4 | 191 to 242 | 14.2 |
+| kinline | latch (30 mismatch samples at tt) | 30 | 5 to 10 | 3.7 |
+| kinline | model (fault model_tap_to_vcc) | 4 | 41 to 53 | 3.1 |
+| kinline | model | 4 | 38 to 49 | 2.9 |
+| kinline | trim (fault trim_msb_half) | 4 | 23 to 46 | 2.4 |
+| kinline | power | 1 | 138 | 2.3 |
+| kinline | trim | 4 | 25 to 37 | 2.2 |
+| kinline | range | 4 | 20 to 24 | 1.5 |
+| kinline | vbb | 4 | 19 to 25 | 1.4 |
+| kinline | sparam | 4 | 6 to 7 | 0.4 |
+| kinline | noise | 4 | 2 to 3 | 0.2 |
+| core | core | 4 | 2 to 3 | 0.2 |
+| all | | 105 | | 65.4 |
 
-The other 2.8 CPU-min are the builds, the Python tests, the core's extraction, DRC and LVS, the logic bench and its two faults, the controller's flow and signoff itself. The low-power mode and the views added 11.4 CPU-min against the run of 1075d86 (45.1 CPU-min), each new bench measured on single `signoff sim` runs before it landed. The detector's runs start asleep and watch the wake for 335 ns before the code step and the ramp, so each run is 970 ns long against 680 ns, and the sense path's clock gate, level shifter and switches make every nanosecond about 12% dearer (design notes, "Wake set by the detector coupling"): 26.5 CPU-min against 16.4. The latch bench adds 2.4, the power bench's second transient, asleep, 0.5, and the range bench's three awake points 0.4. Alone at tt the calibration took 172 CPU-s against 154 with the same time points, while the two CI runs differ by less than their spread (12.0 against 12.3 CPU-min). A run takes more CPU time in CI than alone on the machine: the detector at tt took 48 CPU-s alone and 43 to 59 in this run.
+The other 3.4 CPU-min are the builds, the Python tests, the core's extraction, DRC and LVS, the logic bench and its two faults, the controller's flow and signoff itself. A run takes more CPU time in CI than alone on the machine.
 
-Before revision 2c24f64 clean clones took 67.3 to 82.7 CPU-min (revisions d70990b, 3d18b8b and 853fb50). Three benches were made cheaper, each compared before and after by /usr/bin/time around single `signoff sim` runs of revision 34c5827 and of the new decks (doc/design_notes.rst):
+CI took 56.5 CPU-min and 515 s on 8 cores at revision 4318f58, and 30 min 5 s on two cores at revision 4799930. The circuits of 825fe4a differ from those only in the in-side sense amplifier's load resistors and in a nodeset of the benches' fixture, yet the benches that this revision does not touch took 30 to 40% more CPU time than at 4318f58 (the latch's 30 samples 3.7 against 2.4 CPU-min, the power bench 138 against 99 CPU-s), and the detector at tt on the circuit of 066571a took 57 CPU-s alone in this session against 48 CPU-s in the earlier measurement. This machine therefore ran slower in these runs than in the earlier ones. The earlier revisions were not rerun to size the difference. The cuts that brought the calibration, detector and vbb benches down from 67.3 to 82.7 CPU-min before revision 2c24f64 are in doc/design_notes.rst.
 
-| bench | CPU-s a run, before | after | what changed |
-|---|---|---|---|
-| cal | 391 to 475 | 146 to 171 | chgtol of 1e-11: no rejected steps, gain within 0.002 dB of 10 ps steps |
-| detector, 30 samples at tt | 50 on average | 28 on average | code step folded into the ramp's transient, steps of at most 80 ps |
-| detector, corners | 46 to 56 | 24 to 33 | the same |
-| vbb | 65 to 85 | 15 at tt (19 to 25 in the CI run) | steps of at most 100 ps in place of 20 ps |
-
-The model bench (33 to 57 CPU-s a corner, about half of it the whole amplifier's 16 codes) and the trim bench were looked at and left, since each takes under a minute a corner. By the ratio of 2.8 the whole of CI would take about 158 CPU-min on the slower machine, some 84 minutes on two of its cores (30 minutes here times 2.8); that has not been measured.
+By the ratio of 2.8 the whole of CI would take about 193 CPU-min on the slower machine, some 102 minutes on two of its cores (36.4 minutes here times 2.8), against CI's 120; that has not been measured.
