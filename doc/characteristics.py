@@ -41,7 +41,7 @@ FIGURES = [
     ("vbb", "overshoot_pct", "vbb overshoot, code steps 0111 to 1000 and 1000 to 0100 (%)"),
     ("vbb", "settle_ns", "in-pin settling to 10% of a code step (ns)"),
     ("detector", "error_pct", "sense path error at the 50 mV tone, nominal devices (%)"),
-    ("noise", "nf_db", "noise figure at 10 GHz, estimated from .noise (dB)"),
+    ("noise", "nf_db", "noise figure at 10 GHz, high range, code 8, estimated from .noise (dB)"),
     ("power", "total_mw", "total power, code 15, high range, tone on (mW)"),
     ("power", "operating_mw", "power after done, sense path asleep, code 15, high range, tone on (mW)"),
     ("range", "mode_step_db", "change of the 1 GHz gain when the sense path sleeps, codes 0, 8, 15 (dB)"),

@@ -185,7 +185,7 @@
      - not run
      - -4 to 4
      - detector
-   * - noise figure at 10 GHz, estimated from .noise (dB)
+   * - noise figure at 10 GHz, high range, code 8, estimated from .noise (dB)
      - 4.6323
      - 4.1356
      - 5.3925

@@ -47,7 +47,7 @@ Every figure below comes from one run of `bash .ci/run` on a clean clone of revi
 | low range below high range, most, codes 0, 8, 15 | 5.85 dB | 5.89 dB (fast_cold) | 6.6 dB at most | range |
 | vbb overshoot on a code step | 6.66% | 6.99% (slow_hot) | 10% at most | vbb |
 | in-pin settling to 10% of a code step | 36.0 ns | 38.9 ns (slow_cold) |  | vbb |
-| noise figure at 10 GHz, estimated from .noise | 4.63 dB | 5.39 dB (slow_hot) | 7 dB (stretch) | noise |
+| noise figure at 10 GHz, high range, code 8, estimated from .noise | 4.63 dB | 5.39 dB (slow_hot) | 7 dB (stretch) | noise |
 | largest V_CE of the gain cells over calibration | 1.45 V | 1.55 V (fast_cold) | 1.6 V (goal) | cal |
 | 3-dB bandwidth of the core alone, between lumped lines | 51.7 GHz | 36.8 GHz (slow_hot) | 18 GHz at least | core |
 | model against transistors, S21 at 1 GHz, worst of 16 codes | 0.112 dB | 0.254 dB (slow_hot) | 0.5 dB at most | model |
@@ -56,6 +56,8 @@ Every figure below comes from one run of `bash .ci/run` on a clean clone of revi
 | noise figure at 10 GHz, on the model | 4.18 dB | 4.93 dB (slow_hot) | (beside the noise bench) | model |
 | controller: routing and DRC violations | 0 | once | 0 | flow |
 | controller: worst setup or hold slack, slow and fast corners | | 0.36 ns (slow), 0.13 ns (fast) | 0 ns at least | flow |
+
+In the low range the noise figure is higher, and at slow_hot it exceeds the 7 dB stretch figure: the noise bench with low_range set reads 6.26 dB at tt and 7.25 dB at slow_hot (signoff sim of revision 9cc7110 outside CI, extracted core).
 
 The detector row of the specification is judged over a fixed-seed 30-sample mismatch run at tt, as the out/in pin amplitude ratio at the comparator's flip over 3.162 (10 dB), less 1: -1.75% to +1.25% over the 30 samples (mean -0.21%, standard deviation 0.92%). Both sides of the sense path are the same sense_amp, so the flip sits at 10 dB within this error. The search ends on the code below the flip, and each decision sees the flips' hysteresis of about 2.5% either side of the balance (detector bench), and the calibrated gain lies from 0.43 dB below to 0.11 dB above 10 dB over the four corners. The latch alone, at its input common mode of 0.70 V and its real clock path, has an input offset of -9.0 to +11.1 mV over 30 fixed-seed samples at tt (mean 0.65 mV, standard deviation 4.66 mV), inside the project's latch_offset row of 15 mV either way (latch bench).
 
@@ -133,7 +135,7 @@ signoff/pending is empty: every row of the specification and every row of the pr
 - The in pin follows a code step to within 10% in 34 to 39 ns (vbb bench, settle_ns), against 18 to 21 ns before the termination return was added, because vt settles through 30 ohm into 200 pF. That is inside the 60 ns of a bit, and the calibration meets its rows at every corner and crossing, but the plan's 10 ns time constant for the in pin is no longer held.
 - The calibration lands within 9.5 to 10.5 dB only for tones up to 87.2 mV peak at the pin, swept from 25 mV (doc/tone_sweep.rst). At 100 mV it ends 9.90 to 10.88 dB, but the gain cells pass the 0.3 V goal of forward V_BC at every corner (cal_cell_vbc).
 - The calibrated gain lies 0.43 dB below 10 dB at slow_cold and 0.11 dB above it at slow_hot. The flips' hysteresis of about 2.5% either side of the balance is close to a trim step, and where each decision of the search falls within it was not analysed.
-- The LSB reference of trim_dac now sets four fifths of the replica current, so its own mismatch reaches the gain before trim. The mismatch run covers the sense path alone, so that share is not simulated; calibration removes it.
+- The LSB reference of trim_dac now sets four fifths of the replica current, so its own mismatch reaches the gain before trim. The mismatch run covers the sense path alone, so that share is not simulated. Calibration removes it only within the trim's span: a die whose gain before trim lies further below 10 dB than the span reaches ends at code 15, below 10 dB.
 - The plan switches the peak detectors and the preamp off after done as well. They stay biased, 0.65 mW of the 29.0 mW, because switched off they left floating nodes that made the wake 245 to 275 ns at tt or put the preamp's devices at 0.42 V of forward V_BC and 2.5 V of V_CE at wake (doc/design_notes.rst).
 - The latch's offset over 30 samples has a standard deviation of 4.66 mV, just under the plan's 5 mV, and its widest sample, 11.1 mV, is 3.9 mV inside the row. Its flips lie about 5.2 mV either side of the offset, a hysteresis whose cause was not analysed.
 - The symbol kinline_amp has no SPICE subcircuit with its own pins: its view is the analog top level kinline_analog with the controller beside it in d_cosim, as the cal bench connects them.
