@@ -94,7 +94,7 @@ Reset must be released no earlier than 300 ns after both supplies are valid, so 
 
 Once done rises the controller lowers sense_on, its output to the sense path: the sense amplifiers' tails are switched off through sense_enable, a level shifter to vcc, and a kit clock gate stops the latch clock low. vbb, the code and range_lo are not touched by the mode. The sense network and the sense amplifiers' input networks stay on the pins with the same bias, so the 1 GHz gain moves by at most 0.004 dB when the sense path sleeps (mode_step). Holding rst_n low wakes the sense path at once, and the wake takes 75 to 105 ns over the four corners (wake), so a reset of 300 ns or more before release starts a new calibration from a settled sense path. The four peak detectors and the preamp stay biased asleep, 0.65 mW in all, because switched off they left nodes floating that slowed the wake or put their devices past the V_BC and V_CE goals at wake (design notes).
 
-Calibration always runs in the high range, so range_lo is ignored until done. The gain does not follow range_lo at once: after a return to the high range it settles over a time set by range_switch's level shifter, which is not characterised. The tone that the search trims against must be present at in during the 28 cycles: 50 mV peak at 1 GHz gives a calibrated gain of 10 dB. Both sides of the sense path are the same circuit, so the comparator flips at an output-to-input amplitude ratio of 3.162 (10 dB) within the sense path's error. The search ends on the code below the flip, and each decision sees the flips' hysteresis of about 2.5% either side of the balance, close to a trim step, so the calibrated gain lies from 0.43 dB below to 0.11 dB above 10 dB over the four corners (characteristics).
+Calibration always runs in the high range, so range_lo is ignored until done. The gain does not follow range_lo at once: after a return to the high range it settles over a time set by range_switch's level shifter, which is not characterised. The tone that the search trims against must be present at in during the 28 cycles: 50 mV peak at 1 GHz gives a calibrated gain near 10 dB. Both sides of the sense path are the same circuit, so the comparator flips at an output-to-input amplitude ratio of 3.162 (10 dB) within the sense path's error. The search ends on the code below the flip, and each decision sees the flips' hysteresis of about 2.5% either side of the balance, close to a trim step. The calibrated gain lies from 0.43 dB below to 0.11 dB above 10 dB over the four corners (characteristics).
 
 .. list-table::
    :header-rows: 1

@@ -337,6 +337,6 @@ Flip skewed above 10 dB by the in-side sense amplifier
 
 The in-side sense amplifier had load resistors 6% longer than the out side's (14.0 against 13.198 um of rppd), which gave it 4.1% more gain. The aim was a flip half a trim step above 10 dB, so that the search, which ends on the code below the flip, would land near 10 dB. The skew was in fact about one step: the flip lay at a pin ratio of 3.304, +4.5% of 3.162, with nominal devices at tt. The detector bench hid it, because it ramped the out tone about the designed balance of 3.29 and printed the flip's distance from that balance.
 
-The bench now centres its ramp on a pin ratio of 3.162 and prints the flip in percent of it (signoff sim at tt, schematic sense path, revision bb7e2e2). On the old circuit 12 of the 30 mismatch samples found no rising flip within +7% and stopped, and 3 of the 18 others read 4.25 to 4.50%, so detector_error failed. A half-step skew of 1.8% on top of the 30 samples' spread of -1.75 to +1.25% would leave about 1% of the 4%, so no skew is kept. Both sides are now the same sense_amp. Over the 30 samples the error lies between -1.75% and +1.25% (mean -0.21%, standard deviation 0.92%), and at the four corners between -0.50% and +0.75% (CI run of revision 825fe4a). The calibrated gain reads 9.57 to 10.11 dB over the corners against 10.04 to 10.44 dB before, and every other figure of the cal, range, power and model benches is unchanged.
+The bench now centres its ramp on a pin ratio of 3.162 and prints the flip in percent of it (signoff sim at tt, schematic sense path, revision bb7e2e2). On the old circuit 12 of the 30 mismatch samples found no rising flip within +7% and stopped, and 3 of the 18 others read 4.25 to 4.50%, so detector_error failed. A half-step skew of 1.8% on top of the 30 samples' spread of -1.75 to +1.25% would leave about 1% of the 4%, so no skew is kept. Both sides are now the same sense_amp. Over the 30 samples the error lies between -1.75% and +1.25% (mean -0.21%, standard deviation 0.92%), and at the four corners between -0.50% and +0.75% (CI run of revision 825fe4a). The calibrated gain reads 9.57 to 10.11 dB over the corners against 10.04 to 10.44 dB before, and the gain before trim is unchanged. The cal bench's largest forward V_BC at slow_cold moved from 0.178 to 0.173 V, and the range, power and model figures moved in their fourth digit or less.
 
 The trim bench at the crossing of slow transistors with fast passives then found no operating point at code 9, with iptat at nan. A nodeset of 1.2 V on iptat in the benches' fixture cured it, while a higher iteration limit and more gmin steps did not.

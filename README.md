@@ -59,7 +59,7 @@ Every figure below comes from one run of `bash .ci/run` on a clean clone of revi
 
 In the low range the noise figure is higher, and at slow_hot it exceeds the 7 dB stretch figure: the noise bench with low_range set reads 6.26 dB at tt and 7.25 dB at slow_hot (signoff sim of revision 9cc7110 outside CI, extracted core).
 
-The detector row of the specification is judged over a fixed-seed 30-sample mismatch run at tt, as the out/in pin amplitude ratio at the comparator's flip over 3.162 (10 dB), less 1: -1.75% to +1.25% over the 30 samples (mean -0.21%, standard deviation 0.92%). Both sides of the sense path are the same sense_amp, so the flip sits at 10 dB within this error. The search ends on the code below the flip, and each decision sees the flips' hysteresis of about 2.5% either side of the balance (detector bench), and the calibrated gain lies from 0.43 dB below to 0.11 dB above 10 dB over the four corners. The latch alone, at its input common mode of 0.70 V and its real clock path, has an input offset of -9.0 to +11.1 mV over 30 fixed-seed samples at tt (mean 0.65 mV, standard deviation 4.66 mV), inside the project's latch_offset row of 15 mV either way (latch bench).
+The detector row of the specification is judged over a fixed-seed 30-sample mismatch run at tt, as the out/in pin amplitude ratio at the comparator's flip over 3.162 (10 dB), less 1: -1.75% to +1.25% over the 30 samples (mean -0.21%, standard deviation 0.92%). Both sides of the sense path are the same sense_amp, so the flip sits at 10 dB within this error. The search ends on the code below the flip, and the calibrated gain lies from 0.43 dB below to 0.11 dB above 10 dB over the four corners. The latch alone, at its input common mode of 0.70 V and its real clock path, has an input offset of -9.0 to +11.1 mV over 30 fixed-seed samples at tt (mean 0.65 mV, standard deviation 4.66 mV), inside the project's latch_offset row of 15 mV either way (latch bench).
 
 With the controller's event-driven instance in the circuit, ngspice rejected about a quarter of the calibration's time steps at the default charge tolerance, and the gain then depended on the rejections. The cal bench sets chgtol to 1e-11, rejects no step, and agrees within 0.002 dB at every corner with the same run at 10 ps steps (doc/design_notes.rst). The calibrated gain is taken after done, with the sense path asleep.
 
