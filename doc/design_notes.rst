@@ -340,3 +340,8 @@ The in-side sense amplifier had load resistors 6% longer than the out side's (14
 The bench now centres its ramp on a pin ratio of 3.162 and prints the flip in percent of it (signoff sim at tt, schematic sense path, revision bb7e2e2). On the old circuit 12 of the 30 mismatch samples found no rising flip within +7% and stopped, and 3 of the 18 others read 4.25 to 4.50%, so detector_error failed. A half-step skew of 1.8% on top of the 30 samples' spread of -1.75 to +1.25% would leave about 1% of the 4%, so no skew is kept. Both sides are now the same sense_amp. Over the 30 samples the error lies between -1.75% and +1.25% (mean -0.21%, standard deviation 0.92%), and at the four corners between -0.50% and +0.75% (CI run of revision 825fe4a). The calibrated gain reads 9.57 to 10.11 dB over the corners against 10.04 to 10.44 dB before, and the gain before trim is unchanged. The cal bench's largest forward V_BC at slow_cold moved from 0.178 to 0.173 V, and the range, power and model figures moved in their fourth digit or less.
 
 The trim bench at the crossing of slow transistors with fast passives then found no operating point at code 9, with iptat at nan. A nodeset of 1.2 V on iptat in the benches' fixture cured it, while a higher iteration limit and more gmin steps did not.
+
+Latch-up ties and wide-metal slots that the kit's deck passes
+-------------------------------------------------------------
+
+The kit's KLayout deck passes an N+ diffusion outside NWell when any part of it lies within 20 um of a substrate tie (LU.b), and it does not apply the 0.6 um of M5.f to a slot inside one merged polygon. Read as the rules are written, every part of the diffusion must lie within 20 um of a tie and every slot beside metal over 10 um wide must be 0.6 um, and the core broke both. The pull-down Md and Mdc had diffusion up to 29.9 um from the nearest tie, and the bottom plates of the vbb capacitors stood 0.3 um apart over runs of 60.6 to 63.6 um, joined by the vss bus into one polygon. A 1 by 20 um ptap1 now runs along Md on its ground bar, which brings the farthest diffusion to 14.5 um, and the plates sit on one M5 sheet. The extracted core gains 2.8 fF of wiring capacitance, most of it on vbb and iref to vss, and its bandwidth at slow_hot reads 36.77 GHz as before (`signoff run signoff/core.toml`).

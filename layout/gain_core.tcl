@@ -4,7 +4,7 @@ set output [lindex $argv end]
 gds readonly true
 gds rescale false
 foreach cell {npn_8 npn_4 npn_2 rppd_re rppd_rer rppd_rb rppd_rc3 rppd_rsh rppd_rc
-              rppd_rhc rppd_rpd cmim_cb cmim_pad cmim_chc cmim_cbr cmim_cv nmoshv_md nmoshv_mdc ptap} {
+              rppd_rhc rppd_rpd cmim_cb cmim_pad cmim_chc cmim_cbr cmim_cv nmoshv_md nmoshv_mdc ptap ptap_md} {
     gds read $devices/$cell.gds
 }
 load gain_core
@@ -202,7 +202,15 @@ place cmim_cbr -150 5
 place cmim_cv -218 2
 place cmim_cv -286 2
 place cmim_cv -354 2
+# one vss sheet under the vbb capacitors, because a slot between bottom plates
+# this wide must be 0.6 um (M5.f) and the plates are drawn 0.3 um apart
+rect m5 -354.6 1.4 -89.4 65.0
 place ptap -4.5 7
+
+# substrate tie along Md, on the ground bar, which keeps every part of the
+# pull-down's diffusion within the 20 um of LU.b (the farthest is 14.5 um away)
+place ptap_md -35.5 6
+rect m1 -35.5 5.2 -34.5 6.0
 
 # pull-down: Md sources down to the ground bar, Md drains and Mdc sources up to
 # one bar, Mdc drains down to vbb, gate bars under Md and over Mdc

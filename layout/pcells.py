@@ -30,6 +30,7 @@ DEVICES = [
     ("nmoshv_md", "nmosHV", {"w": "60u", "l": "2u", "ng": 3}),
     ("nmoshv_mdc", "nmosHV", {"w": "60u", "l": "0.5u", "ng": 3}),
     ("ptap", "ptap1", {"w": "1u", "l": "1u"}),
+    ("ptap_md", "ptap1", {"w": "1u", "l": "20u"}),
 ]
 
 
