@@ -21,6 +21,8 @@ kinline-amp is a 0.1 to 18 GHz distributed gain stage for the receive path of an
 
 Every figure below comes from one run of `bash .ci/run` on a clean clone of revision 825fe4a, with gain_core (the four gain cells and their bias mirror) extracted from its layout and every other block simulated from its schematic; the model's figures come from the same run, with its cell parameters taken from the extracted core. doc/datasheet.rst gives the same run's figures at all four corners, and signoff/kinline.limits.toml and signoff/core.limits.toml hold the specification's limits. Rows marked (project) are the project's own, beyond the specification, in signoff/kinline.toml, and gate like the specification's. The last lines of that run were `SIGNOFF PASS core` and `SIGNOFF PASS kinline`, with signoff/pending empty, and its five planted faults were each caught.
 
+The core's layout at revision f0c076e differs from that run's by a substrate tie along the bias pull-down and one M5 sheet under the vbb capacitors (doc/design_notes.rst). A clean-clone run of `bash .ci/run` at f0c076e, with an empty HOME, ended `SIGNOFF PASS core` and `SIGNOFF PASS kinline` with signoff/pending empty, and gave every figure of the table below at the digits shown.
+
 | figure | value at tt | worst corner | limit | bench |
 |---|---|---|---|---|
 | calibrated gain at the 1 GHz tone | 9.80 dB | 9.57 dB (slow_cold) | 9 to 11 dB | cal |
@@ -151,6 +153,8 @@ signoff/pending is empty: every row of the specification and every row of the pr
 The whole of CI must stay within 75 CPU-min measured here on a clean clone, and within 40 minutes of wall time on two cores of this machine (`taskset -c 0,1 bash .ci/run`). One earlier CI machine took 2.8 times this machine's CPU time for the same work and CI stops at 120 minutes, so 40 minutes on two cores here is about 110 minutes on two cores of that kind.
 
 `bash .ci/run` on a clean clone of revision 825fe4a, with an empty HOME, took 631 s of wall time on this machine's 8 cores and 68.8 CPU-min (4078 s user, 52 s system, from /usr/bin/time around `make test`). The same revision on two cores of this machine (`taskset -c 0,1 bash .ci/run`, empty HOME) took 2184 s (36 min 24 s) of wall time for `make test` and 70.9 CPU-min (4205 s user, 51 s system). Both runs ended SIGNOFF PASS for both configurations. That leaves 6.2 CPU-min and 3.6 minutes on two cores under the ceiling.
+
+The clean-clone run of revision f0c076e (empty HOME, 8 cores) took 1531 s of wall time for `make test` and 171.5 CPU-min (10208 s user, 82 s system), 2.5 times the CPU time of 825fe4a and over the ceiling. f0c076e changes only the core's substrate tie and M5 sheet, and 042fcea has the circuits and benches of 825fe4a. Run side by side on the otherwise idle machine in the same session, the vbb bench at tt took 28.6 CPU-s at f0c076e and 30.3 CPU-s at 042fcea (the deck's own line), with figures that agree to the fourth digit. In the CI run of f0c076e the vbb bench took 39 to 55 CPU-s a corner against 19 to 25 in that of 825fe4a. The machine therefore ran slower in that session, and the ceiling was not measured again on a machine as fast as before. No two-core run was made of f0c076e.
 
 Every deck ends by printing the CPU time of its ngspice, which kinline/cputime.py reads from /proc, because ngspice's own rusage gives elapsed time and in a CI run the runs wait for cores. `make cpu-table` sums those lines over a finished signoff run, and CI prints the table. From the 8-core run of 825fe4a:
 
